@@ -1,17 +1,62 @@
-XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-CELLS := gc3t rbl_pre wwl_drv rwl_drv wbl_drv sa_latch ref_ladder
-LEAVES := $(foreach c,$(CELLS),$(if $(wildcard xschem/$(c).sch),build/xschem/$(c).spice))
+KIT        := $(PDK_ROOT)/ihp-sg13g2
+XSCHEMRC   := $(KIT)/libs.tech/xschem/xschemrc
+CELL_LIB   := $(KIT)/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+CELL_SPICE := $(KIT)/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+CELL_V     := $(KIT)/libs.ref/sg13g2_stdcell/verilog
+CELLS      := gc3t rbl_pre wwl_drv rwl_drv wbl_drv sa_latch ref_ladder
+LEAVES     := $(foreach c,$(CELLS),$(if $(wildcard xschem/$(c).sch),build/xschem/$(c).spice))
+DRIVES     := pattern_fast pattern_ret whole_tt access mode_switch standby
 
-.PHONY: all netlists clean
-all: netlists
+export TMPDIR := /tmp
+
+.PHONY: all netlists spice rtl sim clean
+all: netlists spice rtl sim
 
 netlists: $(LEAVES)
 
+spice: build/spice/gc_array.spice build/spice/edram16x16.spice build/spice/seq.spice
+
+rtl: build/seq/seq_gates.v
+
+sim: build/sim/seq_cosim.vvp $(foreach d,$(DRIVES),build/sim/drive_$(d).vvp)
+
+# LEAF CELLS
 # xschem comments out the top cell's .subckt lines; restore them so decks can include the file
 build/xschem/%.spice: xschem/%.sch
 	@mkdir -p build/xschem/$* $(HOME)/.xschem
 	xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) -o $(CURDIR)/build/xschem/$* $<
 	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' build/xschem/$*/$*.spice > $@
+
+# GENERATED LEVELS
+build/spice/gc_array.spice: gen/gc_array.tcl
+	@mkdir -p build/spice
+	tclsh $< $@
+
+build/spice/edram16x16.spice: gen/edram16x16.tcl
+	@mkdir -p build/spice
+	tclsh $< $@
+
+build/spice/seq.spice: gen/seq_spice.tcl build/seq/seq_gates.v
+	@mkdir -p build/spice
+	tclsh $< build/seq/seq_gates.v $(CELL_SPICE) $@
+
+# SEQUENCER
+build/seq/seq_gates.v: rtl/seq.sv
+	@mkdir -p build/seq
+	yosys -q -l build/seq/synth.log -p "read_liberty -lib $(CELL_LIB); read_slang $<; \
+	  synth -top seq -flatten; dfflibmap -liberty $(CELL_LIB); abc -liberty $(CELL_LIB); \
+	  hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO; \
+	  opt_clean -purge; insbuf -buf sg13g2_buf_1 A X; stat -liberty $(CELL_LIB); \
+	  write_verilog -noattr -noexpr $@"
+
+# CO-SIMULATION
+build/sim/seq_cosim.vvp: sim/seq_cosim.v build/seq/seq_gates.v
+	@mkdir -p build/sim
+	iverilog -gno-specify -s seq_cosim -o $@ $^ $(CELL_V)/sg13g2_stdcell.v $(CELL_V)/sg13g2_udp.v
+
+build/sim/drive_%.vvp: sim/drive.v sim/programs.vh
+	@mkdir -p build/sim
+	iverilog -s drive -Isim -DPROGRAM_$* -o $@ sim/drive.v
 
 clean:
 	rm -rf build

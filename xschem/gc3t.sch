@@ -5,15 +5,15 @@ V {}
 S {}
 E {}
 T {write: hv so WWL can swing to VPP and SN sees no gate leakage} -260 -190 0 0 0.2 0.2 {}
-T {MW L sets the hold; W at the hv minimum} -260 -170 0 0 0.2 0.2 {}
-T {MS W sets read current and SN capacitance} 60 -170 0 0 0.2 0.2 {}
+T {MW W at the hv minimum; L 0.8u is the longest that still writes SN to VDD - 0.2 V at ss, 0 C, 1.32 V, VPP 2.25 V} -260 -170 0 0 0.2 0.2 {}
+T {MS 3u gives SN the capacitance that L of MW cannot; two fingers share one drain to keep X small} 60 -150 0 0 0.2 0.2 {}
 T {MR small drains keep the X dump on RBL low} 260 -170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -120 -60 0 0 {name=MW l=1.0u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -120 -60 0 0 {name=MW l=0.8u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -140 -60 0 0 {name=l1 lab=WWL}
 C {lab_pin.sym} -100 -90 0 0 {name=l2 lab=WBL}
 C {lab_pin.sym} -100 -30 0 0 {name=l3 lab=SN}
 C {lab_pin.sym} -100 -60 0 0 {name=l4 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 100 -60 0 0 {name=MS l=0.5u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 -60 0 0 {name=MS l=0.5u w=3u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 80 -60 0 0 {name=l5 lab=SN}
 C {lab_pin.sym} 120 -90 0 0 {name=l6 lab=VDD}
 C {lab_pin.sym} 120 -30 0 0 {name=l7 lab=X}

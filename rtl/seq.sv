@@ -1,0 +1,94 @@
+// Access sequencer of the gain-cell macro: capture, decode, and the phase timing of each access.
+module seq (
+    input  logic        CLK,
+    input  logic        RST_N,    // synchronous
+    input  logic        MODE,     // 0 fast, 1 retention
+    input  logic        WE,
+    input  logic [3:0]  A,
+    input  logic [15:0] D,
+    output logic [15:0] WWL_EN,
+    output logic [15:0] RWL_EN,
+    output logic        PRE,
+    output logic        WDRV,
+    output logic        SAE,
+    output logic        REFSEL,
+    output logic        REF_EN,
+    output logic [15:0] DL
+);
+
+    // TICK COUNTER
+    logic [2:0] tick;
+    logic       mode_q;
+    logic       we_q;
+    logic [3:0] addr_q;
+
+    wire last  = mode_q ? (tick == 3'd7) : (tick == 3'd3);
+    wire [2:0] next = last ? 3'd0 : tick + 3'd1;
+    wire [2:0] sense = mode_q ? 3'd6 : 3'd3;
+
+    // Reset parks the count on the last tick of a retention access, so the first edge after
+    // RST_N rises starts t0 of the first access.
+    always_ff @(posedge CLK)
+        if (!RST_N) tick <= 3'd7;
+        else        tick <= next;
+
+    // CAPTURE
+    // The capture registers see a clock edge only at the start of t0 (and during reset, so
+    // that nothing leaves reset unknown). D is captured on writes only.
+    logic clk_capture, clk_data;
+    wire  capture = last | ~RST_N;
+
+    sg13g2_lgcp_1 gate_capture (.CLK(CLK), .GATE(capture), .GCLK(clk_capture));
+    sg13g2_lgcp_1 gate_data (.CLK(CLK), .GATE(capture & (WE | ~RST_N)), .GCLK(clk_data));
+
+    always_ff @(posedge clk_capture)
+        if (!RST_N) begin
+            mode_q <= 1'b1;
+            we_q   <= 1'b0;
+            addr_q <= 4'd0;
+        end else begin
+            mode_q <= MODE;
+            we_q   <= WE;
+            addr_q <= A;
+        end
+
+    always_ff @(posedge clk_data)
+        if (!RST_N) DL <= 16'd0;
+        else        DL <= D;
+
+    // PHASE FLOPS
+    // Each flop takes the value of the tick that the edge starts. At the edge that starts t0
+    // the capture registers still hold the previous access, but t0 has only PRE.
+    logic phase_pre, phase_rwl, phase_sae, phase_wwl, phase_wdrv;
+    wire  start = (next == 3'd0);
+    wire  read_window = (next != 3'd0) && (next <= sense);
+
+    always_ff @(posedge CLK)
+        if (!RST_N) begin
+            phase_pre  <= 1'b1;
+            phase_rwl  <= 1'b0;
+            phase_sae  <= 1'b0;
+            phase_wwl  <= 1'b0;
+            phase_wdrv <= 1'b0;
+        end else begin
+            phase_pre  <= start | we_q | ~read_window;
+            phase_rwl  <= ~start & ~we_q & read_window;
+            phase_sae  <= ~start & ~we_q & (next == sense);
+            phase_wwl  <= ~start & we_q & (next == 3'd1);
+            phase_wdrv <= ~start & we_q & ((next == 3'd1) | (next == 3'd2));
+        end
+
+    // OUTPUTS
+    always_comb
+        for (int row = 0; row < 16; row++) begin
+            WWL_EN[row] = phase_wwl & (addr_q == row);
+            RWL_EN[row] = phase_rwl & (addr_q == row);
+        end
+
+    assign PRE    = phase_pre;
+    assign WDRV   = phase_wdrv;
+    assign SAE    = phase_sae;
+    assign REFSEL = mode_q;
+    assign REF_EN = RST_N;
+
+endmodule

@@ -1,0 +1,32 @@
+// Access programs, one per bench; the Makefile defines exactly one PROGRAM_ name.
+`ifdef PROGRAM_pattern_fast
+    for (pass = 0; pass < 2; pass = pass + 1) begin
+        write_rows(FAST, pass);
+        read_rows(FAST);
+    end
+`elsif PROGRAM_pattern_ret
+    for (pass = 0; pass < 2; pass = pass + 1) begin
+        write_rows(RETENTION, pass);
+        read_rows(RETENTION);
+    end
+`elsif PROGRAM_whole_tt
+    write_rows(FAST, 0);
+    read_rows(FAST);
+`elsif PROGRAM_access
+    // Row 15 is the far row. Every bit of Q flips at the third read.
+    access(FAST, 1, 15, 16'h5555);
+    access(FAST, 1, 0, 16'hAAAA);
+    access(FAST, 0, 0, 0);
+    access(FAST, 0, 15, 0);
+    bits_planned = bits_planned + 32;
+`elsif PROGRAM_mode_switch
+    // Retention-written words read in fast mode, then fast-written words read in retention mode.
+    write_rows(RETENTION, 0);
+    read_rows(FAST);
+    write_rows(FAST, 1);
+    read_rows(RETENTION);
+`elsif PROGRAM_standby
+    access(FAST, 1, 0, 16'h5555);
+`else
+    $fatal(1, "no PROGRAM_ defined");
+`endif
