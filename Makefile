@@ -9,16 +9,16 @@ DRIVES     := pattern_fast pattern_ret whole_tt access mode_switch standby
 
 export TMPDIR := /tmp
 
-.PHONY: all netlists spice rtl sim clean
+.PHONY: all netlists spice rtl sim test clean
 all: netlists spice rtl sim
 
 netlists: $(LEAVES)
 
-spice: build/spice/gc_array.spice build/spice/edram16x16.spice build/spice/seq.spice
+spice: build/spice/gc_array.spice build/spice/edram16x16.spice build/spice/seq.spice build/spice/harness.spice
 
 rtl: build/seq/seq_gates.v
 
-sim: build/sim/seq_cosim.vvp $(foreach d,$(DRIVES),build/sim/drive_$(d).vvp)
+sim: $(foreach d,$(DRIVES),build/sim/bench_$(d).vvp)
 
 # LEAF CELLS
 # xschem comments out the top cell's .subckt lines; restore them so decks can include the file
@@ -32,9 +32,13 @@ build/spice/gc_array.spice: gen/gc_array.tcl
 	@mkdir -p build/spice
 	tclsh $< $@
 
-build/spice/edram16x16.spice: gen/edram16x16.tcl
+build/spice/edram16x16.spice: gen/edram16x16.tcl build/spice/gc_array.spice build/spice/seq.spice
 	@mkdir -p build/spice
 	tclsh $< $@
+
+build/spice/harness.spice: gen/harness.tcl build/spice/edram16x16.spice
+	@mkdir -p build/spice
+	tclsh $< $@ $(foreach d,$(DRIVES),$(d):$(if $(filter whole_tt,$(d)),transistor,cosim))
 
 build/spice/seq.spice: gen/seq_spice.tcl build/seq/seq_gates.v
 	@mkdir -p build/spice
@@ -50,13 +54,18 @@ build/seq/seq_gates.v: rtl/seq.sv
 	  write_verilog -noattr -noexpr $@"
 
 # CO-SIMULATION
-build/sim/seq_cosim.vvp: sim/seq_cosim.v build/seq/seq_gates.v
+# whole_tt runs the sequencer as transistors; every other bench co-simulates its gate netlist.
+build/sim/bench_whole_tt.vvp: sim/bench.v sim/drive.v sim/programs.vh
 	@mkdir -p build/sim
-	iverilog -gno-specify -s seq_cosim -o $@ $^ $(CELL_V)/sg13g2_stdcell.v $(CELL_V)/sg13g2_udp.v
+	iverilog -s bench -Isim -DPROGRAM_whole_tt -o $@ sim/bench.v sim/drive.v
 
-build/sim/drive_%.vvp: sim/drive.v sim/programs.vh
+build/sim/bench_%.vvp: sim/bench.v sim/drive.v sim/programs.vh build/seq/seq_gates.v
 	@mkdir -p build/sim
-	iverilog -s drive -Isim -DPROGRAM_$* -o $@ sim/drive.v
+	iverilog -gno-specify -s bench -Isim -DPROGRAM_$* -DWITH_SEQ -o $@ sim/bench.v sim/drive.v \
+	  build/seq/seq_gates.v $(CELL_V)/sg13g2_stdcell.v $(CELL_V)/sg13g2_udp.v
+
+test:
+	tclsh tests/run.tcl
 
 clean:
 	rm -rf build

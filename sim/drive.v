@@ -20,9 +20,10 @@ module drive (
     integer    bits_planned, bits_wrong, bits_checked, row, pass;
 
     // ACCESS TASKS
-    // Inputs change on the falling edge before the tick that starts the access. The previous
-    // read's Q is checked on that edge too: it is half a tick into the next t0, well past its
-    // sense tick and before the next read's.
+    // Inputs change on the falling edge in the last tick of the previous access (the first
+    // access releases RST_N on that edge), half a tick
+    // before the sequencer captures them. The previous read's Q is checked on the falling edge
+    // in t0, well past its sense tick and before the next read's.
     task check_pending;
         if (pending) begin
             bits_wrong   = bits_wrong + count_wrong(Q, expected);
@@ -32,21 +33,21 @@ module drive (
     endtask
 
     task access(input mode_bit, input write, input [3:0] row_address, input [15:0] data);
-        integer ticks;
         begin
             @(negedge CLK);
-            check_pending;
+            RST_N = 1;
             MODE = mode_bit;
             WE   = write;
             A    = row_address;
             D    = write ? data : 16'h0000;
+            @(negedge CLK);
+            check_pending;
             if (write) memory[row_address] = data;
             else begin
                 expected = memory[row_address];
                 pending  = 1;
             end
-            ticks = mode_bit ? 8 : 4;
-            repeat (ticks - 1) @(negedge CLK);
+            repeat (mode_bit ? 6 : 2) @(negedge CLK);
         end
     endtask
 
@@ -92,8 +93,7 @@ module drive (
         bits_planned = 0; bits_wrong = 0; bits_checked = 0;
         for (row = 0; row < 16; row = row + 1) memory[row] = 16'h0000;
 
-        repeat (RESET_TICKS) @(negedge CLK);
-        RST_N = 1;
+        repeat (RESET_TICKS - 1) @(negedge CLK);
         `include "programs.vh"
         finish;
     end

@@ -1,0 +1,3 @@
+module seq(A);
+  input A;
+endmodule

@@ -1,0 +1,121 @@
+#!/usr/bin/env tclsh
+# Project tests: generators, the testbench checker and the measurements that the decks make.
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+cd $root
+set kit_verilog [file join $env(PDK_ROOT) ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog]
+set scratch [file join $root build/tests]
+file mkdir $scratch
+set passed 0
+set failed 0
+set misses {}
+
+proc check {name condition {detail ""}} {
+    global passed failed misses
+    if {$condition} {
+        incr passed
+        puts "pass  $name"
+    } else {
+        incr failed
+        lappend misses $name
+        puts "FAIL  $name $detail"
+    }
+}
+
+proc read_file {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc run {args} {
+    if {[catch {exec {*}$args 2>@1} output]} {
+        return [list 1 $output]
+    }
+    return [list 0 $output]
+}
+
+proc figure {text name} {
+    if {[regexp -line "^\\s*$name\\s*=\\s*(\\S+)" $text -> value]} {
+        return $value
+    }
+    return ""
+}
+
+# ARRAY GENERATOR
+set array_file $scratch/gc_array.spice
+lassign [run tclsh gen/gc_array.tcl $array_file] status output
+set text [read_file $array_file]
+check "gc_array writes 256 cells" [expr {[regexp -all -line {gc3t$} $text] == 256}]
+check "gc_array writes 16 pre-discharge devices" [expr {[regexp -all -line {rbl_pre$} $text] == 16}]
+regexp -line {^\.subckt gc_array (.*)$} $text -> ports
+check "gc_array has 67 ports" [expr {[llength $ports] == 67}] "got [llength $ports]"
+check "cell 3,7 sits on WWL3, WBL7, RWL_N3 and RBL7" [regexp -line {^Xc3_7 WWL3 WBL7 RWL_N3 RBL7 VDD VSS gc3t$} $text]
+check "bit-line wire load is 16 cells of 2.6 um at 0.2 fF/um" [regexp -line {^Xcrbl0 RBL0 VSS cparasitic c=8.32e-15$} $text]
+
+# TRANSISTOR NETLIST OF THE SEQUENCER
+set cells $scratch/cells.spice
+set channel [open $cells w]
+puts $channel ".subckt sg13g2_nand2_1 Y A B VDD VSS\n.ends\n.subckt sg13g2_dfrbpq_1 Q CLK D RESET_B VDD VSS\n.ends"
+close $channel
+set out $scratch/seq_case.spice
+lassign [run tclsh gen/seq_spice.tcl tests/cases/seq_gates_good.v $cells $out] status output
+check "seq_spice converts a known netlist" [expr {$status == 0}] $output
+if {$status == 0} {
+    set text [read_file $out]
+    check "seq_spice orders pins as the kit's subcircuit" [regexp -line {^X_1_ n1 A0 A1 VDD VSS sg13g2_nand2_1$} $text]
+    check "seq_spice flattens bus bits and escaped names" [regexp -line {^X_2_ WWL_EN3 CLK n1 tick_q2 VDD VSS sg13g2_dfrbpq_1$} $text]
+}
+lassign [run tclsh gen/seq_spice.tcl tests/cases/seq_gates_unknown_cell.v $cells $out] status output
+check "seq_spice refuses a cell the kit lacks" [expr {$status != 0}]
+lassign [run tclsh gen/seq_spice.tcl tests/cases/seq_gates_assign.v $cells $out] status output
+check "seq_spice refuses an assign statement" [expr {$status != 0}]
+lassign [run tclsh gen/seq_spice.tcl tests/cases/seq_gates_empty.v $cells $out] status output
+check "seq_spice refuses a netlist with no cells" [expr {$status != 0}]
+
+# CHECKER OF THE PATTERN BENCHES
+# Each case runs the driver against the sequencer RTL and an array model; expected counts are worked by hand.
+set cases {
+    {access ""                       0     1 "no fault"}
+    {access "-DSTUCK_AT_0=16'h0001"  1     1 "bit 0 stuck at 0, one stored 1 read"}
+    {access "-DSTUCK_AT_0=16'h8000"  1     1 "bit 15 stuck at 0, a 1 there only in row 0"}
+    {access "-DNO_SENSE"             32    1 "Q never driven"}
+    {pattern_fast "-DSTUCK_AT_0=16'h0001" 16 1 "bit 0 stuck, 16 of 32 reads hold a 1 there"}
+    {pattern_fast "-DSTUCK_AT_0=16'h0003" 32 1 "bits 0 and 1 stuck, one of them is 1 in every read"}
+    {pattern_ret  "-DSTOP_EARLY"     65535 0 "run cut short"}
+    {pattern_ret  ""                 0     1 "no fault, retention timing"}
+    {mode_switch  ""                 0     1 "no fault across mode changes"}
+}
+foreach case $cases {
+    lassign $case program defines want_errors want_done about
+    set vvp $scratch/drive_$program.vvp
+    lassign [run iverilog -g2012 -gno-specify -Isim -DPROGRAM_$program {*}$defines -s drive_tb -o $vvp \
+        tests/cases/drive_tb.v sim/drive.v rtl/seq.sv $kit_verilog/sg13g2_stdcell.v $kit_verilog/sg13g2_udp.v] status output
+    if {$status != 0 && ![file exists $vvp]} {
+        check "checker $program: $about" 0 $output
+        continue
+    }
+    lassign [run vvp -n $vvp] status output
+    set errors [figure $output errors]
+    set done [figure $output done]
+    check "checker $program: $about" [expr {$errors eq $want_errors && $done eq $want_done}] "errors=$errors done=$done"
+}
+
+# ERROR-COUNT MEASURE
+set deck [read_file tests/cases/errors_meas.sp]
+foreach {done_level want} {1 21 0 65557} {
+    set case $scratch/errors_meas_$done_level.sp
+    set channel [open $case w]
+    puts $channel [string map [list "{donelevel}" $done_level "../../benches/" "$root/benches/"] $deck]
+    close $channel
+    lassign [run ngspice -b $case] status output
+    set errors [figure $output errors]
+    check "errors measure with DONE at $done_level gives $want" [expr {$errors ne "" && abs($errors - $want) < 0.5}] "got '$errors'"
+}
+
+puts "\n[expr {$passed}] passed, $failed failed"
+if {$failed > 0} {
+    puts "misses: [join $misses {; }]"
+    exit 1
+}
