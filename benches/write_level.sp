@@ -1,11 +1,11 @@
-write_level: victim written low then high, SN level after the word-line fall
+Write level of a high storage node after the word-line fall
 
 * SUPPLIES
 Vdd vdd 0 {vdd}
 Vpp vpp 0 {vpp}
 
 * SEQUENCER OUTPUTS
-* Ticks of 1.25 ns. Writes of data 1 then data 0 to row 0 in the accesses at 5 ns and 10 ns.
+* Fast-mode ticks of 1.25 ns. Row 0 is written with data 1 in the access at 5 ns and with data 0 in the access at 10 ns.
 Vwwl_en wwl_en_src 0 pwl(0 0 6.25n 0 6.30n {vdd} 7.5n {vdd} 7.55n 0 11.25n 0 11.30n {vdd} 12.5n {vdd} 12.55n 0)
 Xrwwl_en wwl_en_src wwl_en_in 0 rppd w=0.5u l=1u
 Xbufwwl_en wwl_en wwl_en_in vdd 0 sg13g2_buf_1
@@ -56,7 +56,7 @@ Xrwl13 idle rwl_n13 vdd 0 rwl_drv
 Xrwl14 idle rwl_n14 vdd 0 rwl_drv
 Xrwl15 idle rwl_n15 vdd 0 rwl_drv
 Xwbl dl wdrv wbl vdd 0 wbl_drv
-Xwblside dl wdrv wbl_side vdd 0 wbl_drv
+Xwbl_side dl wdrv wbl_side vdd 0 wbl_drv
 
 * COLUMN
 Xc0 wwl0 wbl rwl_n0 rbl vdd 0 gc3t
@@ -78,7 +78,7 @@ Xc15 wwl15 wbl rwl_n15 rbl vdd 0 gc3t
 Xpre pre rbl 0 rbl_pre
 
 * REST OF ROW 0
-* The other 15 cells of the written row load its word line. They share one side bit line and read bit line.
+* The other 15 cells of the written row load its word line. They share one bit line pair of their own.
 Xside1 wwl0 wbl_side rwl_n0 rbl_side vdd 0 gc3t
 Xside2 wwl0 wbl_side rwl_n0 rbl_side vdd 0 gc3t
 Xside3 wwl0 wbl_side rwl_n0 rbl_side vdd 0 gc3t
@@ -94,7 +94,7 @@ Xside12 wwl0 wbl_side rwl_n0 rbl_side vdd 0 gc3t
 Xside13 wwl0 wbl_side rwl_n0 rbl_side vdd 0 gc3t
 Xside14 wwl0 wbl_side rwl_n0 rbl_side vdd 0 gc3t
 Xside15 wwl0 wbl_side rwl_n0 rbl_side vdd 0 gc3t
-Xpreside pre rbl_side 0 rbl_pre
+Xpre_side pre rbl_side 0 rbl_pre
 
 * WIRE LOADS
 Xcwwl0 wwl0 0 cparasitic c=6.4f
@@ -135,10 +135,10 @@ Xcwbl_side wbl_side 0 cparasitic c=8.32f
 Xcrbl_side rbl_side 0 cparasitic c=8.32f
 
 * MEASUREMENTS
-* Each figure starts at -1, so a measure that fails leaves a value that no check reads as valid.
+* Every measured value starts at -1, because a failed measure keeps the old value. A figure is printed only when all of its measures succeeded.
 .control
-save v(wwl0) v(xc0.sn) v(wbl) v(vpp)
-tran 10p 15n
+save v(wwl0) v(xc0.sn) v(vpp)
+tran 10p 16n
 let t90 = -1
 let t10 = -1
 let sn_before = -1
@@ -148,12 +148,12 @@ let level90 = 0.9 * vpp_level
 let level10 = 0.1 * vpp_level
 meas tran t90 when v(wwl0)=$&level90 fall=1 td=12n
 meas tran t10 when v(wwl0)=$&level10 fall=1 td=12n
-if t10 > 0
+if t90 > 0 & t10 > t90
   let t_sample = t10 + 1n
   meas tran sn_before find v(xc0.sn) at=$&t90
   meas tran sn_after find v(xc0.sn) at=$&t_sample
 end
-if t90 > 0 & t10 > t90 & sn_after > 0
+if sn_before > 0 & sn_after > 0
   let sn_high_mv = 1000 * sn_after
   let sn_drop_mv = 1000 * (sn_before - sn_after)
   let wwl_fall_ns = 1e9 * (t10 - t90)
@@ -161,7 +161,7 @@ if t90 > 0 & t10 > t90 & sn_after > 0
   echo "sn_drop_mv = $&sn_drop_mv"
   echo "wwl_fall_ns = $&wwl_fall_ns"
 else
-  echo "write_level: the word line did not fall through 90% and 10% of VPP after 12 ns"
+  echo "write_level: WWL0 did not fall through 90% and 10% of VPP after 12 ns, or SN was not above VSS"
 end
 .endc
 

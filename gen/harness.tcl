@@ -14,9 +14,9 @@ proc vector {name count {suffix ""}} {
     for {set i [expr {$count - 1}]} {$i >= 0} {incr i -1} { lappend nets "$name$i$suffix" }
     return $nets
 }
-proc digital {nets} {
+proc digital {nets {suffix _d}} {
     set result {}
-    foreach net $nets { lappend result "${net}_d" }
+    foreach net $nets { lappend result "$net$suffix" }
     return $result
 }
 
@@ -39,7 +39,8 @@ foreach entry [lrange $argv 1 end] {
         lappend analog_in {*}$pins
     }
     set digital_in [digital $analog_in]
-    set digital_out [concat [digital $pins] [digital $flags]]
+    # The driver's pin outputs and the pins read back for the sequencer are separate nodes.
+    set digital_out [concat [digital $pins _o] [digital $flags]]
     if {$flavour eq "cosim"} {
         set digital_out [concat [digital $enables] $digital_out]
     }
@@ -49,9 +50,9 @@ foreach entry [lrange $argv 1 end] {
     # Pins are driven by kit buffers on the testbench supply, so the macro sees real edges.
     set sources {}
     foreach pin $pins { lappend sources "${pin}_s" }
-    puts $out "Apins \[[join [digital $pins]]\] \[[join $sources]\] harness_out"
+    puts $out "Apins \[[join [digital $pins _o]]\] \[[join $sources]\] harness_out"
     foreach pin $pins {
-        puts $out "Xb$pin ${pin}_s $pin VIO VSS sg13g2_buf_2"
+        puts $out "Xb$pin $pin ${pin}_s VIO VSS sg13g2_buf_2"
     }
     puts $out "Aflags \[[join [digital $flags]]\] \[[join $flags]\] harness_flag"
 
@@ -64,15 +65,16 @@ foreach entry [lrange $argv 1 end] {
 
     # Each Q is loaded by the gate that would take it.
     for {set i 0} {$i < 16} {incr i} {
-        puts $out "Xq$i Q$i Q${i}_load VIO VSS sg13g2_buf_1"
+        puts $out "Xq$i Q${i}_load Q$i VIO VSS sg13g2_buf_1"
     }
     puts $out ".ends harness_$program"
     puts $out ".model bench_$program d_cosim delay=1p simulation=\"ivlng\" sim_args=\[\"\$ROOT/build/sim/bench_$program.vvp\"\]"
 }
 
 # The bridges switch at VDD/2. The gate netlist has no delays of its own, so its outputs
-# leave with a 150 ps edge in place of the cells' clock-to-output time.
+# leave with a 150 ps edge in place of the cells' clock-to-output time. Unknown outputs
+# before the first clock edge are held low, so the operating point starts from a quiet macro.
 puts $out "\n.model harness_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p"
-puts $out ".model harness_out dac_bridge out_low=0 out_high={vdd} t_rise=150p t_fall=150p"
-puts $out ".model harness_flag dac_bridge out_low=0 out_high=1 t_rise=10p t_fall=10p"
+puts $out ".model harness_out dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=150p t_fall=150p"
+puts $out ".model harness_flag dac_bridge out_low=0 out_high=1 out_undef=0 t_rise=10p t_fall=10p"
 close $out

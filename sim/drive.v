@@ -96,5 +96,9 @@ module drive (
         repeat (RESET_TICKS - 1) @(negedge CLK);
         `include "programs.vh"
         finish;
+`ifdef PROGRAM_standby
+        @(negedge CLK);
+        RST_N = 0;
+`endif
     end
 endmodule

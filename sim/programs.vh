@@ -26,6 +26,7 @@
     write_rows(FAST, 1);
     read_rows(RETENTION);
 `elsif PROGRAM_standby
+    // RST_N falls after the closing access; the testbench then stops the clock.
     access(FAST, 1, 0, 16'h5555);
 `else
     $fatal(1, "no PROGRAM_ defined");

@@ -114,6 +114,21 @@ foreach {done_level want} {1 21 0 65557} {
     check "errors measure with DONE at $done_level gives $want" [expr {$errors ne "" && abs($errors - $want) < 0.5}] "got '$errors'"
 }
 
+# ACCESS-TIME MEASURE
+# Word line at 10.05 ns (mid-edge); the slower Q sets the figure, in either order.
+set deck [read_file tests/cases/access_meas.sp]
+foreach {rise fall want about} {12.95n 11.95n 2.95 "rising Q slower" 11.95n 13.45n 3.45 "falling Q slower"} {
+    set rise_end [expr {[string trimright $rise n] + 0.1}]n
+    set fall_end [expr {[string trimright $fall n] + 0.1}]n
+    set case $scratch/access_meas.sp
+    set channel [open $case w]
+    puts $channel [string map [list "{rise_at}" $rise "{rise_at_end}" $rise_end "{fall_at}" $fall "{fall_at_end}" $fall_end "../../benches/" "$root/benches/"] $deck]
+    close $channel
+    lassign [run ngspice -b $case] status output
+    set access [figure $output t_access_ns]
+    check "access measure, $about, gives $want ns" [expr {$access ne "" && abs($access - $want) < 0.01}] "got '$access'"
+}
+
 puts "\n[expr {$passed}] passed, $failed failed"
 if {$failed > 0} {
     puts "misses: [join $misses {; }]"

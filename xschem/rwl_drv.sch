@@ -4,13 +4,13 @@ K {}
 V {}
 S {}
 E {}
-T {holds 16 MR gates off at VDD} -60 -170 0 0 0.2 0.2 {}
+T {closes 16 MR in about 40 ps} -60 -170 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -60 0 0 {name=MP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 -60 0 0 {name=l1 lab=EN}
 C {lab_pin.sym} 20 -90 0 0 {name=l2 lab=VDD}
 C {lab_pin.sym} 20 -30 0 0 {name=l3 lab=RWL_N}
 C {lab_pin.sym} 20 -60 0 0 {name=l4 lab=VDD}
-T {RWL_N low in about 50 ps} 180 -170 0 0 0.2 0.2 {}
+T {RWL_N low in about 40 ps} 180 -170 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 240 -60 0 0 {name=MN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -60 0 0 {name=l5 lab=EN}
 C {lab_pin.sym} 260 -90 0 0 {name=l6 lab=RWL_N}

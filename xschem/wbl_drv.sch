@@ -16,13 +16,13 @@ C {lab_pin.sym} 220 -60 0 0 {name=l5 lab=WDRV}
 C {lab_pin.sym} 260 -90 0 0 {name=l6 lab=WDRVB}
 C {lab_pin.sym} 260 -30 0 0 {name=l7 lab=VSS}
 C {lab_pin.sym} 260 -60 0 0 {name=l8 lab=VSS}
-T {series pair: WBL high in t1} -60 -430 0 0 0.2 0.2 {}
+T {series pair puts WBL high 0.2 ns after WDRV} -60 -430 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -320 0 0 {name=MPD l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 -320 0 0 {name=l9 lab=DL}
 C {lab_pin.sym} 20 -350 0 0 {name=l10 lab=VDD}
 C {lab_pin.sym} 20 -290 0 0 {name=l11 lab=MID}
 C {lab_pin.sym} 20 -320 0 0 {name=l12 lab=VDD}
-T {series pair: WBL high in t1} 180 -430 0 0 0.2 0.2 {}
+T {series pair puts WBL high 0.2 ns after WDRV} 180 -430 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 240 -320 0 0 {name=MPE l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -320 0 0 {name=l13 lab=WDRVB}
 C {lab_pin.sym} 260 -350 0 0 {name=l14 lab=MID}

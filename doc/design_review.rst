@@ -1,0 +1,122 @@
+Design review
+=============
+
+The plan was reviewed before any circuit existed, by reviewers who had only the specification and
+the plan, working from hand calculation. A second reading of the plan raised cases C1 to C4. Every
+finding is listed below with the test or run that covers it. A finding whose test is not built yet
+names the pending entry that carries it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Test or run
+   * - R1
+     - A high SN drops by 0.1 to 0.2 V when WWL falls, through MW's overlap and channel charge.
+     - serious
+     - wwl_drv falls with a controlled edge while WBL is still driven. Hold margins start 1 ns after
+       the fall. The SN-high budget is VDD - 0.2 V.
+     - write_level prints sn_high_mv after the fall (rows write_level_slow, write_level_fast). The
+       hold benches write with the real drivers.
+   * - R2
+     - The high-SN write is hardest at ss, 0 C, VDD 1.32 V and VPP 2.25 V, a pairing no locked
+       corner has.
+     - serious
+     - MW's length is capped at that pairing, which is a project row.
+     - write_level_slow at ss_cold with vdd 1.32 and vpp 2.25.
+   * - R3
+     - Latch kickback differs between RBL (one latch) and VREF (16 latches).
+     - serious
+     - cap_cmim on VREF after the REFSEL gate, at least 16 times C_RBL. Kick difference budget 10 mV.
+     - column prints kick_diff_mv with all 16 latches on the real VREF (sense_margin).
+   * - R4
+     - X of a cell that held a low SN dumps charge onto RBL when a stored 0 is read.
+     - serious
+     - Small X and RBL drains. Each tap sits midway between the worst stored 0 (with leakage and X)
+       and the worst stored 1. RWL_N stays low through the sense tick.
+     - column reads with the other rows holding opposite data and prints both RBL levels at SAE.
+   * - R5
+     - CI time did not close with the logic as transistors in every corner bench.
+     - serious
+     - The logic is co-simulated through d_cosim behind kit buffers in the corner benches. The
+       transistor logic runs once, in whole_tt.
+     - CPU minutes of each bench from the CI run, in the README.
+   * - R6
+     - Logic and clock at 800 MHz take about 780 uW, leaving 270 uW.
+     - serious
+     - Logic budget 800 uW. D is captured on writes only. The park stays at VSS unless the sweep
+       shows 25% more hold.
+     - whole_tt prints power_mw (power_active). park_sweep is recorded.
+   * - R7
+     - No bench changed MODE, and a fast-written word read in retention mode sees twice the
+       up-stress of hold_ret.
+     - serious
+     - The datasheet's mode rule, and the mode_switch bench.
+     - mode_switch errors at every corner (project row mode_switch).
+   * - R8
+     - The hold benches bisected with an offset-free latch.
+     - serious
+     - One read-good definition: RBL clears VREF at SAE by 30 mV in the data direction.
+     - hold_fast and hold_ret use it. The estimator is pending (``pfail``).
+   * - R9
+     - The estimator used one SN capacitance, though a high SN has about half the capacitance of a
+       low one.
+     - serious
+     - Hold from the SN charge between start and failure level, per sample.
+     - Pending with the estimator (``pfail``).
+   * - R10
+     - A max-only row passes 0, and the estimator could print 0 when its search failed.
+     - serious
+     - Failed operating points stop the estimator. No failing point within 8 sigma prints the
+       8-sigma tail as a bound. Garbled, truncated and repeated files are refused.
+     - Pending with the estimator and its tests (``pfail``). The pattern checkers count unchecked
+       bits as errors, tested in tests/run.tcl.
+   * - R11
+     - MW's length had no upper bound in the sizing loop.
+     - minor
+     - The cap of R2, with MS widened where it binds.
+     - write_level_slow.
+   * - R12
+     - The standby stretch cannot be met with the ladder on or the logic leaking.
+     - minor
+     - Ladder off while RST_N is low. Standby is measured with CLK stopped and RST_N low.
+     - standby at every corner (standby_leak, a stretch row).
+   * - R13
+     - A 30 kOhm ladder draws 49 uA at ff_hot.
+     - minor
+     - Ladder of 37 kOhm or more.
+     - standby prints the ladder current at ff_hot.
+   * - C1
+     - A high SN written over a low one loses charge when X later falls from VDD through MS's
+       gate-drain capacitance. An estimator that takes its starting charge with X already low counts
+       that charge as usable.
+     - serious
+     - Every victim is written with opposite data before its final write. The estimator will take
+       its starting charge with X at VDD and its failure charge with X discharged by the read.
+     - hold_fast, hold_ret and write_level write opposite data first. Estimator pending (``pfail``).
+   * - C2
+     - VREF has not settled at the first read after a MODE change, because the VREF capacitor shares
+       charge with the newly selected tap.
+     - serious
+     - A settling rule after a MODE change, and the column margin measured at the first permitted
+       read in each direction under mismatch.
+     - column, first permitted read after each MODE change; mode_switch.
+   * - C3
+     - A model compared with a straight-line extrapolation of the transistor hold can agree with it
+       while both miss the true hold.
+     - serious
+     - The transistor decay is simulated in segments from preset SN levels to the failure level, and
+       the times are added, without extrapolation.
+     - Pending with the model (``model``).
+   * - C4
+     - The hold of a word written in retention mode and read after a switch to fast mode was
+       undefined.
+     - serious
+     - The datasheet states that a fast-mode read is valid only within 2 us of the word's write,
+       whichever mode wrote it, and that older words must be read in retention mode.
+     - mode_switch reads retention-written words in fast mode and fast-written words in retention
+       mode.
