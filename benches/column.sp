@@ -1,10 +1,13 @@
 * Column read: 16 read columns and latches on the shared reference, both modes, mismatch
 
 .include build/spice/gc_array.spice
+* KLU solves the operating point of the whole array about five times faster.
+.option klu
 
 * TIMING
-* Access 0 runs in the starting mode (REFSEL = sel0) and reads row 0. REFSEL changes at the
-* start of access 1, and access kk reads row 1 in the other mode after kk - 1 idle accesses.
+* Access 0 runs in the starting mode (REFSEL = sel0). REFSEL changes at the start of access 1,
+* and access kk runs in the other mode after kk - 1 idle accesses. Fast reads use row 0 and
+* retention reads row 1.
 .param tick=1.25n edge=70p rsrc=500
 .param a0=5n n0=3 sel0=0 a1=10n n1=6 sel1=1
 .param kk=1 s1={a0} sk={a0+(kk-1)*a1}
@@ -81,8 +84,8 @@ Xcvref VREF VSS cparasitic c=10f
 
 * SEQUENCER OUTPUTS
 Vpre pre_s 0 PWL(0 {vdd} tick {vdd} {tick+edge} 0 {s1} 0 {s1+edge} {vdd} {sk+tick} {vdd} {sk+tick+edge} 0 {sk+a1} 0 {sk+a1+edge} {vdd})
-Ven0 en0_s 0 PWL(0 0 tick 0 {tick+edge} {vdd} {(n0+1)*tick} {vdd} {(n0+1)*tick+edge} 0)
-Ven1 en1_s 0 PWL(0 0 {sk+tick} 0 {sk+tick+edge} {vdd} {sk+(n1+1)*tick} {vdd} {sk+(n1+1)*tick+edge} 0)
+Ven0 en0_s 0 PWL(0 0 tick 0 {tick+edge} {vdd*(1-sel0)} {(n0+1)*tick} {vdd*(1-sel0)} {(n0+1)*tick+edge} 0 {sk+tick} 0 {sk+tick+edge} {vdd*(1-sel1)} {sk+(n1+1)*tick} {vdd*(1-sel1)} {sk+(n1+1)*tick+edge} 0)
+Ven1 en1_s 0 PWL(0 0 tick 0 {tick+edge} {vdd*sel0} {(n0+1)*tick} {vdd*sel0} {(n0+1)*tick+edge} 0 {sk+tick} 0 {sk+tick+edge} {vdd*sel1} {sk+(n1+1)*tick} {vdd*sel1} {sk+(n1+1)*tick+edge} 0)
 Vsae sae_s 0 PWL(0 0 {n0*tick} 0 {n0*tick+edge} {vdd} {(n0+1)*tick} {vdd} {(n0+1)*tick+edge} 0 {sk+n1*tick} 0 {sk+n1*tick+edge} {vdd} {sk+(n1+1)*tick} {vdd} {sk+(n1+1)*tick+edge} 0)
 Vrefsel refsel_s 0 PWL(0 {sel0*vdd} {s1} {sel0*vdd} {s1+edge} {sel1*vdd})
 Vref_en ref_en_s 0 {vdd}
@@ -100,6 +103,7 @@ Rref_en ref_en_s ref_en_i {rsrc}
 Xbref_en REF_EN ref_en_i VDD VSS sg13g2_buf_1
 
 * PRESET STORAGE NODES
+* X of both read rows starts at VDD, as a cell that last held a low SN leaves it.
 .ic v(xarr.xc0_0.sn)={sa0} v(xarr.xc1_0.sn)={sb0} v(xarr.xc0_0.x)={sx} v(xarr.xc1_0.x)={sx}
 .ic v(xarr.xc0_1.sn)={sa1} v(xarr.xc1_1.sn)={sb1} v(xarr.xc0_1.x)={sx} v(xarr.xc1_1.x)={sx}
 .ic v(xarr.xc0_2.sn)={sa2} v(xarr.xc1_2.sn)={sb2} v(xarr.xc0_2.x)={sx} v(xarr.xc1_2.x)={sx}
@@ -131,7 +135,8 @@ Xbref_en REF_EN ref_en_i VDD VSS sg13g2_buf_1
 .ic v(xarr.xc14_0.sn)={so0} v(xarr.xc14_1.sn)={so1} v(xarr.xc14_2.sn)={so2} v(xarr.xc14_3.sn)={so3} v(xarr.xc14_4.sn)={so4} v(xarr.xc14_5.sn)={so5} v(xarr.xc14_6.sn)={so6} v(xarr.xc14_7.sn)={so7} v(xarr.xc14_8.sn)={so8} v(xarr.xc14_9.sn)={so9} v(xarr.xc14_10.sn)={so10} v(xarr.xc14_11.sn)={so11} v(xarr.xc14_12.sn)={so12} v(xarr.xc14_13.sn)={so13} v(xarr.xc14_14.sn)={so14} v(xarr.xc14_15.sn)={so15}
 .ic v(xarr.xc15_0.sn)={so0} v(xarr.xc15_1.sn)={so1} v(xarr.xc15_2.sn)={so2} v(xarr.xc15_3.sn)={so3} v(xarr.xc15_4.sn)={so4} v(xarr.xc15_5.sn)={so5} v(xarr.xc15_6.sn)={so6} v(xarr.xc15_7.sn)={so7} v(xarr.xc15_8.sn)={so8} v(xarr.xc15_9.sn)={so9} v(xarr.xc15_10.sn)={so10} v(xarr.xc15_11.sn)={so11} v(xarr.xc15_12.sn)={so12} v(xarr.xc15_13.sn)={so13} v(xarr.xc15_14.sn)={so14} v(xarr.xc15_15.sn)={so15}
 
-.save v(SAE) v(VREF) v(RWL_N0) v(RWL_N1) v(RBL0) v(Q0) v(RBL1) v(Q1) v(RBL2) v(Q2) v(RBL3) v(Q3) v(RBL4) v(Q4) v(RBL5) v(Q5) v(RBL6) v(Q6) v(RBL7) v(Q7) v(RBL8) v(Q8) v(RBL9) v(Q9) v(RBL10) v(Q10) v(RBL11) v(Q11) v(RBL12) v(Q12) v(RBL13) v(Q13) v(RBL14) v(Q14) v(RBL15) v(Q15) v(xsa0.outa) v(xsa0.outb) v(xsa1.outa) v(xsa1.outb) v(xsa2.outa) v(xsa2.outb) v(xsa3.outa) v(xsa3.outb) v(xsa4.outa) v(xsa4.outb) v(xsa5.outa) v(xsa5.outb) v(xsa6.outa) v(xsa6.outb) v(xsa7.outa) v(xsa7.outb) v(xsa8.outa) v(xsa8.outb) v(xsa9.outa) v(xsa9.outb) v(xsa10.outa) v(xsa10.outb) v(xsa11.outa) v(xsa11.outb) v(xsa12.outa) v(xsa12.outb) v(xsa13.outa) v(xsa13.outb) v(xsa14.outa) v(xsa14.outb) v(xsa15.outa) v(xsa15.outb)
+.save v(SAE) v(VREF) v(RBL0) v(Q0) v(RBL1) v(Q1) v(RBL2) v(Q2) v(RBL3) v(Q3) v(RBL4) v(Q4) v(RBL5) v(Q5) v(RBL6) v(Q6) v(RBL7) v(Q7) v(RBL8) v(Q8) v(RBL9) v(Q9) v(RBL10) v(Q10) v(RBL11) v(Q11) v(RBL12) v(Q12) v(RBL13) v(Q13) v(RBL14) v(Q14) v(RBL15) v(Q15)
++ v(xsa0.outa) v(xsa0.outb) v(xsa1.outa) v(xsa1.outb) v(xsa2.outa) v(xsa2.outb) v(xsa3.outa) v(xsa3.outb) v(xsa4.outa) v(xsa4.outb) v(xsa5.outa) v(xsa5.outb) v(xsa6.outa) v(xsa6.outb) v(xsa7.outa) v(xsa7.outb) v(xsa8.outa) v(xsa8.outb) v(xsa9.outa) v(xsa9.outb) v(xsa10.outa) v(xsa10.outb) v(xsa11.outa) v(xsa11.outb) v(xsa12.outa) v(xsa12.outb) v(xsa13.outa) v(xsa13.outb) v(xsa14.outa) v(xsa14.outb) v(xsa15.outa) v(xsa15.outb)
 
 .control
 setplot new
@@ -139,143 +144,105 @@ set keep = $curplot
 let vd = @vdd[dc]
 let vh = vd/2
 set vhalf = "$&vh"
-let slope = 0.02
+set vsupply = "$&vd"
 let window = 0.03
 
-* search start and spacing of the storage-node spread
-let guess = vector(2)
-let guess[0] = 0.40*vd/1.2
-let guess[1] = 0.49*vd/1.2
-let pitch = 0.02
-let kfirst = vector(2)
-let kfirst[0] = 4
-let kfirst[1] = 2
+* MODES
+* Index 0 is fast mode (row 0 is read), 1 retention mode (row 1 is read).
 let length_of = vector(2)
 let length_of[0] = 5e-9
 let length_of[1] = 10e-9
 let sense_of = vector(2)
 let sense_of[0] = 3
 let sense_of[1] = 6
+let kfirst = vector(2)
+let kfirst[0] = 3
+let kfirst[1] = 2
+let guess = vector(2)
+let guess[0] = vd - 0.64
+let guess[1] = vd - 0.585
+let gain_guess = -4
 
-let lev1 = vector(2)*0
-let lev0 = vector(2)*0
-let vrefm = vector(2)*0
-let gain = vector(2)*0
-let sn = vector(16)*0
-let rblm = vector(16)*0
+* RUNS
+* 0, 1: find each read cell's failure levels from two reads, the second aimed at VREF
+* 2, 3, 4: all-ones, all-zeros and checkerboard words, read settled in one mode and then
+*          at the first access permitted after MODE changes
+* 5, 6, 7: reads of each cell at the middle of its latch's offset bracket
+let start_mode = vector(8)*0
+let start_mode[2] = 1
+let start_mode[4] = 1
+let word = vector(8)*0 - 1
+let word[2] = 1
+let word[3] = 0
+let word[4] = 2
+let njob = 8
 
-* FAILURE LEVELS
-* Row 0 holds a spread of storage-node levels, one a column; a line fitted near each
-* crossing gives the level whose RBL sits the window above or below VREF at SAE.
-let m = 0
-while m < 2
-  let am = length_of[m]
-  let nm = sense_of[m]
-  alterparam a0 = $&am
-  alterparam n0 = $&nm
-  alterparam sel0 = $&m
-  alterparam a1 = $&am
-  alterparam n1 = $&nm
-  alterparam sel1 = $&m
-  let c = 0
-  while c < 16
-    let sn[c] = guess[m] + (c - 7.5)*pitch
-    let x = sn[c]
-    alterparam sa{$&c} = $&x
-    alterparam sb{$&c} = $&vd
-    alterparam so{$&c} = 0
-    let c = c + 1
-  end
-  reset
-  tran 100p $&am
-  rusage time
-  set run = $curplot
-  meas tran ts when v(sae)=$vhalf rise=1
-  meas tran vr find v(vref) at=$&ts
-  let rb = vector(16)*0
-  let c = 0
-  while c < 16
-    meas tran rbc find v(rbl{$&c}) at=$&ts
-    let rb[c] = rbc
-    let c = c + 1
-  end
-  setplot $keep
-  let rblm = {$run}.rb
-  let vrefm[m] = {$run}.vr
-  destroy $run
-
-  let side = 0
-  while side < 2
-    let y = vrefm[m] + window*(1 - 2*side)
-    let jj = 15
-    let j = 15
-    while j >= 0
-      if rblm[j] < y
-        let jj = j
-      end
-      let j = j - 1
-    end
-    if jj < 2
-      let jj = 2
-    end
-    if jj > 14
-      let jj = 14
-    end
-    let sx = 0
-    let sy = 0
-    let sxx = 0
-    let sxy = 0
-    let j = jj - 2
-    while j < jj + 2
-      let sx = sx + sn[j]
-      let sy = sy + rblm[j]
-      let sxx = sxx + sn[j]*sn[j]
-      let sxy = sxy + sn[j]*rblm[j]
-      let j = j + 1
-    end
-    let b = (4*sxy - sx*sy)/(4*sxx - sx*sx)
-    let a = (sy - b*sx)/4
-    if side = 0
-      let lev1[m] = (y - a)/b
-      let gain[m] = b
-    else
-      let lev0[m] = (y - a)/b
-    end
-    let side = side + 1
-  end
-  let m = m + 1
-end
-
-* READS
-* Each run starts settled in one mode, reads once, changes MODE and reads every access
-* in the other mode; the read kept is the first one permitted after the change.
-let word = vector(4)
-let word[0] = 1
-let word[1] = 0
-let word[2] = 2
-let word[3] = 2
-let first = vector(4)
-let first[0] = 1
-let first[1] = 0
-let first[2] = 0
-let first[3] = 1
-let nread = 8
-let diff = vector(128)*0
-let dat = vector(128)*0
-let qv = vector(128)*0
-let kick = vector(128)*0
-let rbl_at = vector(128)*0
-let vref_at = vector(8)*0
-let mode_of = vector(8)*0
-let decide = 0
+let res_rbl = vector(256)*0
+let res_q = vector(256)*0
+let res_kick = vector(256)*0
+let res_vref = vector(16)*0
+let res_mode = vector(16)*0
+let res_bit = vector(256)*0
+let res_sn = vector(256)*0
+let lev1 = vector(32)*0
+let lev0 = vector(32)*0
+let slope = vector(32)*0
+let sn_now = vector(32)*0
+let so_now = vector(16)*0
 let bit = vector(16)*0
-let sn_last = vector(16)*0
-let diff_last = vector(16)*0
+let lo = vector(32)*0 - 0.08
+let hi = vector(32)*0 + 0.08
+let decide = 0
+let last_sn = vector(32)*0
+let last_diff = vector(32)*0
 
-let s = 0
-while s < 4
-  let m0 = first[s]
+let job = 0
+while job < njob
+  let m0 = start_mode[job]
   let m1 = 1 - m0
+
+  * storage levels of this run, in the order fast row, retention row
+  let c = 0
+  while c < 16
+    let bit[c] = word[job]
+    if word[job] = 2
+      let bit[c] = 1 - (c - 2*floor(c/2))
+    end
+    let so_now[c] = 0
+    if word[job] = 1
+      let so_now[c] = vd - 0.2
+    end
+    if word[job] = 2
+      let so_now[c] = bit[c]*(vd - 0.2)
+    end
+    let m = 0
+    while m < 2
+      let k = 16*m + c
+      if job = 0
+        let sn_now[k] = guess[m]
+      end
+      if job = 1
+        let step = (res_vref[m] - res_rbl[k])/gain_guess
+        if step > 0.15
+          let step = 0.15
+        end
+        if step < -0.15
+          let step = -0.15
+        end
+        let sn_now[k] = guess[m] + step
+      end
+      if word[job] >= 0
+        let sn_now[k] = bit[c]*lev1[k] + (1 - bit[c])*lev0[k]
+      end
+      if job >= 5
+        let want = (lo[k] + hi[k])/2
+        let sn_now[k] = last_sn[k] + (want - last_diff[k])/slope[k]
+      end
+      let m = m + 1
+    end
+    let c = c + 1
+  end
+
   let am = length_of[m0]
   let nm = sense_of[m0]
   alterparam a0 = $&am
@@ -287,249 +254,238 @@ while s < 4
   alterparam n1 = $&nm
   alterparam sel1 = $&m1
   let kk = kfirst[m1]
+  alterparam kk = $&kk
   let stop = length_of[m0] + kk*length_of[m1]
   let c = 0
   while c < 16
-    let bit[c] = word[s]
-    if word[s] = 2
-      let bit[c] = 1 - (c - 2*floor(c/2))
-    end
-    let xa = bit[c]*lev1[m0] + (1 - bit[c])*lev0[m0]
-    let xb = bit[c]*lev1[m1] + (1 - bit[c])*lev0[m1]
-    let xo = bit[c]*(vd - 0.2)
+    let xa = sn_now[c]
+    let xb = sn_now[16 + c]
+    let xo = so_now[c]
     alterparam sa{$&c} = $&xa
     alterparam sb{$&c} = $&xb
     alterparam so{$&c} = $&xo
     let c = c + 1
   end
-  alterparam kk = $&kk
-  set nlast = "$&kk"
   reset
-  tran 100p $&stop
-  rusage time
+  tran 0.5n $&stop
   set run = $curplot
 
   let rb = vector(32)*0
   let rq = vector(32)*0
   let rk = vector(32)*0
   let rv = vector(2)*0
-  let td = 0
+  let tslow = 0
   let p = 0
   while p < 2
     let nrise = 1 + p
     meas tran ts when v(sae)=$vhalf rise=$&nrise
     let tb = ts - 0.25e-9
-    let ta = ts + 0.25e-9
     let tq = ts + 1.0e-9
     meas tran vr find v(vref) at=$&ts
-    meas tran vrb find v(vref) at=$&tb
-    meas tran vra find v(vref) at=$&ta
     let rv[p] = vr
     let c = 0
     while c < 16
       let i = 16*p + c
       meas tran rbc find v(rbl{$&c}) at=$&ts
       meas tran rbb find v(rbl{$&c}) at=$&tb
-      meas tran rba find v(rbl{$&c}) at=$&ta
       meas tran qc find v(q{$&c}) at=$&tq
       let outsum = v(xsa{$&c}.outa) + v(xsa{$&c}.outb)
       meas tran tdec when outsum=$vhalf rise=1 from=$&ts
+      meas tran rba find v(rbl{$&c}) at=$&tdec
+      meas tran vra find v(vref) at=$&tdec
       let rb[i] = rbc
-      let rq[i] = qc
-      let rk[i] = (rba - 2*rbc + rbb) - (vra - 2*vr + vrb)
-      if tdec - ts > td
-        let td = tdec - ts
+      let rq[i] = qc/$vsupply
+      let rk[i] = (rba - rbc - (rbc - rbb)*(tdec - ts)/0.25e-9) - (vra - vr)
+      if tdec - ts > tslow
+        let tslow = tdec - ts
       end
       let c = c + 1
     end
     let p = p + 1
   end
   setplot $keep
-  if {$run}.td > decide
-    let decide = {$run}.td
-  end
+
+  * file the two reads by mode
   let p = 0
   while p < 2
-    let r = 2*s + p
-    let mode_of[r] = m0*(1 - p) + m1*p
-    let vref_at[r] = {$run}.rv[p]
+    let m = m0*(1 - p) + m1*p
+    let res_vref[2*job + m] = {$run}.rv[p]
+    let res_mode[2*job + m] = m
     let c = 0
     while c < 16
-      let i = 16*r + c
+      let i = 32*job + 16*m + c
       let k = 16*p + c
-      let dat[i] = bit[c]
-      let diff[i] = {$run}.rb[k] - vref_at[r]
-      let rbl_at[i] = {$run}.rb[k]
-      let qv[i] = {$run}.rq[k]/vd
-      let kick[i] = {$run}.rk[k]
+      let res_rbl[i] = {$run}.rb[k]
+      let res_q[i] = {$run}.rq[k]
+      let res_kick[i] = {$run}.rk[k]
+      let res_bit[i] = bit[c]
+      let res_sn[i] = sn_now[16*m + c]
       let c = c + 1
     end
     let p = p + 1
   end
-  setplot $keep
-  destroy $run
-  let s = s + 1
-end
-
-* LATCH OFFSET
-* Bisection on each column's own RBL at SAE in fast mode, row 0, from the bracket that
-* the fast reads above leave; the fitted fast gain maps a wanted RBL to a storage level.
-let lo = vector(16)*0 - 0.08
-let hi = vector(16)*0 + 0.08
-let r = 0
-while r < nread
-  if mode_of[r] = 0
-    let c = 0
-    while c < 16
-      let i = 16*r + c
-      if qv[i] > 0.5
-        if diff[i] < hi[c]
-          let hi[c] = diff[i]
-        end
-      else
-        if diff[i] > lo[c]
-          let lo[c] = diff[i]
-        end
-      end
-      let c = c + 1
+  if word[job] >= 0
+    let slowest = {$run}.tslow
+    if slowest > decide
+      let decide = slowest
     end
   end
-  let r = r + 1
-end
-let c = 0
-while c < 16
-  let sn_last[c] = lev0[0]
-  let diff_last[c] = diff[32 + c]
-  let c = c + 1
-end
-alterparam a0 = 5e-9
-alterparam n0 = 3
-alterparam sel0 = 0
-alterparam a1 = 5e-9
-alterparam n1 = 3
-alterparam sel1 = 0
-let step = 0
-while step < 4
-  let c = 0
-  while c < 16
-    let want = (lo[c] + hi[c])/2
-    let x = sn_last[c] + (want - diff_last[c])/gain[0]
-    let sn_last[c] = x
-    alterparam sa{$&c} = $&x
-    alterparam so{$&c} = 0
-    let c = c + 1
+  destroy $run
+
+  * failure levels of each read cell, on the line through its two calibration reads
+  if job = 1
+    let k = 0
+    while k < 32
+      let m = floor(k/16)
+      let ds = res_sn[32 + k] - res_sn[k]
+      let slope[k] = gain_guess
+      if abs(ds) > 0.002
+        let slope[k] = (res_rbl[32 + k] - res_rbl[k])/ds
+      end
+      if slope[k] > -0.5
+        let slope[k] = gain_guess
+      end
+      let lev1[k] = res_sn[32 + k] + (res_vref[2 + m] + window - res_rbl[32 + k])/slope[k]
+      let lev0[k] = res_sn[32 + k] + (res_vref[2 + m] - window - res_rbl[32 + k])/slope[k]
+      let k = k + 1
+    end
   end
-  reset
-  tran 100p 5n
-  rusage time
-  set run = $curplot
-  meas tran ts when v(sae)=$vhalf rise=1
-  let tq = ts + 1.0e-9
-  meas tran vr find v(vref) at=$&ts
-  let rb = vector(16)*0
-  let rq = vector(16)*0
-  let c = 0
-  while c < 16
-    meas tran rbc find v(rbl{$&c}) at=$&ts
-    meas tran qc find v(q{$&c}) at=$&tq
-    let rb[c] = rbc - vr
-    let rq[c] = qc/vd
-    let c = c + 1
-  end
-  setplot $keep
-  let c = 0
-  while c < 16
-    let dd = {$run}.rb[c]
-    let diff_last[c] = dd
-    if {$run}.rq[c] > 0.5
-      if dd < hi[c]
-        let hi[c] = dd
+
+  * offset brackets, in RBL - VREF at SAE, from every read so far
+  let k = 0
+  while k < 32
+    let m = floor(k/16)
+    let i = 32*job + k
+    let dd = res_rbl[i] - res_vref[2*job + m]
+    let last_sn[k] = res_sn[i]
+    let last_diff[k] = dd
+    if res_q[i] > 0.5
+      if dd < hi[k]
+        let hi[k] = dd
       end
     else
-      if dd > lo[c]
-        let lo[c] = dd
+      if dd > lo[k]
+        let lo[k] = dd
       end
     end
-    let c = c + 1
+    let k = k + 1
   end
-  destroy $run
-  let step = step + 1
+  let job = job + 1
 end
 let offset = (lo + hi)/2
 
 * FIGURES
 let worst = 1
-let worst_read = 0
+let worst_at = 0
 let errors = 0
 let kmax = 0
-let r = 0
-while r < nread
-  let c = 0
-  while c < 16
-    let i = 16*r + c
-    let mg = (2*dat[i] - 1)*(diff[i] - offset[c])
+let job = 2
+while job < 5
+  let k = 0
+  while k < 32
+    let m = floor(k/16)
+    let i = 32*job + k
+    let dd = res_rbl[i] - res_vref[2*job + m]
+    let mg = (2*res_bit[i] - 1)*(dd - offset[k])
     if mg < worst
       let worst = mg
-      let worst_read = r
+      let worst_at = i
     end
-    if qv[i] > 0.5
-      if dat[i] < 0.5
+    if res_q[i] > 0.5
+      if res_bit[i] < 0.5
         let errors = errors + 1
       end
     else
-      if dat[i] > 0.5
+      if res_bit[i] > 0.5
         let errors = errors + 1
       end
     end
-    if word[floor(r/2)] < 2
-      if abs(kick[i]) > kmax
-        let kmax = abs(kick[i])
+    if word[job] < 2
+      if abs(res_kick[i]) > kmax
+        let kmax = abs(res_kick[i])
+      end
+    end
+    let k = k + 1
+  end
+  let job = job + 1
+end
+let wm = floor((worst_at - 32*floor(worst_at/32))/16)
+let wj = floor(worst_at/32)
+let rbl1 = 2
+let rbl0 = -1
+let job = 2
+while job < 5
+  let c = 0
+  while c < 16
+    let i = 32*job + 16*wm + c
+    if res_bit[i] > 0.5
+      if res_rbl[i] < rbl1
+        let rbl1 = res_rbl[i]
+      end
+    else
+      if res_rbl[i] > rbl0
+        let rbl0 = res_rbl[i]
       end
     end
     let c = c + 1
   end
-  let r = r + 1
-end
-let wm = mode_of[worst_read]
-let rbl1 = 2
-let rbl0 = -1
-let r = 0
-while r < nread
-  if mode_of[r] = wm
-    let c = 0
-    while c < 16
-      let i = 16*r + c
-      if dat[i] > 0.5
-        if rbl_at[i] < rbl1
-          let rbl1 = rbl_at[i]
-        end
-      else
-        if rbl_at[i] > rbl0
-          let rbl0 = rbl_at[i]
-        end
-      end
-      let c = c + 1
-    end
-  end
-  let r = r + 1
+  let job = job + 1
 end
 let margin_mv = 1000*worst
 let kick_diff_mv = 1000*kmax
 let rbl1_mv = 1000*rbl1
 let rbl0_mv = 1000*rbl0
-let vref_mv = 1000*vref_at[worst_read]
+let vref_mv = 1000*res_vref[2*wj + wm]
 let worst_mode = wm
-let offset_rms_mv = 1000*sqrt(mean(offset*offset))
-let offset_max_mv = 1000*max(abs(offset))
 let decide_ns = 1e9*decide
-let vref_fast_mv = 1000*vrefm[0]
-let vref_ret_mv = 1000*vrefm[1]
-let sn1_fast_mv = 1000*lev1[0]
-let sn0_fast_mv = 1000*lev0[0]
-let sn1_ret_mv = 1000*lev1[1]
-let sn0_ret_mv = 1000*lev0[1]
+let offset_fast = offset[0,15]
+let offset_ret = offset[16,31]
+let offset_fast_mv = 1000*mean(offset_fast)
+let offset_ret_mv = 1000*mean(offset_ret)
+let offset_rms_mv = 1000*sqrt((mean((offset_fast - mean(offset_fast))^2) + mean((offset_ret - mean(offset_ret))^2))/2)
+let bracket_mv = 1000*vecmax(hi - lo)
+let vref_fast_mv = 1000*res_vref[2]
+let vref_ret_mv = 1000*res_vref[3]
+let lev1_fast = lev1[0,15]
+let lev0_fast = lev0[0,15]
+let lev1_ret = lev1[16,31]
+let lev0_ret = lev0[16,31]
+let sn1_fast_mv = 1000*mean(lev1_fast)
+let sn0_fast_mv = 1000*mean(lev0_fast)
+let sn1_ret_mv = 1000*mean(lev1_ret)
+let sn0_ret_mv = 1000*mean(lev0_ret)
+let job = 2
+while job < 5
+  let m = 0
+  while m < 2
+    let j = 2*job + m
+    let lo1 = 1
+    let hi0 = -1
+    let c = 0
+    while c < 16
+      let i = 32*job + 16*m + c
+      let dd = res_rbl[i] - res_vref[j]
+      if res_bit[i] > 0.5
+        if dd < lo1
+          let lo1 = dd
+        end
+      else
+        if dd > hi0
+          let hi0 = dd
+        end
+      end
+      let c = c + 1
+    end
+    let vr = res_vref[j]
+    echo run $&job mode $&m vref $&vr ones_lowest $&lo1 zeros_highest $&hi0
+    let m = m + 1
+  end
+  let job = job + 1
+end
+echo offset fast $&offset_fast
+echo offset retention $&offset_ret
 print margin_mv errors kick_diff_mv rbl1_mv rbl0_mv vref_mv worst_mode
-print offset_rms_mv offset_max_mv decide_ns
+print offset_fast_mv offset_ret_mv offset_rms_mv bracket_mv decide_ns
 print vref_fast_mv vref_ret_mv sn1_fast_mv sn0_fast_mv sn1_ret_mv sn0_ret_mv
 .endc
 .end

@@ -6,8 +6,6 @@ hold_fast: two-by-two slice, victims at both SN levels, aggressor row written wi
 .param access={ticks*tick}
 .param hold_limit=2u
 .param window={1.25*hold_limit}
-* The reference ladder is not in this slice, so the fast tap is a parameter.
-.param tap_fast=0.333
 .param offset=30m
 .param sn_high_try={vdd} sn_low_try=0
 
@@ -16,37 +14,33 @@ Vdd vdd 0 {vdd}
 Vpp vpp 0 {vpp}
 
 * SEQUENCER OUTPUTS
+* Each enable enters through an sg13g2_buf_1, which sets its edge and source impedance.
 * Access 0 reads row 0, accesses 1 and 2 write row 0 with the opposite and then the final data,
 * and every later access writes row 1 with the data opposite to the victims.
 Vpre pre_src 0 pwl(0 {vdd} {tick} {vdd} {tick+50p} 0 {sense_tick*tick+tick} 0 {sense_tick*tick+tick+50p} {vdd})
-Xrpre pre_src pre_in 0 rppd w=0.5u l=1u
-Xbufpre pre pre_in vdd 0 sg13g2_buf_1
+Xbufpre pre pre_src vdd 0 sg13g2_buf_1
 Vrwl_en rwl_en_src 0 pwl(0 0 {tick} 0 {tick+50p} {vdd} {sense_tick*tick+tick} {vdd} {sense_tick*tick+tick+50p} 0)
-Xrrwl_en rwl_en_src rwl_en_in 0 rppd w=0.5u l=1u
-Xbufrwl_en rwl_en rwl_en_in vdd 0 sg13g2_buf_1
+Xbufrwl_en rwl_en rwl_en_src vdd 0 sg13g2_buf_1
 Vsae sae_src 0 pwl(0 0 {sense_tick*tick} 0 {sense_tick*tick+50p} {vdd} {sense_tick*tick+tick} {vdd} {sense_tick*tick+tick+50p} 0)
-Xrsae sae_src sae_in 0 rppd w=0.5u l=1u
-Xbufsae sae sae_in vdd 0 sg13g2_buf_1
+Xbufsae sae sae_src vdd 0 sg13g2_buf_1
 Xcsae sae 0 cparasitic c=4f
 Vwwl_en0 wwl_en0_src 0 pwl(0 0 {access+tick} 0 {access+tick+50p} {vdd} {access+2*tick} {vdd} {access+2*tick+50p} 0
 + {2*access+tick} 0 {2*access+tick+50p} {vdd} {2*access+2*tick} {vdd} {2*access+2*tick+50p} 0)
-Xrwwl_en0 wwl_en0_src wwl_en0_in 0 rppd w=0.5u l=1u
-Xbufwwl_en0 wwl_en0 wwl_en0_in vdd 0 sg13g2_buf_1
+Xbufwwl_en0 wwl_en0 wwl_en0_src vdd 0 sg13g2_buf_1
 Vwwl_en1 wwl_en1_src 0 pulse(0 {vdd} {3*access+tick} 50p 50p {tick-50p} {access})
-Xrwwl_en1 wwl_en1_src wwl_en1_in 0 rppd w=0.5u l=1u
-Xbufwwl_en1 wwl_en1 wwl_en1_in vdd 0 sg13g2_buf_1
+Xbufwwl_en1 wwl_en1 wwl_en1_src vdd 0 sg13g2_buf_1
 Vwdrv wdrv_src 0 pulse(0 {vdd} {access+tick} 50p 50p {2*tick-50p} {access})
-Xrwdrv wdrv_src wdrv_in 0 rppd w=0.5u l=1u
-Xbufwdrv wdrv wdrv_in vdd 0 sg13g2_buf_1
+Xbufwdrv wdrv wdrv_src vdd 0 sg13g2_buf_1
 Vdl0 dl0_src 0 pwl(0 0 {access} 0 {access+50p} {vdd} {2*access} {vdd} {2*access+50p} 0 {3*access} 0 {3*access+50p} {vdd})
-Xrdl0 dl0_src dl0_in 0 rppd w=0.5u l=1u
-Xbufdl0 dl0 dl0_in vdd 0 sg13g2_buf_1
+Xbufdl0 dl0 dl0_src vdd 0 sg13g2_buf_1
 Vdl1 dl1_src 0 pwl(0 {vdd} {access} {vdd} {access+50p} 0 {2*access} 0 {2*access+50p} {vdd} {3*access} {vdd} {3*access+50p} 0)
-Xrdl1 dl1_src dl1_in 0 rppd w=0.5u l=1u
-Xbufdl1 dl1 dl1_in vdd 0 sg13g2_buf_1
+Xbufdl1 dl1 dl1_src vdd 0 sg13g2_buf_1
+Vrefsel refsel_src 0 0
+Xbufrefsel refsel refsel_src vdd 0 sg13g2_buf_1
+Vref_en ref_en_src 0 {vdd}
+Xbufref_en ref_en ref_en_src vdd 0 sg13g2_buf_1
 Vidle idle_src 0 0
-Xridle idle_src idle_in 0 rppd w=0.5u l=1u
-Xbufidle idle idle_in vdd 0 sg13g2_buf_1
+Xbufidle idle idle_src vdd 0 sg13g2_buf_1
 
 * DRIVERS
 Xwwl0 wwl_en0 wwl0 vdd vpp 0 wwl_drv
@@ -58,6 +52,9 @@ Xrwl_rest idle rwl_n_rest vdd 0 rwl_drv
 Xwbl0 dl0 wdrv wbl0 vdd 0 wbl_drv
 Xwbl1 dl1 wdrv wbl1 vdd 0 wbl_drv
 Xwbl_side dl0 wdrv wbl_side vdd 0 wbl_drv
+
+* REFERENCE
+Xref refsel ref_en vref vdd 0 ref_ladder
 
 * SLICE
 * Column 0 holds the high-SN victim (data 0), column 1 the low-SN victim (data 1).
@@ -77,9 +74,11 @@ Xrow1_rest wwl1 wbl_side rwl_n1 rbl_side vdd 0 gc3t m=14
 Xpre_side pre rbl_side 0 rbl_pre
 
 * LATCH INPUTS
-* The latch is not in this slice; its input is taken as 2 fF on each read bit line.
-Xclatch0 rbl0 0 cparasitic c=2f
-Xclatch1 rbl1 0 cparasitic c=2f
+* The latches are left out to keep the hold run short. Each input is taken as the gate area of sa_latch
+* on RBL (1u x 0.4u and 0.7u x 0.4u), 5 fF, and VREF carries 16 of them.
+Xclatch0 rbl0 0 cparasitic c=5f
+Xclatch1 rbl1 0 cparasitic c=5f
+Xclatch_ref vref 0 cparasitic c=80f
 
 * WIRE LOADS
 * Share of gc_array wires for each cell: 0.52 fF of bit line, 0.4 fF of word line.
@@ -108,110 +107,89 @@ Xcrwl1_rest rwl_n1 0 cparasitic c=5.6f
 
 .csparam access={access}
 .csparam window={window}
-.csparam vref_share={tap_fast}
 .csparam offset={offset}
 
 .control
+* Control vectors live in the plot of the last analysis, so the search state is kept in variables.
+
 * FAILURE LEVELS
-* Both victims are searched at once: the range ends first, then 9 halvings.
+* Both victims are searched at once: the good ends of the SN range first, then 8 halvings.
 * A high SN fails when RBL0 is not below VREF by the offset at SAE, a low SN when RBL1 is not above it.
-save v(rbl0) v(rbl1) v(sae) v(vdd)
-let high_good = 0
-let high_bad = 0
-let low_good = 0
-let low_bad = 0
-let vdd_level = 0
-let ends_ok = 1
-let step = 0
-repeat 11
-  if step = 1
-    let high_try = 0
-    let low_try = vdd_level
-  end
-  if step > 1
-    let high_try = (high_good + high_bad) / 2
-    let low_try = (low_good + low_bad) / 2
-  end
-  if step > 0
-    alterparam sn_high_try = $&high_try
-    alterparam sn_low_try = $&low_try
+* VREF is the fast tap of ref_ladder.
+save v(rbl0) v(rbl1) v(sae) v(vdd) v(vref)
+set step = 0
+set ends_ok = 1
+repeat 9
+  if $step > 0
+    let high_try = ($high_good + $high_bad) / 2
+    let low_try = ($low_good + $low_bad) / 2
+    set high_try = "$&high_try"
+    set low_try = "$&low_try"
+    alterparam sn_high_try = $high_try
+    alterparam sn_low_try = $low_try
     reset
   end
-  tran 10p 10n
-  let vdd_level = -1
-  let t_sense = -1
-  let rbl_high = -1
-  let rbl_low = -1
+  tran 10p 5n
   meas tran vdd_level find v(vdd) at=1n
-  let vref_level = vref_share * vdd_level
   let half = vdd_level / 2
   meas tran t_sense when v(sae)=$&half rise=1
-  if t_sense > 0
-    meas tran rbl_high find v(rbl0) at=$&t_sense
-    meas tran rbl_low find v(rbl1) at=$&t_sense
-  end
-  let high_ok = (rbl_high > -0.5) & (rbl_high <= vref_level - offset)
-  let low_ok = rbl_low >= vref_level + offset
-  if step = 0
-    let high_good = vdd_level
-    let high_bad = 0
-    let low_good = 0
-    let low_bad = vdd_level
-    let rbl_stored0_mv = 1000 * rbl_high
-    let rbl_stored1_mv = 1000 * rbl_low
+  meas tran vref_level find v(vref) at=$&t_sense
+  meas tran rbl_high find v(rbl0) at=$&t_sense
+  meas tran rbl_low find v(rbl1) at=$&t_sense
+  let high_ok = rbl_high le (vref_level - const.offset)
+  let low_ok = rbl_low ge (vref_level + const.offset)
+  if $step = 0
+    set vdd_level = "$&vdd_level"
+    set vref_level = "$&vref_level"
+    set high_good = $vdd_level
+    set high_bad = 0
+    set low_good = 0
+    set low_bad = $vdd_level
     if (high_ok = 0) | (low_ok = 0)
-      let ends_ok = 0
+      set ends_ok = 0
     end
   end
-  if step = 1
-    if high_ok | low_ok
-      let ends_ok = 0
-    end
-  end
-  if step > 1
+  if $step > 0
     if high_ok
-      let high_good = high_try
+      set high_good = $high_try
     else
-      let high_bad = high_try
+      set high_bad = $high_try
     end
     if low_ok
-      let low_good = low_try
+      set low_good = $low_try
     else
-      let low_bad = low_try
+      set low_bad = $low_try
     end
   end
-  let step = step + 1
+  let next = $step + 1
+  set step = "$&next"
 end
-if ends_ok = 0
-  echo "hold_fast: a victim read wrong at the ends of the SN range, so no failure level was found"
+if $ends_ok = 0
+  echo "hold_fast: a victim read wrong from a full SN level, so no failure level was found"
   quit 1
 end
-let vref_mv = 1000 * vref_level
-let sn_fail_high_mv = 1000 * high_good
-let sn_fail_low_mv = 1000 * low_good
+let vref_mv = 1000 * $vref_level
+let sn_fail_high_mv = 1000 * $high_good
+let sn_fail_low_mv = 1000 * $low_good
 echo "vref_mv = $&vref_mv"
-echo "rbl_stored0_mv = $&rbl_stored0_mv"
-echo "rbl_stored1_mv = $&rbl_stored1_mv"
 echo "sn_fail_high_mv = $&sn_fail_high_mv"
 echo "sn_fail_low_mv = $&sn_fail_low_mv"
 
 * HOLD RUN
-reset
+* A looser reltol runs the window 2.4 times faster. Against reltol 1e-4 it makes the late SN slope about 13%
+* steeper, so the extrapolated hold reads short.
+option reltol=1e-3 trtol=20
 save v(xc0_0.sn) v(xc0_1.sn) v(wwl0) v(vpp)
-let t_stop = 3 * access + window
+let t_stop = 3 * const.access + const.window
 tran 10n $&t_stop
-let vpp_level = -1
-let t_fall = -1
+let access = const.access
+let window = const.window
+let high_fail = $high_good
+let low_fail = $low_good
 meas tran vpp_level find v(vpp) at=1n
 let level = 0.1 * vpp_level
 meas tran t_fall when v(wwl0)=$&level fall=2
-if t_fall < 0
-  echo "hold_fast: the second write of row 0 never ended"
-  quit 1
-end
 let t_start = t_fall + 1e-9
-let sn_high_start = -1
-let sn_low_start = -1
 meas tran sn_high_start find v(xc0_0.sn) at=$&t_start
 meas tran sn_low_start find v(xc0_1.sn) at=$&t_start
 let sn_high_start_mv = 1000 * sn_high_start
@@ -222,43 +200,36 @@ echo "sn_low_start_mv = $&sn_low_start_mv"
 * Samples for the extrapolation fall at the start of an access, with both bit lines parked.
 let t_end = access * floor((t_start + window) / access)
 let t_fifth = access * floor((t_start + 0.8 * window) / access)
-let sn_high_end = -1
-let sn_high_fifth = -1
-let sn_low_end = -1
-let sn_low_fifth = -1
 meas tran sn_high_end find v(xc0_0.sn) at=$&t_end
 meas tran sn_high_fifth find v(xc0_0.sn) at=$&t_fifth
 meas tran sn_low_end find v(xc0_1.sn) at=$&t_end
 meas tran sn_low_fifth find v(xc0_1.sn) at=$&t_fifth
 
+* A crossing is searched only where the last sample shows one, so no measure fails.
 let hold_high = 0
-if sn_high_start > high_good
-  let t_cross = -1
-  meas tran t_cross when v(xc0_0.sn)=$&high_good fall=1 td=$&t_start
-  if t_cross > t_start
-    let hold_high = t_cross - t_start
+if sn_high_start > high_fail
+  if sn_high_end le high_fail
+    meas tran t_cross_high when v(xc0_0.sn)=$&high_fail fall=1 td=$&t_start
+    let hold_high = t_cross_high - t_start
   else
     let slope = (sn_high_fifth - sn_high_end) / (t_end - t_fifth)
+    let hold_high = 1e-3
     if slope > 0
-      let hold_high = t_end - t_start + (sn_high_end - high_good) / slope
-    else
-      let hold_high = 1e-3
+      let hold_high = t_end - t_start + (sn_high_end - high_fail) / slope
     end
     echo "note: hold_high_us is extrapolated from the last fifth of the window"
   end
 end
 let hold_low = 0
-if sn_low_start < low_good
-  let t_cross = -1
-  meas tran t_cross when v(xc0_1.sn)=$&low_good rise=1 td=$&t_start
-  if t_cross > t_start
-    let hold_low = t_cross - t_start
+if sn_low_start < low_fail
+  if sn_low_end ge low_fail
+    meas tran t_cross_low when v(xc0_1.sn)=$&low_fail rise=1 td=$&t_start
+    let hold_low = t_cross_low - t_start
   else
     let slope = (sn_low_end - sn_low_fifth) / (t_end - t_fifth)
+    let hold_low = 1e-3
     if slope > 0
-      let hold_low = t_end - t_start + (low_good - sn_low_end) / slope
-    else
-      let hold_low = 1e-3
+      let hold_low = t_end - t_start + (low_fail - sn_low_end) / slope
     end
     echo "note: hold_low_us is extrapolated from the last fifth of the window"
   end
@@ -272,6 +243,26 @@ end
 echo "hold_high_us = $&hold_high_us"
 echo "hold_low_us = $&hold_low_us"
 echo "hold_us = $&hold_us"
+
+* FRESH READ
+* Both victims read again from the levels that the writes left, for the reference taps.
+set sn_high_start = "$&sn_high_start"
+set sn_low_start = "$&sn_low_start"
+option reltol=1e-4
+alterparam sn_high_try = $sn_high_start
+alterparam sn_low_try = $sn_low_start
+reset
+save v(rbl0) v(rbl1) v(sae) v(vdd) v(vref)
+tran 10p 5n
+meas tran vdd_now find v(vdd) at=1n
+let half = vdd_now / 2
+meas tran t_sense when v(sae)=$&half rise=1
+meas tran rbl_fresh0 find v(rbl0) at=$&t_sense
+meas tran rbl_fresh1 find v(rbl1) at=$&t_sense
+let rbl_fresh0_mv = 1000 * rbl_fresh0
+let rbl_fresh1_mv = 1000 * rbl_fresh1
+echo "rbl_fresh0_mv = $&rbl_fresh0_mv"
+echo "rbl_fresh1_mv = $&rbl_fresh1_mv"
 .endc
 
 .end

@@ -5,9 +5,10 @@ set rows 16
 set cols 16
 
 # WIRE ESTIMATES
-# Cell pitch taken as 2.0 um across and 2.6 um down; Metal wires at 0.2 fF/um.
-set pitch_x 2.0
-set pitch_y 2.6
+# Cell pitch taken as 2.6 um across and 3.4 um down (MS at 3 um with two fingers, MW at
+# 0.8 um), with Metal wires at 0.2 fF/um.
+set pitch_x 2.6
+set pitch_y 3.4
 set farad_per_um 0.2e-15
 set wire_wl [expr {$cols * $pitch_x * $farad_per_um}]
 set wire_bl [expr {$rows * $pitch_y * $farad_per_um}]

@@ -77,6 +77,15 @@ module drive (
         end
     endtask
 
+    // Reads whose data is not checked, while VREF settles on the newly selected tap
+    task settle(input mode_bit, input integer count);
+        integer index;
+        for (index = 0; index < count; index = index + 1) begin
+            access(mode_bit, 0, 0, 0);
+            pending = 0;
+        end
+    endtask
+
     task finish;
         begin
             access(FAST, 1, 0, memory[0]);   // a last write: its t0 checks the final read

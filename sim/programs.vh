@@ -21,9 +21,13 @@
     bits_planned = bits_planned + 32;
 `elsif PROGRAM_mode_switch
     // Retention-written words read in fast mode, then fast-written words read in retention mode.
+    // A read is valid from the third access after a change into fast mode and from the second
+    // after a change into retention mode.
     write_rows(RETENTION, 0);
+    settle(FAST, 2);
     read_rows(FAST);
     write_rows(FAST, 1);
+    settle(RETENTION, 1);
     read_rows(RETENTION);
 `elsif PROGRAM_standby
     // RST_N falls after the closing access; the testbench then stops the clock.

@@ -16,30 +16,30 @@ C {lab_pin.sym} 40 -60 0 0 {name=l5 lab=REF_EN}
 C {lab_pin.sym} 80 -60 0 0 {name=l6 lab=VSS}
 C {lab_pin.sym} 80 -90 0 0 {name=l7 lab=EN_N}
 C {lab_pin.sym} 80 -30 0 0 {name=l8 lab=VSS}
-T {ladder switch: about 1% of the string} 260 -170 0 0 0.2 0.2 {}
+T {switch: off while REF_EN is low; under 1% of the string} 260 -170 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 320 -60 0 0 {name=MSW l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 300 -60 0 0 {name=l9 lab=EN_N}
 C {lab_pin.sym} 340 -60 0 0 {name=l10 lab=VDD}
 C {lab_pin.sym} 340 -90 0 0 {name=l11 lab=VDD}
 C {lab_pin.sym} 340 -30 0 0 {name=l12 lab=TOP}
-T {top of the string, 37 kOhm or more in all} 520 -170 0 0 0.2 0.2 {}
+T {string of 42 kOhm: 35 uA at ff_hot with bcs rppd} 520 -170 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 580 -60 0 0 {name=RT w=1u l=36u model=rppd body=VSS spiceprefix=X b=2 m=1}
 C {lab_pin.sym} 580 -90 0 0 {name=l13 lab=TOP}
 C {lab_pin.sym} 580 -30 0 0 {name=l14 lab=TAPR}
-T {retention tap at VDD/3} -260 -430 0 0 0.2 0.2 {}
+T {retention tap near 0.32 VDD} -260 -430 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -200 -320 0 0 {name=RM w=1u l=13.3u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -200 -350 0 0 {name=l15 lab=TAPR}
 C {lab_pin.sym} -200 -290 0 0 {name=l16 lab=TAPF}
-T {fast tap at VDD/4} 0 -430 0 0 0.2 0.2 {}
+T {fast tap near 0.24 VDD} 0 -430 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 60 -320 0 0 {name=RB w=1u l=40.3u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 60 -350 0 0 {name=l17 lab=TAPF}
 C {lab_pin.sym} 60 -290 0 0 {name=l18 lab=VSS}
-T {0.5 pF: holds the fast tap while it is not selected} 260 -430 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 320 -320 0 0 {name=CF model=cap_cmim w=18.3u l=18.3u m=1 spiceprefix=X}
+T {0.1 pF: small, so VREF settles within two accesses of a MODE change} 260 -430 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 320 -320 0 0 {name=CF model=cap_cmim w=8.2u l=8.2u m=1 spiceprefix=X}
 C {lab_pin.sym} 320 -350 0 0 {name=l19 lab=TAPF}
 C {lab_pin.sym} 320 -290 0 0 {name=l20 lab=VSS}
-T {0.5 pF: holds the retention tap} 520 -430 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 580 -320 0 0 {name=CR model=cap_cmim w=18.3u l=18.3u m=1 spiceprefix=X}
+T {0.1 pF: as CF} 520 -430 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 580 -320 0 0 {name=CR model=cap_cmim w=8.2u l=8.2u m=1 spiceprefix=X}
 C {lab_pin.sym} 580 -350 0 0 {name=l21 lab=TAPR}
 C {lab_pin.sym} 580 -290 0 0 {name=l22 lab=VSS}
 T {select inverter} -260 -690 0 0 0.2 0.2 {}
@@ -78,8 +78,8 @@ C {lab_pin.sym} 40 -840 0 0 {name=l43 lab=SEL_N}
 C {lab_pin.sym} 80 -840 0 0 {name=l44 lab=VDD}
 C {lab_pin.sym} 80 -870 0 0 {name=l45 lab=VREF}
 C {lab_pin.sym} 80 -810 0 0 {name=l46 lab=TAPR}
-T {0.4 pF: more than 16 x C_RBL, so 16 kicks move VREF no more than one moves RBL} 260 -950 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 320 -840 0 0 {name=CV model=cap_cmim w=16.4u l=16.4u m=1 spiceprefix=X}
+T {0.09 pF: with the tap cap and 16 latch gates VREF sees about 16 x C_RBL, so 16 kicks move it as far as one moves RBL} 260 -950 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 320 -840 0 0 {name=CV model=cap_cmim w=7.7u l=7.7u m=1 spiceprefix=X}
 C {lab_pin.sym} 320 -870 0 0 {name=l47 lab=VREF}
 C {lab_pin.sym} 320 -810 0 0 {name=l48 lab=VSS}
 C {ipin.sym} -400 100 0 0 {name=p1 lab=REFSEL}
