@@ -9,7 +9,7 @@ DRIVES     := pattern_fast pattern_ret whole_tt access mode_switch standby
 
 export TMPDIR := /tmp
 
-.PHONY: all netlists spice rtl sim test clean
+.PHONY: all netlists spice rtl sim test whole check clean
 all: netlists spice rtl sim
 
 netlists: $(LEAVES)
@@ -66,6 +66,15 @@ build/sim/bench_%.vvp: sim/bench.v sim/drive.v sim/programs.vh build/seq/seq_gat
 
 test:
 	tclsh tests/run.tcl
+
+whole: all
+	signoff sim signoff/edram.toml whole_tt --corner tt
+
+# Every configuration is signed off even when one fails, and the pending list is printed first.
+check: all test
+	@echo "== signoff/pending"; cat signoff/pending
+	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	  echo "== signoff run $$config"; signoff run $$config || status=1; done; exit $$status
 
 clean:
 	rm -rf build

@@ -102,8 +102,9 @@ names the pending entry that carries it.
      - VREF has not settled at the first read after a MODE change, because the VREF capacitor shares
        charge with the newly selected tap.
      - serious
-     - A settling rule after a MODE change, and the column margin measured at the first permitted
-       read in each direction under mismatch.
+     - A read is valid from the third access after a change into fast mode and from the second
+       after a change into retention mode (column bench at tt, first cut of the latch). The column
+       margin is measured at the first permitted read in each direction under mismatch.
      - column, first permitted read after each MODE change; mode_switch.
    * - C3
      - A model compared with a straight-line extrapolation of the transistor hold can agree with it
@@ -120,3 +121,11 @@ names the pending entry that carries it.
        whichever mode wrote it, and that older words must be read in retention mode.
      - mode_switch reads retention-written words in fast mode and fast-written words in retention
        mode.
+   * - P1
+     - park_sweep at ff_hot finds that a park level near VDD lengthens the shorter hold by 296%
+       (about 260% already at 106 mV, retention mode), past the 25% that sends the park source
+       back to review.
+     - open
+     - The park stays at VSS until the review. The holds at VSS already exceed both limits at tt
+       and ff_hot (hold_ret at ff_hot: 2683 us, extrapolated).
+     - park_sweep; pending entry ``park_review``.

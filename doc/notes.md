@@ -2,6 +2,24 @@
 
 Each entry is a failure met while building the macro, with its cause and the fix. Figures name the run that gave them.
 
+## Cell
+
+- **High storage node short of its write level.** The first-cut cell (MW 0.3/1.0 um, MS 0.6/0.5 um) wrote a high SN to 976 mV at ss, 0 C, VDD 1.32 V and VPP 2.25 V, against 1120 mV. The word line's fall couples about 0.3 V through MW's overlap onto only 0.9 fF of high-SN capacitance. MS was widened to 3 um in two fingers sharing one drain (X stays small) and MW shortened to 0.8 um. The same point then gave 1124.5 mV (`signoff sim signoff/edram.toml write_level --corner ss_cold --at vdd=1.32 --at vpp=2.25`).
+- **MW's length does not set the hold.** At tt and 70 C, MW alone leaks 395 fA at L = 0.45 um, 54 fA at 0.8 um and 52 fA at 1.0 um. With 3.4 fF on SN this is a hold of milliseconds at any legal length, so the length is the longest the write allows. The table came from scratch decks outside the project; the hold benches confirm it (hold_ret at tt, 70 C: 9618 us, extrapolated).
+- **Park sweep above the review threshold.** park_sweep at ff_hot printed `hold_gain_pct = 296` for a park near VDD and about +260% at 106 mV in retention mode. The rule sends such a park source back to review before it is built, so the park stays at VSS for now (see the design review table, P1).
+- **The last fifth of the hold window is set by X, not by leakage.** After a high write, X is kicked about 0.27 V above VDD and relaxes, pulling SN down by about 30 mV. The extrapolated holds therefore read short, which is the safe side.
+
+## Drivers
+
+- **Word line fell too late.** The first wwl_drv (a ratioed shifter and three inverters) began to fall 0.9 ns after EN at tt, leaving about 0.1 ns before WBL parked. Node A rose through the weak keeper. Feedback-gated pull-ups were added and the output stage is now driven from A directly: rise delay 0.56 to 0.31 ns, fall delay 0.72 to 0.63 ns at tt.
+- **A slower fall does not help SN here.** Output NMOS of 0.3, 0.45 and 0.7 um gave falls of 0.49, 0.35 and 0.24 ns and an SN drop of 91.5, 91.5 and 91.4 mV at tt. The drop is overlap coupling after MW turns off. The fall is kept at 0.36 to 0.46 ns across corners to protect the park margin at ss_cold.
+
+## Sense
+
+- **Every stored 0 read as 1.** The latch's tail kicked RBL by about 90 mV and VREF, on 0.4 pF, by only 51 mV, a systematic -40 mV offset. Dummy input devices with source and drain on SAE_N now cancel most of the kick, and the VREF and tap capacitors were reduced to 0.09 pF and 0.1 pF.
+- **VREF drifted during back-to-back reads.** VREF sat 12 mV under its idle level from kick charge leaking through the ladder. The dummies cut this to about 2.5 mV.
+- **Column calibration missed by 30 mV.** A line fitted over a spread of SN levels placed the failure levels about 30 mV off, because RBL moves 4 to 5 mV per mV of SN. Each cell's failure level now comes from two reads of that cell.
+
 ## Co-simulation of the sequencer
 
 - **No digital output at all.** A first d_cosim deck showed every bridged output stuck at 0 V. Both adc_bridge and d_cosim default to a 1 ns delay, so within a 1 ns test nothing reached the output. The bridges now use 1 ps and d_cosim gets an explicit delay.
