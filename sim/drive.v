@@ -65,13 +65,13 @@ module drive (
         checkerboard = (row_address[0] ^ inverse) ? 16'hAAAA : 16'h5555;
     endfunction
 
-    task write_rows(input mode_bit, input inverse);
-        for (row = 0; row < 16; row = row + 1)
+    task write_rows(input mode_bit, input inverse, input integer count);
+        for (row = 0; row < count; row = row + 1)
             access(mode_bit, 1, row, checkerboard(row, inverse));
     endtask
 
-    task read_rows(input mode_bit);
-        for (row = 0; row < 16; row = row + 1) begin
+    task read_rows(input mode_bit, input integer count);
+        for (row = 0; row < count; row = row + 1) begin
             access(mode_bit, 0, row, 0);
             bits_planned = bits_planned + 16;
         end

@@ -1,17 +1,17 @@
 // Access programs, one per bench; the Makefile defines exactly one PROGRAM_ name.
 `ifdef PROGRAM_pattern_fast
     for (pass = 0; pass < 2; pass = pass + 1) begin
-        write_rows(FAST, pass);
-        read_rows(FAST);
+        write_rows(FAST, pass, 16);
+        read_rows(FAST, 16);
     end
 `elsif PROGRAM_pattern_ret
     for (pass = 0; pass < 2; pass = pass + 1) begin
-        write_rows(RETENTION, pass);
-        read_rows(RETENTION);
+        write_rows(RETENTION, pass, 16);
+        read_rows(RETENTION, 16);
     end
 `elsif PROGRAM_whole_tt
-    write_rows(FAST, 0);
-    read_rows(FAST);
+    write_rows(FAST, 0, 16);
+    read_rows(FAST, 16);
 `elsif PROGRAM_access
     // Row 15 is the far row. Every bit of Q flips at the third read.
     access(FAST, 1, 15, 16'h5555);
@@ -20,15 +20,15 @@
     access(FAST, 0, 15, 0);
     bits_planned = bits_planned + 32;
 `elsif PROGRAM_mode_switch
-    // Retention-written words read in fast mode, then fast-written words read in retention mode.
-    // A read is valid from the third access after a change into fast mode and from the second
-    // after a change into retention mode.
-    write_rows(RETENTION, 0);
+    // Retention-written words read in fast mode, then fast-written words read in retention mode,
+    // on four rows to keep the corner runs short. A read is valid from the third access after a
+    // change into fast mode and from the second after a change into retention mode.
+    write_rows(RETENTION, 0, 4);
     settle(FAST, 2);
-    read_rows(FAST);
-    write_rows(FAST, 1);
+    read_rows(FAST, 4);
+    write_rows(FAST, 1, 4);
     settle(RETENTION, 1);
-    read_rows(RETENTION);
+    read_rows(RETENTION, 4);
 `elsif PROGRAM_standby
     // RST_N falls after the closing access; the testbench then stops the clock.
     access(FAST, 1, 0, 16'h5555);

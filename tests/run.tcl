@@ -86,6 +86,7 @@ set cases {
     {pattern_ret  "-DSTOP_EARLY"     65535 0 "run cut short"}
     {pattern_ret  ""                 0     1 "no fault, retention timing"}
     {mode_switch  ""                 0     1 "no fault across mode changes"}
+    {mode_switch  "-DSTUCK_AT_0=16'h0001" 4 1 "bit 0 stuck, 4 of 8 checked reads hold a 1 there"}
 }
 foreach case $cases {
     lassign $case program defines want_errors want_done about
