@@ -213,11 +213,15 @@ if sn_high_start > high_fail
     let hold_high = t_cross_high - t_start
   else
     let slope = (sn_high_fifth - sn_high_end) / (t_end - t_fifth)
+* SN moving away from its failure level says only that the hold outlasts the window, and
+* is printed as 1000 us.
     let hold_high = 1e-3
     if slope > 0
       let hold_high = t_end - t_start + (sn_high_end - high_fail) / slope
+      echo "note: hold_high_us is extrapolated from the last fifth of the window"
+    else
+      echo "note: hold_high_us: SN did not fall in the last fifth of the window; 1000 us stands for a hold past the window"
     end
-    echo "note: hold_high_us is extrapolated from the last fifth of the window"
   end
 end
 let hold_low = 0
@@ -230,8 +234,10 @@ if sn_low_start < low_fail
     let hold_low = 1e-3
     if slope > 0
       let hold_low = t_end - t_start + (low_fail - sn_low_end) / slope
+      echo "note: hold_low_us is extrapolated from the last fifth of the window"
+    else
+      echo "note: hold_low_us: SN did not rise in the last fifth of the window; 1000 us stands for a hold past the window"
     end
-    echo "note: hold_low_us is extrapolated from the last fifth of the window"
   end
 end
 let hold_high_us = 1e6 * hold_high

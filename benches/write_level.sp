@@ -148,20 +148,26 @@ let level90 = 0.9 * vpp_level
 let level10 = 0.1 * vpp_level
 meas tran t90 when v(wwl0)=$&level90 fall=1 td=12n
 meas tran t10 when v(wwl0)=$&level10 fall=1 td=12n
-if t90 > 0 & t10 > t90
+if t10 > 0
   let t_sample = t10 + 1n
-  meas tran sn_before find v(xc0.sn) at=$&t90
   meas tran sn_after find v(xc0.sn) at=$&t_sample
 end
-if sn_before > 0 & sn_after > 0
+if sn_after > 0
   let sn_high_mv = 1000 * sn_after
+  echo "sn_high_mv = $&sn_high_mv"
+else
+  echo "write_level: WWL0 did not fall through 10% of VPP after 12 ns, or SN was not above VSS"
+end
+
+* A word line that never reached 90% of VPP has no fall time, but its SN level still counts.
+if t90 > 0 & t10 > t90
+  meas tran sn_before find v(xc0.sn) at=$&t90
   let sn_drop_mv = 1000 * (sn_before - sn_after)
   let wwl_fall_ns = 1e9 * (t10 - t90)
-  echo "sn_high_mv = $&sn_high_mv"
   echo "sn_drop_mv = $&sn_drop_mv"
   echo "wwl_fall_ns = $&wwl_fall_ns"
 else
-  echo "write_level: WWL0 did not fall through 90% and 10% of VPP after 12 ns, or SN was not above VSS"
+  echo "write_level: WWL0 did not reach 90% of VPP, so sn_drop_mv and wwl_fall_ns are not printed"
 end
 .endc
 

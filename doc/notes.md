@@ -28,7 +28,7 @@ The row sense_margin (3-sigma margin past the latch offset, 20 samples) is still
 |---|---|---|---|
 | 1 | input pair 2u/0.4u, cross-coupled pair 1.5u/0.2u and 2u/0.3u, tail 4u, dummies 1.4u/0.4u; eight transients a sample | 20 | -20.4 mV (errors 0 to 2 a sample) |
 | 2 | offset search stepping from each cell's latest read | 3 | -9.6 mV |
-| 3 | column bench cut to two transients a sample (about 44 s instead of 170 s at tt); RBL-side dummy 1.4u to 2u | 20 | -61.8 to -30.7 mV a sample, offsets +35 to +58 mV |
+| 3 | column bench cut to two transients a sample (about 44 s instead of 170 s at tt); RBL-side dummy 1.4u to 2u | 20 | every sample negative (-61.8 to -30.7 mV), offsets +35 to +58 mV |
 | 4 | RBL-side dummy at 1.5u | 20 | -8.2 mV (errors 0 to 3 a sample; mean offsets about -2 mV fast, +5 mV retention) |
 
 The dummy at 1.5u was not kept, because the whole-macro corner runs had been made with 1.4u, where the new bench gave -2.8 mV over two samples. The offset estimate of the new bench (a linear fit of the latch's output difference) agreed with reads 4 mV either side in 52 of 64 latch-modes, so it is good to a few mV. The settling rule after a MODE change was confirmed at tt with this latch. At ss_cold the bench's first guesses of the failure levels landed far from target, and its repeated calibration was not run again after its last change.

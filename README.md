@@ -1,0 +1,126 @@
+# abandonrefresh
+
+abandonrefresh is a 16-word by 16-bit gain-cell eDRAM macro for IHP SG13G2 that needs no refresh. It is the activation scratchpad of a convolution engine in a wearable ECG and motion-classification chip. A word stays valid for its mode's hold time after it is written, while every other row is rewritten with opposite data at the clock rate:
+
+| Mode | MODE | Random cycle | Hold at 70 C |
+|---|---|---|---|
+| fast | 0 | 200 MHz (4 ticks of the 800 MHz bench clock) | 2 us |
+| retention | 1 | 100 MHz (8 ticks) | 8 us |
+
+The cell is a mixed-oxide three-transistor gain cell: an sg13_hv NMOS write device (MW), an sg13_hv PMOS storage device (MS) and an sg13_lv PMOS read select (MR). The thick-oxide devices give the storage node no gate leakage and a write device that is off at WWL = 0 V. MW's length is the longest that still writes a high storage node to VDD - 0.2 V at the slowest pairing, and the write bit lines park at VSS between writes. Nothing is trimmed.
+
+```
+  CLK  RST_N  MODE  WE  A[3:0]  D[15:0]
+   |     |     |     |    |        |
+ +-v-----v-----v-----v----v--------v---------------------+
+ | seq: tick counter, capture, 4:16 decode, phase flops  |   rtl/seq.sv on sg13g2_stdcell
+ +--+------------+-----------+-----+------+------+------+
+    |WWL_EN      |RWL_EN     |PRE  |WDRV  |SAE   |REFSEL, REF_EN, DL
+ +--v--------+ +-v--------+  |   +-v------v--+   |
+ |16 wwl_drv | |16 rwl_drv|  |   |16 wbl_drv |   |
+ |VDD to VPP | |          |  |   |park at VSS|   |
+ +--+--------+ +-+--------+  |   +--+--------+   |
+    |WWL         |RWL_N      |      |WBL         |
+ +--v------------v-----------v------v---------+  |
+ | gc_array: 16 x 16 gc3t, rbl_pre row        |  |
+ +---------------------+----------------------+  |
+                       |RBL                      |
+ +---------------------v----------+  VREF  +-----v--------+
+ | 16 sa_latch (StrongARM + SR)   |<-------| ref_ladder   |
+ +---------------------+----------+        | rppd, cmim   |
+                       v Q[15:0]           +--------------+
+```
+
+## Results
+
+Every figure is from the schematic with estimated wire loads: the array is not drawn yet. Figures come from `signoff run signoff/edram.toml` on commit RESULTS_COMMIT (2026-12-20), at the corners of the locked table (tt; ss_cold at 1.08 V, 2.25 V and 0 C; ff_hot at 1.32 V, 2.75 V and 70 C; sf_cold; fs_hot). A row is met only where the table says so.
+
+RESULTS_TABLE
+
+Rows not built yet stand in `signoff/pending` with their reasons: the failure probability by importance sampling (pfail_8us), the behavioural model (model_hold), and the sequencer's RTL bench, reset test and OpenROAD flow (logic_bench, logic_reset, flow_setup, flow_hold, flow_route).
+
+## Design
+
+- **Cell.** MW is sg13_hv_nmos 0.3/0.8 um, MS is sg13_hv_pmos 3/0.5 um in two fingers sharing one drain, MR is sg13_lv_pmos 0.3/0.13 um. MW alone leaks about 54 fA at tt and 70 C, so the hold is milliseconds long and MW's length is set by the write: the longest that still writes a high SN to 1120 mV at ss, 0 C, VDD 1.32 V and VPP 2.25 V.
+- **Write.** wwl_drv shifts EN to VPP with an sg13_hv cross-coupled stage and feedback-gated pull-ups, and falls in 0.36 to 0.46 ns early in t2 while WBL is still driven. wbl_drv drives WBL to the inverse of the data and parks it at VSS through an NMOS. A stored 1 is a low SN.
+- **Read.** rwl_drv pulls RWL_N low from t1 to the sense tick. RBL is pre-discharged to VSS and a low SN pulls it up through MS and MR. A PMOS-input StrongARM latch per column compares RBL with VREF at SAE, with dummy input devices that cancel most of the kickback, and an SR latch holds Q.
+- **Reference.** ref_ladder is a 42.6 kOhm rppd string with a fast tap at 0.24 VDD and a retention tap at 0.32 VDD, each on cap_cmim, and a transmission gate per tap onto VREF. REF_EN turns the string off in reset.
+- **Sequencer.** rtl/seq.sv runs a tick counter and five phase flops on the 800 MHz clock. A, WE and MODE are captured through a kit clock gate at t0, D on writes only. Word-line enables are the decoded address ANDed with a phase flop, so they cannot glitch while the address changes. Yosys maps it onto 134 sg13g2_stdcell cells.
+
+## Verification
+
+| Bench | Circuit | Prints | Rows |
+|---|---|---|---|
+| whole_tt | whole macro, sequencer as kit transistors, checkerboard at 200 MHz | errors, power_mw | function_tt, power_active |
+| pattern_fast, pattern_ret | whole macro, sequencer co-simulated, checkerboard then inverse at 200 MHz and 100 MHz | errors | pattern_fast, pattern_ret |
+| access | whole macro, far row read after a read of the opposite word, fast mode | t_access_ns, errors | access_fast, access_errors |
+| mode_switch | whole macro, retention-written words read in fast mode and fast-written words read in retention mode, on four rows each way | errors | mode_switch |
+| standby | whole macro, clock stopped, RST_N low | leak_pa_per_bit | standby_leak |
+| hold_fast, hold_ret | two-by-two slice with the real drivers and ladder, victims at both levels | hold_us | hold_fast, hold_ret |
+| column | 16 columns and latches on the real VREF, mismatch | margin_mv, errors, kick_diff_mv | sense_margin |
+| write_level | one column at the slowest pairing and at ff_hot | sn_high_mv | write_level_slow, write_level_fast |
+| park_sweep | one cell and its write driver, idle WBL swept | leakage and hold against the park level | none |
+
+In every whole-macro bench the testbench driver and read checker run in Icarus through ngspice's d_cosim (sim/drive.v), behind kit buffers on their own supply. The checker counts wrong bits and every bit it never got to check, so a run cut short reports errors. Every bench except whole_tt co-simulates the sequencer's gate netlist, whose outputs enter the core through kit buffers. Two planted faults run in copies of the project: a word-line driver whose output stage is sourced from VDD (caught by write_level_slow) and a WDRV pulse one tick short (caught by access_errors).
+
+CPU_TABLE
+
+## Ports
+
+| Port | Direction | Level | Function |
+|---|---|---|---|
+| CLK | in | VDD | bench clock, 800 MHz |
+| RST_N | in | VDD | synchronous reset; the first access starts at the first rising edge that sees it high, and the ladder is off while it is low |
+| MODE | in | VDD | 0 fast, 1 retention; sampled at the start of each access |
+| WE | in | VDD | 1 write, 0 read |
+| A[3:0] | in | VDD | row address |
+| D[15:0] | in | VDD | write data, captured on writes only |
+| Q[15:0] | out | VDD | read data, held from the read's sense tick until the next read's |
+| VDD | supply | 1.08 to 1.32 V | core and logic |
+| VPP | supply | 2.25 to 2.75 V | write word lines only; no thin-oxide device sees it |
+| VSS | ground | | |
+
+## Timing
+
+Ticks are 1.25 ns. Inputs are captured at the rising edge that starts t0 of each access, and the next access starts on the tick after the last one.
+
+| Phase | Fast (4 ticks) | Retention (8 ticks) |
+|---|---|---|
+| capture A, WE, MODE (D on writes) | start of t0 | start of t0 |
+| PRE (RBL to VSS) | t0, and every tick of writes | same |
+| RWL_N low (read) | t1 to t3 | t1 to t6 |
+| SAE (read) | t3 | t6 |
+| WWL high (write) | t1, falling early in t2 | same |
+| WBL driven (write) | t1, t2 | t1, t2 |
+
+## Operating rules
+
+- A word keeps the hold of the mode in which the traffic runs while it ages: 8 us only if every access since its write was in retention mode, 2 us otherwise.
+- A read in fast mode is valid only within 2 us of the word's write, whichever mode wrote it. Older words must be read in retention mode.
+- After a MODE change, VREF settles on the newly selected tap. A read is valid from the third access after a change into fast mode and from the second access after a change into retention mode. The accesses before it may be writes or reads whose data is ignored.
+- After RST_N rises, the ladder and its decoupling charge from VSS. The benches read no earlier than the third access after RST_N rises.
+- VDD must come up before or with VPP.
+
+## Running it
+
+The project needs the tools of this machine image: ngspice 45 with d_cosim and Icarus support, Icarus Verilog, Yosys with read_slang, xschem, Tcl and GNU make, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command that judges every figure. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+
+```
+make whole     # builds everything, then runs whole_tt at tt and prints its figures
+make check     # builds everything, runs the project's own tests, then signoff run on each configuration
+```
+
+`bash .ci/run` installs what is missing and runs `make check`; CI calls it on every landing. While designing, one bench runs at one corner with `signoff sim signoff/edram.toml BENCH --corner tt`.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| xschem/ | leaf cells as xschem schematics: gc3t, rbl_pre, wwl_drv, rwl_drv, wbl_drv, sa_latch, ref_ladder |
+| gen/ | Tcl generators: the array, the core and top level, the sequencer's transistor netlist, the testbench harness |
+| rtl/ | the access sequencer in SystemVerilog |
+| sim/ | the testbench driver and checker, and the co-simulation top |
+| benches/ | ngspice decks, one per bench |
+| signoff/ | the configuration, the locked limits and the pending list |
+| tests/ | the project's own tests, their cases and the planted faults |
+| doc/ | design review and design notes |
