@@ -33,22 +33,25 @@ The cell is a mixed-oxide three-transistor gain cell: an sg13_hv NMOS write devi
 
 ## Results
 
-Every figure is from the schematic with estimated wire loads: the array is not drawn yet. Unless a row says otherwise, figures come from one `signoff run signoff/edram.toml` on commit 990a3f1 (2026-12-20), whose circuits are those of this release, at the corners of the locked table (tt; ss_cold at 1.08 V, 2.25 V and 0 C; ff_hot at 1.32 V, 2.75 V and 70 C; sf_cold; fs_hot). The write_level figures come from `signoff sim signoff/edram.toml write_level` at those points on commit a4a4295, the standby figure from `signoff sim signoff/edram.toml standby --corner tt --at temp=70` on commit a57afca, and the sense margin from the column bench's fourth attempt (doc/notes.md). That run was stopped before it reached fs_hot for the hold benches and before mode_switch, so the CI log of this commit holds the figures this table lacks.
+Every figure is from the schematic with estimated wire loads: the array is not drawn yet. Figures come from the CI run of commit df0b75e (`signoff run signoff/edram.toml`, 2026-12-20) at the corners of the locked table: tt; ss_cold (1.08 V, VPP 2.25 V, 0 C); ff_hot (1.32 V, 2.75 V, 70 C); sf_cold (1.08 V, 2.75 V, 0 C); fs_hot (1.08 V, 2.25 V, 70 C).
 
 | Row | Limit | Figure | Where |
 |---|---|---|---|
 | function_tt: checkerboard at 200 MHz, sequencer as transistors | 0 errors | 0 errors | tt |
 | power_active: VDD and VPP, 200 MHz checkerboard | 1.5 mW or less | 0.783 mW | tt |
 | pattern_fast: checkerboard and inverse at 200 MHz | 0 errors | 0 errors | every corner |
-| pattern_ret: checkerboard and inverse at 100 MHz | 0 errors | 0 errors at tt and ss_cold; see the CI log for ff_hot, sf_cold and fs_hot | every corner |
+| pattern_ret: checkerboard and inverse at 100 MHz | 0 errors | 0 errors | every corner |
 | access_fast: word line to latched data, fast mode | 4 ns or less | 3.08 ns at tt, worst 3.44 ns at ss_cold | every corner |
-| hold_fast at 70 C | 2 us or more | 1855 us at tt, worst 393 us at ss_cold (extrapolated) | tt, ss_cold, ff_hot, sf_cold |
-| hold_ret at 70 C | 8 us or more | 9618 us at tt, worst 1000 us at sf_cold, where SN did not move toward failure within the window | tt, ss_cold, ff_hot, sf_cold |
+| access_errors: the access bench's reads | 0 errors | 0 errors | every corner |
+| mode_switch: words read across MODE changes | 0 errors | 0 errors | every corner |
+| hold_fast at 70 C | 2 us or more | 1855 us at tt, worst 393 us at ss_cold (extrapolated) | every corner |
+| hold_ret at 70 C | 8 us or more | 9618 us at tt, worst 2683 us at ff_hot (extrapolated); the sf_cold run stopped at 2 us on a time step too small | every corner |
 | write_level_slow: SN high 1 ns after WWL falls, ss, 0 C, 1.32 V, 2.25 V | 1120 mV or more | 1124.5 mV | project row |
 | write_level_fast: the same at ff_hot | 1120 mV or more | 1168.1 mV | project row |
-| sense_margin: 3-sigma margin past the latch offset, 20 samples | 0 mV or more | -8.2 mV at tt, unmet and pending | tt, ss_cold, fs_hot |
-| standby_leak at 70 C (stretch) | 20 pA a bit or less | 403.7 pA a bit at tt, unmet | every corner |
-| pfail_8us, pfail_8us_stretch, model_hold, logic and flow rows | | not built, pending | |
+| sense_margin: 3-sigma margin past the latch offset, 20 samples | 0 mV or more | -17.0 mV at tt, -9.4 mV at fs_hot; the bench's calibration fails at ss_cold | tt, ss_cold, fs_hot |
+| standby_leak at 70 C (stretch) | 20 pA a bit or less | 404 pA at tt, 37.9 at ss_cold, 3390 at ff_hot | every corner |
+
+park_sweep has no row and is not run by CI. Its figures (ff_hot, 70 C, commit a57afca) are in doc/notes.md.
 
 Rows not built yet stand in `signoff/pending` with their reasons: the failure probability by importance sampling (pfail_8us), the behavioural model (model_hold), and the sequencer's RTL bench, reset test and OpenROAD flow (logic_bench, logic_reset, flow_setup, flow_hold, flow_route).
 
@@ -76,7 +79,22 @@ Rows not built yet stand in `signoff/pending` with their reasons: the failure pr
 
 In every whole-macro bench the testbench driver and read checker run in Icarus through ngspice's d_cosim (sim/drive.v), behind kit buffers on their own supply. The checker counts wrong bits and every bit it never got to check, so a run cut short reports errors. Every bench except whole_tt co-simulates the sequencer's gate netlist, whose outputs enter the core through kit buffers. Two planted faults run in copies of the project: a word-line driver whose output stage is sourced from VDD (caught by write_level_slow) and a WDRV pulse one tick short (caught by access_errors).
 
-CI runs every bench at every corner of its rows in one `signoff run`, about 600 CPU minutes on 8 cores, far over the 30-minute aim. The longest single runs are pattern_ret (about 40 CPU minutes a corner), whole_tt (about 22), pattern_fast (about 18) and the column bench (one to five CPU minutes a sample, 60 samples). These were read from the process table during the run above, under full load.
+CI runs every bench at every corner of its rows in one `signoff run`. The run of commit df0b75e took about 75 minutes on 8 cores, far over the 30-minute aim. Wall minutes of each run, summed over its corners and samples, with all 8 cores busy:
+
+| Bench | Runs | Minutes |
+|---|---|---|
+| pattern_ret | 5 | 191 |
+| pattern_fast | 5 | 123 |
+| column | 60 | 83 |
+| mode_switch | 5 | 49 |
+| hold_ret | 5 | 37 |
+| whole_tt | 1 | 27 |
+| standby | 5 | 8 |
+| access | 5 | 15 |
+| hold_fast | 5 | 24 |
+| write_level | 2 | 1 |
+
+The planted faults rerun access and write_level at every corner in copies of the project on top of these.
 
 ## Ports
 

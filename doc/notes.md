@@ -9,6 +9,8 @@ Each entry is a failure met while building the macro, with its cause and the fix
 - **Park sweep above the review threshold.** park_sweep at ff_hot printed `hold_gain_pct = 296` for a park near VDD and about +260% at 106 mV in retention mode. The rule sends such a park source back to review before it is built, so the park stays at VSS for now (see the design review table, P1).
 - **The last fifth of the hold window is set by X, not by leakage.** After a high write, X is kicked about 0.27 V above VDD and relaxes, pulling SN down by about 30 mV. The extrapolated holds therefore read short, which is the safe side.
 
+- **hold_ret stopped at sf_cold.** In the CI run of commit df0b75e, hold_ret at sf_cold and 70 C ended at 1.99 us with "Timestep too small" on the PRE buffer's inner node, so the row had no value there. The hold window runs with reltol 1e-3 and trtol 20 to save time (2.4 times faster at tt). An earlier run of the same deck had printed 1000 us there from the truncated waveform, because the bench went on measuring after the aborted transient. The same deck with trtol 10 also stopped early, and a run with trtol 7 had not finished when this commit was made. The row stays in signoff/pending until the window runs through at sf_cold; the other four corners meet it.
+
 ## Drivers
 
 - **Word line fell too late.** The first wwl_drv (a ratioed shifter and three inverters) began to fall 0.9 ns after EN at tt, leaving about 0.1 ns before WBL parked. Node A rose through the weak keeper. Feedback-gated pull-ups were added and the output stage is now driven from A directly: rise delay 0.56 to 0.31 ns, fall delay 0.72 to 0.63 ns at tt.
@@ -31,7 +33,7 @@ The row sense_margin (3-sigma margin past the latch offset, 20 samples) is still
 | 3 | column bench cut to two transients a sample (about 44 s instead of 170 s at tt); RBL-side dummy 1.4u to 2u | 20 | every sample negative (-61.8 to -30.7 mV), offsets +35 to +58 mV |
 | 4 | RBL-side dummy at 1.5u | 20 | -8.2 mV (errors 0 to 3 a sample; mean offsets about -2 mV fast, +5 mV retention) |
 
-The dummy at 1.5u was not kept, because the whole-macro corner runs had been made with 1.4u, where the new bench gave -2.8 mV over two samples. The offset estimate of the new bench (a linear fit of the latch's output difference) agreed with reads 4 mV either side in 52 of 64 latch-modes, so it is good to a few mV. The settling rule after a MODE change was confirmed at tt with this latch. At ss_cold the bench's first guesses of the failure levels landed far from target, and its repeated calibration was not run again after its last change.
+The dummy at 1.5u was not kept, because the whole-macro corner runs had been made with 1.4u, where the new bench gave -2.8 mV over two samples. The offset estimate of the new bench (a linear fit of the latch's output difference) agreed with reads 4 mV either side in 52 of 64 latch-modes, so it is good to a few mV. The settling rule after a MODE change was confirmed at tt with this latch. The CI run of commit df0b75e (dummy at 1.4u) gave -17.0 mV at tt and -9.4 mV at fs_hot; at ss_cold the bench's calibration did not converge and printed margins down to -25600 mV, so that corner's figure says nothing about the latch. At ss_cold the bench's first guesses of the failure levels landed far from target, and its repeated calibration was not run again after its last change.
 
 ## Co-simulation of the sequencer
 
