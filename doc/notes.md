@@ -9,7 +9,7 @@ Each entry is a failure met while building the macro, with its cause and the fix
 - **Park sweep above the review threshold.** park_sweep at ff_hot printed `hold_gain_pct = 296` for a park near VDD and about +260% at 106 mV in retention mode. The rule sends such a park source back to review before it is built, so the park stays at VSS for now (see the design review table, P1).
 - **The last fifth of the hold window is set by X, not by leakage.** After a high write, X is kicked about 0.27 V above VDD and relaxes, pulling SN down by about 30 mV. The extrapolated holds therefore read short, which is the safe side.
 
-- **hold_ret stopped at sf_cold.** In the CI run of commit df0b75e, hold_ret at sf_cold and 70 C ended at 1.99 us with "Timestep too small" on the PRE buffer's inner node, so the row had no value there. The hold window runs with reltol 1e-3 and trtol 20 to save time (2.4 times faster at tt). An earlier run of the same deck had printed 1000 us there from the truncated waveform, because the bench went on measuring after the aborted transient. The same deck with trtol 10 also stopped early, and a run with trtol 7 had not finished when this commit was made. The row stays in signoff/pending until the window runs through at sf_cold; the other four corners meet it.
+- **hold_ret stopped at sf_cold.** In the CI run of commit df0b75e, hold_ret at sf_cold and 70 C ended at 1.99 us with "Timestep too small" on the PRE buffer's inner node, so the row had no value there. The hold window runs with reltol 1e-3 and trtol 20 to save time (2.4 times faster at tt). An earlier run of the same deck had printed 1000 us there from the truncated waveform, because the bench went on measuring after the aborted transient. Three attempts changed only the window's trtol (10, 7 and 14, run on the CI's own deck outside signoff): each stopped early in the same way, so the time-step tolerance is not the cause. The row stays in signoff/pending until the window runs through at sf_cold; the other four corners meet it. The bench itself must also refuse to print a hold when its window transient ends early, which it does not do yet (signoff voids such a run because ngspice reports the error).
 
 ## Drivers
 
