@@ -77,7 +77,7 @@ Rows not built yet stand in `signoff/pending` with their reasons: the failure pr
 | write_level | one column at the slowest pairing and at ff_hot | sn_high_mv | write_level_slow, write_level_fast |
 | park_sweep | one cell and its write driver, idle WBL swept | leakage and hold against the park level | none |
 
-In every whole-macro bench the testbench driver and read checker run in Icarus through ngspice's d_cosim (sim/drive.v), behind kit buffers on their own supply. The checker counts wrong bits and every bit it never got to check, so a run cut short reports errors. Every whole-macro bench except whole_tt co-simulates the sequencer's gate netlist, whose outputs enter the core through kit buffers. The slice benches (hold, column, write_level) drive the enables from sources through kit buffers on the plan's timing. Two planted faults run in copies of the project: a word-line driver whose output stage is sourced from VDD (caught by write_level_slow) and a WDRV pulse one tick short (caught by access_errors).
+In every whole-macro bench the testbench driver and read checker run in Icarus through ngspice's d_cosim (sim/drive.v), behind kit buffers on their own supply. The checker counts wrong bits and every bit it never got to check, so a run cut short reports errors. Every whole-macro bench except whole_tt co-simulates the sequencer's gate netlist, whose outputs enter the core through kit buffers. The slice benches (hold, column, write_level) drive the enables from sources through kit buffers on the timing above. Two planted faults run in copies of the project: a word-line driver whose output stage is sourced from VDD (caught by write_level_slow) and a WDRV pulse one tick short (caught by access_errors).
 
 CI runs every bench at every corner of its rows in one `signoff run`. The run of commit df0b75e took about 75 minutes on 8 cores, far over the 30-minute aim. Wall minutes of each run, summed over its corners and samples, with all 8 cores busy:
 
