@@ -20,10 +20,10 @@ module drive (
     integer    bits_planned, bits_wrong, bits_checked, row, pass;
 
     // ACCESS TASKS
-    // Inputs change on the falling edge in the last tick of the previous access (the first
-    // access releases RST_N on that edge), half a tick
-    // before the sequencer captures them. The previous read's Q is checked on the falling edge
-    // in t0, well past its sense tick and before the next read's.
+    // Inputs change on the falling edge in the last tick of the previous access, half a tick
+    // before the sequencer captures them, and the first access releases RST_N on that edge.
+    // The previous read's Q is checked on the falling edge in t0, well past its sense tick and
+    // before the next read's.
     task check_pending;
         if (pending) begin
             bits_wrong   = bits_wrong + count_wrong(Q, expected);

@@ -67,10 +67,18 @@ if {$status == 0} {
     check "seq_spice orders pins as the kit's subcircuit" [regexp -line {^X_1_ n1 A0 A1 VDD VSS sg13g2_nand2_1$} $text]
     check "seq_spice flattens bus bits and escaped names" [regexp -line {^X_2_ WWL_EN3 CLK n1 tick_q2 VDD VSS sg13g2_dfrbpq_1$} $text]
 }
-lassign [run tclsh gen/seq_spice.tcl tests/cases/seq_gates_unknown_cell.v $cells $out] status output
-check "seq_spice refuses a cell the kit lacks" [expr {$status != 0}]
-lassign [run tclsh gen/seq_spice.tcl tests/cases/seq_gates_assign.v $cells $out] status output
-check "seq_spice refuses an assign statement" [expr {$status != 0}]
+# The garbled netlists are the known one with a single change each.
+set good [read_file tests/cases/seq_gates_good.v]
+foreach {name text about} [list \
+    unknown_cell [string map {"sg13g2_nand2_1 _1_" "sg13g2_nand9_1 _1_"} $good] "a cell the kit lacks" \
+    assign [string map {"endmodule" "  assign WWL_EN[3] = n1;\nendmodule"} $good] "an assign statement"] {
+    set case $scratch/seq_gates_$name.v
+    set channel [open $case w]
+    puts -nonewline $channel $text
+    close $channel
+    lassign [run tclsh gen/seq_spice.tcl $case $cells $out] status output
+    check "seq_spice refuses $about" [expr {$status != 0 && $text ne $good}]
+}
 lassign [run tclsh gen/seq_spice.tcl tests/cases/seq_gates_empty.v $cells $out] status output
 check "seq_spice refuses a netlist with no cells" [expr {$status != 0}]
 
