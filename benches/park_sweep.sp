@@ -44,9 +44,9 @@ Xrpark park_src wbl_idle 0 rppd w=0.5u l=1u
 Xidle wwl wbl_idle rwl_n rbl vdd 0 gc3t
 Xlow wwl wbl_low rwl_n rbl vdd 0 gc3t
 Xhigh wwl wbl_high rwl_n rbl vdd 0 gc3t
-Xcwbl_idle wbl_idle 0 cparasitic c=8.32f
-Xcwbl_low wbl_low 0 cparasitic c=8.32f
-Xcwbl_high wbl_high 0 cparasitic c=8.32f
+Xcwbl_idle wbl_idle 0 cparasitic c=12.5f
+Xcwbl_low wbl_low 0 cparasitic c=12.5f
+Xcwbl_high wbl_high 0 cparasitic c=12.5f
 
 * SN FORCING
 * Every SN is held at the same level and its current read through its own 0 V source. A positive

@@ -97,47 +97,47 @@ Xside15 wwl0 wbl_side rwl_n0 rbl_side vdd 0 gc3t
 Xpre_side pre rbl_side 0 rbl_pre
 
 * WIRE LOADS
-Xcwwl0 wwl0 0 cparasitic c=6.4f
-Xcrwl0 rwl_n0 0 cparasitic c=6.4f
-Xcwwl1 wwl1 0 cparasitic c=6.4f
-Xcrwl1 rwl_n1 0 cparasitic c=6.4f
-Xcwwl2 wwl2 0 cparasitic c=6.4f
-Xcrwl2 rwl_n2 0 cparasitic c=6.4f
-Xcwwl3 wwl3 0 cparasitic c=6.4f
-Xcrwl3 rwl_n3 0 cparasitic c=6.4f
-Xcwwl4 wwl4 0 cparasitic c=6.4f
-Xcrwl4 rwl_n4 0 cparasitic c=6.4f
-Xcwwl5 wwl5 0 cparasitic c=6.4f
-Xcrwl5 rwl_n5 0 cparasitic c=6.4f
-Xcwwl6 wwl6 0 cparasitic c=6.4f
-Xcrwl6 rwl_n6 0 cparasitic c=6.4f
-Xcwwl7 wwl7 0 cparasitic c=6.4f
-Xcrwl7 rwl_n7 0 cparasitic c=6.4f
-Xcwwl8 wwl8 0 cparasitic c=6.4f
-Xcrwl8 rwl_n8 0 cparasitic c=6.4f
-Xcwwl9 wwl9 0 cparasitic c=6.4f
-Xcrwl9 rwl_n9 0 cparasitic c=6.4f
-Xcwwl10 wwl10 0 cparasitic c=6.4f
-Xcrwl10 rwl_n10 0 cparasitic c=6.4f
-Xcwwl11 wwl11 0 cparasitic c=6.4f
-Xcrwl11 rwl_n11 0 cparasitic c=6.4f
-Xcwwl12 wwl12 0 cparasitic c=6.4f
-Xcrwl12 rwl_n12 0 cparasitic c=6.4f
-Xcwwl13 wwl13 0 cparasitic c=6.4f
-Xcrwl13 rwl_n13 0 cparasitic c=6.4f
-Xcwwl14 wwl14 0 cparasitic c=6.4f
-Xcrwl14 rwl_n14 0 cparasitic c=6.4f
-Xcwwl15 wwl15 0 cparasitic c=6.4f
-Xcrwl15 rwl_n15 0 cparasitic c=6.4f
-Xcwbl wbl 0 cparasitic c=8.32f
-Xcrbl rbl 0 cparasitic c=8.32f
-Xcwbl_side wbl_side 0 cparasitic c=8.32f
-Xcrbl_side rbl_side 0 cparasitic c=8.32f
+Xcwwl0 wwl0 0 cparasitic c=8.32f
+Xcrwl0 rwl_n0 0 cparasitic c=8.32f
+Xcwwl1 wwl1 0 cparasitic c=8.32f
+Xcrwl1 rwl_n1 0 cparasitic c=8.32f
+Xcwwl2 wwl2 0 cparasitic c=8.32f
+Xcrwl2 rwl_n2 0 cparasitic c=8.32f
+Xcwwl3 wwl3 0 cparasitic c=8.32f
+Xcrwl3 rwl_n3 0 cparasitic c=8.32f
+Xcwwl4 wwl4 0 cparasitic c=8.32f
+Xcrwl4 rwl_n4 0 cparasitic c=8.32f
+Xcwwl5 wwl5 0 cparasitic c=8.32f
+Xcrwl5 rwl_n5 0 cparasitic c=8.32f
+Xcwwl6 wwl6 0 cparasitic c=8.32f
+Xcrwl6 rwl_n6 0 cparasitic c=8.32f
+Xcwwl7 wwl7 0 cparasitic c=8.32f
+Xcrwl7 rwl_n7 0 cparasitic c=8.32f
+Xcwwl8 wwl8 0 cparasitic c=8.32f
+Xcrwl8 rwl_n8 0 cparasitic c=8.32f
+Xcwwl9 wwl9 0 cparasitic c=8.32f
+Xcrwl9 rwl_n9 0 cparasitic c=8.32f
+Xcwwl10 wwl10 0 cparasitic c=8.32f
+Xcrwl10 rwl_n10 0 cparasitic c=8.32f
+Xcwwl11 wwl11 0 cparasitic c=8.32f
+Xcrwl11 rwl_n11 0 cparasitic c=8.32f
+Xcwwl12 wwl12 0 cparasitic c=8.32f
+Xcrwl12 rwl_n12 0 cparasitic c=8.32f
+Xcwwl13 wwl13 0 cparasitic c=8.32f
+Xcrwl13 rwl_n13 0 cparasitic c=8.32f
+Xcwwl14 wwl14 0 cparasitic c=8.32f
+Xcrwl14 rwl_n14 0 cparasitic c=8.32f
+Xcwwl15 wwl15 0 cparasitic c=8.32f
+Xcrwl15 rwl_n15 0 cparasitic c=8.32f
+Xcwbl wbl 0 cparasitic c=12.5f
+Xcrbl rbl 0 cparasitic c=12.5f
+Xcwbl_side wbl_side 0 cparasitic c=12.5f
+Xcrbl_side rbl_side 0 cparasitic c=12.5f
 
 * MEASUREMENTS
 * Every measured value starts at -1, because a failed measure keeps the old value. A figure is printed only when all of its measures succeeded.
 .control
-save v(wwl0) v(xc0.sn) v(vpp)
+save v(wwl0) v(xc0.sn) v(vpp) v(wbl) v(vdd)
 tran 10p 16n
 let t90 = -1
 let t10 = -1
@@ -157,6 +157,29 @@ if sn_after > 0
   echo "sn_high_mv = $&sn_high_mv"
 else
   echo "write_level: WWL0 did not fall through 10% of VPP after 12 ns, or SN was not above VSS"
+end
+
+* LOW LEVEL AND PARK
+* The data-1 write ends when WDRV falls at 8.75 ns. WBL must then return to VDD and stay there
+* through t3 although DL still holds 1, and the low SN is sampled 1 ns after WBL is back.
+let t_back = -1
+let sn_low = -1
+let wbl_t3 = -1
+meas tran vdd_level find v(vdd) at=1n
+let half = vdd_level / 2
+meas tran t_back when v(wbl)=$&half rise=1 td=8.7n
+if t_back > 0
+  let t_low = t_back + 1n
+  meas tran sn_low find v(xc0.sn) at=$&t_low
+  meas tran wbl_t3 find v(wbl) at=9.9n
+end
+if (t_back > 0) & (wbl_t3 > 0)
+  let sn_low_mv = 1000 * sn_low
+  let wbl_park_drop_mv = 1000 * (vdd_level - wbl_t3)
+  echo "sn_low_mv = $&sn_low_mv"
+  echo "wbl_park_drop_mv = $&wbl_park_drop_mv"
+else
+  echo "write_level: WBL did not return to the park after the data-1 write"
 end
 
 * A word line that never reached 90% of VPP has no fall time, but its SN level still counts.

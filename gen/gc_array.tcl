@@ -5,10 +5,10 @@ set rows 16
 set cols 16
 
 # WIRE ESTIMATES
-# Cell pitch taken as 2.6 um across and 3.4 um down (MS at 3 um with two fingers, MW at
-# 0.8 um), with Metal wires at 0.2 fF/um.
+# Cell pitch taken as 2.6 um across and 3.9 um down, the size that the kit's contact and
+# NWell rules give the cell, with Metal wires at 0.2 fF/um.
 set pitch_x 2.6
-set pitch_y 3.4
+set pitch_y 3.9
 set farad_per_um 0.2e-15
 set wire_wl [expr {$cols * $pitch_x * $farad_per_um}]
 set wire_bl [expr {$rows * $pitch_y * $farad_per_um}]

@@ -5,10 +5,10 @@ V {}
 S {}
 E {}
 T {write: hv so WWL can swing to VPP and SN sees no gate leakage} -260 -190 0 0 0.2 0.2 {}
-T {MW W at the hv minimum, L 0.8u the longest that still writes SN to VDD - 0.2 V at ss, 0 C, 1.32 V, VPP 2.25 V} -260 -170 0 0 0.2 0.2 {}
+T {MW at the hv minimum, 0.3/0.45u: the shortest length already holds SN for milliseconds at tt} -260 -170 0 0 0.2 0.2 {}
 T {MS 3u adds SN capacitance so the word-line fall costs less, and its two fingers share one drain to keep X small} 60 -150 0 0 0.2 0.2 {}
 T {MR small drains keep the X dump on RBL low} 260 -170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -120 -60 0 0 {name=MW l=0.8u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -120 -60 0 0 {name=MW l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -140 -60 0 0 {name=l1 lab=WWL}
 C {lab_pin.sym} -100 -90 0 0 {name=l2 lab=WBL}
 C {lab_pin.sym} -100 -30 0 0 {name=l3 lab=SN}
