@@ -52,7 +52,7 @@ check "gc_array writes 16 pre-discharge devices" [expr {[regexp -all -line {rbl_
 regexp -line {^\.subckt gc_array (.*)$} $text -> ports
 check "gc_array has 67 ports" [expr {[llength $ports] == 67}] "got [llength $ports]"
 check "cell 3,7 sits on WWL3, WBL7, RWL_N3 and RBL7" [regexp -line {^Xc3_7 WWL3 WBL7 RWL_N3 RBL7 VDD VSS gc3t$} $text]
-check "bit-line wire load is 16 cells of 3.4 um at 0.2 fF/um" [regexp -line {^Xcrbl0 RBL0 VSS cparasitic c=1.09e-14$} $text]
+check "bit-line wire load is 16 cells of 3.9 um at 0.2 fF/um" [regexp -line {^Xcrbl0 RBL0 VSS cparasitic c=1.25e-14$} $text]
 
 # TRANSISTOR NETLIST OF THE SEQUENCER
 set cells $scratch/cells.spice
