@@ -33,18 +33,22 @@ Xrwl idle rwl_n vdd 0 rwl_drv
 Xpre busy rbl 0 rbl_pre
 Xwbl_low busy busy wbl_low vdd 0 wbl_drv
 Xwbl_high idle busy wbl_high vdd 0 wbl_drv
+Xwbl_park busy idle wbl_park vdd 0 wbl_drv
 
-* IDLE LEVEL
-* wbl_drv parks only at VSS, so for this sweep alone the idle level comes from a source through rppd.
+* SWEPT IDLE LEVEL
+* The levels that wbl_drv does not make come from a source through rppd.
 Vpark park_src 0 0
 Xrpark park_src wbl_idle 0 rppd w=0.5u l=1u
 
 * CELLS
-* Xidle sees the idle level, Xlow the data level that pulls a high SN down, Xhigh the one that pulls a low SN up.
+* Xidle sees the swept level, Xpark the park that wbl_drv makes with DL = 1, Xlow the data level that
+* pulls a high SN down and Xhigh the one that pulls a low SN up.
 Xidle wwl wbl_idle rwl_n rbl vdd 0 gc3t
+Xpark wwl wbl_park rwl_n rbl vdd 0 gc3t
 Xlow wwl wbl_low rwl_n rbl vdd 0 gc3t
 Xhigh wwl wbl_high rwl_n rbl vdd 0 gc3t
 Xcwbl_idle wbl_idle 0 cparasitic c=12.5f
+Xcwbl_park wbl_park 0 cparasitic c=12.5f
 Xcwbl_low wbl_low 0 cparasitic c=12.5f
 Xcwbl_high wbl_high 0 cparasitic c=12.5f
 
@@ -53,6 +57,7 @@ Xcwbl_high wbl_high 0 cparasitic c=12.5f
 * current flows into the cell, so it is the leakage that pulls SN down.
 Vsn sn 0 dc 0 ac 1
 Vsn_idle sn xidle.sn 0
+Vsn_park sn xpark.sn 0
 Vsn_low sn xlow.sn 0
 Vsn_high sn xhigh.sn 0
 
@@ -93,8 +98,10 @@ alter Vsn dc = 0
 * PARK SWEEP
 echo "park_mv  leak_high_ret_fa  leak_low_ret_fa  hold_high_fast_us  hold_low_fast_us  hold_high_ret_us  hold_low_ret_us"
 set park_count = 0
-foreach park_share 0 0.005 0.01 0.015 0.02 0.03 0.04 0.05 0.06 0.08 0.1 0.125 0.15 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1.0
-  let park = $park_share * $vdd_level
+* The last entry, -1, is the park in use, read from Xpark while the swept source sits at VSS.
+foreach park_share 0 0.005 0.01 0.015 0.02 0.03 0.04 0.05 0.06 0.08 0.1 0.125 0.15 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1.0 -1
+  let in_use = $park_share lt 0
+  let park = $park_share * $vdd_level * (1 - in_use)
   set park = "$&park"
   alter Vpark dc = $park
   dc Vsn $grid_low $grid_high $grid_step
@@ -113,6 +120,9 @@ foreach park_share 0 0.005 0.01 0.015 0.02 0.03 0.04 0.05 0.06 0.08 0.1 0.125 0.
     let share = v(sn)[$k - 1] / $vdd_level
     let dq = $c_list[$k] * $grid_step
     let i_idle = i(vsn_idle)[$k - 1]
+    if in_use
+      let i_idle = i(vsn_park)[$k - 1]
+    end
     let i_low = i(vsn_low)[$k - 1]
     let i_high = i(vsn_high)[$k - 1]
     let down_fast = $duty_fast * i_low + (1 - $duty_fast) * i_idle
@@ -181,6 +191,9 @@ foreach park_share 0 0.005 0.01 0.015 0.02 0.03 0.04 0.05 0.06 0.08 0.1 0.125 0.
     let hold_low_ret = 1e6
   end
   let park_mv = 1000 * $park
+  if in_use
+    let park_mv = 1000 * v(wbl_park)[0]
+  end
   echo "$&park_mv  $&leak_high_ret  $&leak_low_ret  $&hold_high_fast  $&hold_low_fast  $&hold_high_ret  $&hold_low_ret"
 
   let short_fast = hold_high_fast
@@ -191,21 +204,25 @@ foreach park_share 0 0.005 0.01 0.015 0.02 0.03 0.04 0.05 0.06 0.08 0.1 0.125 0.
   if hold_low_ret lt hold_high_ret
     let short_ret = hold_low_ret
   end
-  if $park_count = 0
-    set short_fast_vss = "$&short_fast"
-    set short_ret_vss = "$&short_ret"
-    set best_fast = "$&short_fast"
-    set best_ret = "$&short_ret"
-    set park_best_fast = 0
-    set park_best_ret = 0
-  end
-  if short_fast gt $best_fast
-    set best_fast = "$&short_fast"
-    set park_best_fast = "$&park_mv"
-  end
-  if short_ret gt $best_ret
-    set best_ret = "$&short_ret"
-    set park_best_ret = "$&park_mv"
+  if in_use
+    set use_fast = "$&short_fast"
+    set use_ret = "$&short_ret"
+    set park_use_mv = "$&park_mv"
+  else
+    if $park_count = 0
+      set best_fast = "$&short_fast"
+      set best_ret = "$&short_ret"
+      set park_best_fast = 0
+      set park_best_ret = 0
+    end
+    if short_fast gt $best_fast
+      set best_fast = "$&short_fast"
+      set park_best_fast = "$&park_mv"
+    end
+    if short_ret gt $best_ret
+      set best_ret = "$&short_ret"
+      set park_best_ret = "$&park_mv"
+    end
   end
   destroy all
   let next = $park_count + 1
@@ -213,29 +230,32 @@ foreach park_share 0 0.005 0.01 0.015 0.02 0.03 0.04 0.05 0.06 0.08 0.1 0.125 0.
 end
 
 * SUMMARY
-* The park stays at VSS unless a level above it lengthens the shorter hold by 25% or more.
-let park_best_mv = $park_best_ret
-let hold_short_vss_us = $short_ret_vss
-let hold_short_best_us = $best_ret
-let hold_gain_pct = 100 * ($best_ret / $short_ret_vss - 1)
-let park_best_fast_mv = $park_best_fast
-let hold_short_vss_fast_us = $short_fast_vss
-let hold_short_best_fast_us = $best_fast
-let hold_gain_fast_pct = 100 * ($best_fast / $short_fast_vss - 1)
-echo "park_best_mv = $&park_best_mv"
-echo "hold_short_vss_us = $&hold_short_vss_us"
-echo "hold_short_best_us = $&hold_short_best_us"
-echo "hold_gain_pct = $&hold_gain_pct"
-echo "park_best_fast_mv = $&park_best_fast_mv"
-echo "hold_short_vss_fast_us = $&hold_short_vss_fast_us"
-echo "hold_short_best_fast_us = $&hold_short_best_fast_us"
-echo "hold_gain_fast_pct = $&hold_gain_fast_pct"
-let review = (hold_gain_pct ge 25) | (hold_gain_fast_pct ge 25)
-if review
-  echo "note: a park above VSS lengthens the shorter hold by 25% or more, so the park level goes back to review"
-else
-  echo "note: no park above VSS lengthens the shorter hold by 25%, so the park stays at VSS"
+* The loss is the shorter hold given up by the park in use against the best level of the sweep, the
+* worse of the two modes. It is 0 where the park in use is itself the best.
+let loss_fast = 100 * (1 - $use_fast / $best_fast)
+let loss_ret = 100 * (1 - $use_ret / $best_ret)
+let park_loss_pct = loss_fast
+if loss_ret gt loss_fast
+  let park_loss_pct = loss_ret
 end
+if park_loss_pct lt 0
+  let park_loss_pct = 0
+end
+let park_use_mv = $park_use_mv
+let park_best_mv = $park_best_ret
+let park_best_fast_mv = $park_best_fast
+let hold_short_use_us = $use_ret
+let hold_short_best_us = $best_ret
+let hold_short_use_fast_us = $use_fast
+let hold_short_best_fast_us = $best_fast
+echo "park_use_mv = $&park_use_mv"
+echo "park_best_mv = $&park_best_mv"
+echo "park_best_fast_mv = $&park_best_fast_mv"
+echo "hold_short_use_us = $&hold_short_use_us"
+echo "hold_short_best_us = $&hold_short_best_us"
+echo "hold_short_use_fast_us = $&hold_short_use_fast_us"
+echo "hold_short_best_fast_us = $&hold_short_best_fast_us"
+echo "park_loss_pct = $&park_loss_pct"
 .endc
 
 .end
