@@ -5,8 +5,18 @@ Each entry is a failure met while building the macro, with its cause and the fix
 ## Cell
 
 - **High storage node short of its write level.** The first-cut cell (MW 0.3/1.0 um, MS 0.6/0.5 um) wrote a high SN to 976 mV at ss, 0 C, VDD 1.32 V and VPP 2.25 V, against 1120 mV. The word line's fall couples about 0.3 V through MW's overlap onto only 0.9 fF of high-SN capacitance. MS was widened to 3 um in two fingers sharing one drain (X stays small) and MW shortened to 0.8 um. The same point then gave 1124.5 mV (`signoff sim signoff/edram.toml write_level --corner ss_cold --at vdd=1.32 --at vpp=2.25`).
-- **MW's length does not set the hold.** At tt and 70 C, MW alone leaks 395 fA at L = 0.45 um, 54 fA at 0.8 um and 52 fA at 1.0 um. With 3.4 fF on SN this is a hold of milliseconds at any legal length, so the length is the longest the write allows. The table came from scratch decks outside the project; the hold benches confirm it (hold_ret at tt, 70 C: 9618 us, extrapolated).
-- **Park sweep above the review threshold.** park_sweep at ff_hot printed `hold_gain_pct = 296` for a park near VDD and about +260% at 106 mV in retention mode. The rule sends such a park source back to review before it is built, so the park stays at VSS for now (see the design review table, P1).
+- **MW's length does not set the hold.** At tt and 70 C, MW alone leaks 395 fA at L = 0.45 um, 54 fA at 0.8 um and 52 fA at 1.0 um. With 3.4 fF on SN this is a hold of milliseconds at any legal length. The first cut took the longest length that the write allowed (0.8 um), which met write_level_slow by only 4.5 mV. MW now follows the specification's procedure: the shortest length that meets the hold at the typical corner, lengthened only where importance sampling misses 1e-6 at ff_hot. The lengths tried are in the table below.
+- **The park sat at the wrong level.** The first cut parked WBL at VSS, but park_sweep at ff_hot and 70 C gives a shorter retention hold of 466 us at VSS against 1864 us at VDD, with MW at 0.45 um (commit 1b9a5cd). A raised WBL turns MW's gate-source voltage negative for a high SN. wbl_drv is now a NAND of DL and WDRV, so WBL parks at VDD whenever WDRV is low and is pulled low only during a data-1 write. A pull-down gated by DL alone would have fought the park in every column whose last word was a 1, because DL holds the last written word through reads.
+
+### MW length
+
+| L (um) | write_level_slow (mV) | write_level_fast (mV) | shorter retention hold at ff_hot, 70 C | p_fail at 8 us |
+|---|---|---|---|---|
+| 0.8 | 1124.5 | 1168.1 | 2683 us (hold_ret, park at VSS, extrapolated) | not run |
+| 0.45 | 1187.9 | 1202.0 | 1864 us (park_sweep, park at VDD) | see the estimator |
+
+The 0.8 um figures are from the CI run of commit df0b75e. The 0.45 um write levels are from `signoff sim signoff/edram.toml write_level --corner ss_cold --at vdd=1.32 --at vpp=2.25` and `--corner ff_hot` on commit 5eb7c86, and the hold from `signoff sim signoff/edram.toml park_sweep --corner ff_hot` on commit 1b9a5cd.
+
 - **The last fifth of the hold window is set by X, not by leakage.** After a high write, X is kicked about 0.27 V above VDD and relaxes, pulling SN down by about 30 mV. The extrapolated holds therefore read short, which is the safe side.
 
 - **hold_ret stopped at sf_cold.** In the CI run of commit df0b75e, hold_ret at sf_cold and 70 C ended at 1.99 us with "Timestep too small" on the PRE buffer's inner node, so the row had no value there. The hold window runs with reltol 1e-3 and trtol 20 to save time (2.4 times faster at tt). An earlier run of the same deck had printed 1000 us there from the truncated waveform, because the bench went on measuring after the aborted transient. Three attempts changed only the window's trtol (10, 7 and 14, run on the CI's own deck outside signoff): each stopped early in the same way, so the time-step tolerance is not the cause. The row stays in signoff/pending until the window runs through at sf_cold; the other four corners meet it. The bench itself must also refuse to print a hold when its window transient ends early, which it does not do yet (signoff voids such a run because ngspice reports the error).
