@@ -26,26 +26,31 @@ puts $out ".include build/spice/seq.spice"
 # CORE
 puts $out "\n.subckt edram_core [join $enables] [join [bus Q $width]] VDD VPP VSS"
 
+# Each block draws VDD through its own 0 V source, so the standby bench can split the leakage.
+foreach block {ARRAY WWL RWL WBL SENSE REF} {
+    puts $out "Vm[string tolower $block] VDD VDD_$block 0"
+}
+
 # Every enable enters through a kit buffer, so the drivers see the same edge from the
 # co-simulated sequencer as from its transistor netlist.
 for {set r 0} {$r < $rows} {incr r} {
     puts $out "Xbw$r WWL_B$r WWL_EN$r VDD VSS sg13g2_buf_1"
-    puts $out "Xww$r WWL_B$r WWL$r VDD VPP VSS wwl_drv"
+    puts $out "Xww$r WWL_B$r WWL$r VDD_WWL VPP VSS wwl_drv"
     puts $out "Xbr$r RWL_B$r RWL_EN$r VDD VSS sg13g2_buf_1"
-    puts $out "Xrw$r RWL_B$r RWL_N$r VDD VSS rwl_drv"
+    puts $out "Xrw$r RWL_B$r RWL_N$r VDD_RWL VSS rwl_drv"
 }
 for {set c 0} {$c < $width} {incr c} {
     puts $out "Xbd$c DL_B$c DL$c VDD VSS sg13g2_buf_1"
-    puts $out "Xwb$c DL_B$c WDRV_B WBL$c VDD VSS wbl_drv"
-    puts $out "Xsa$c SAE_B RBL$c VREF Q$c VDD VSS sa_latch"
+    puts $out "Xwb$c DL_B$c WDRV_B WBL$c VDD_WBL VSS wbl_drv"
+    puts $out "Xsa$c SAE_B RBL$c VREF Q$c VDD_SENSE VSS sa_latch"
 }
 puts $out "Xbpre PRE_B PRE VDD VSS sg13g2_buf_4"
 puts $out "Xbwdrv WDRV_B WDRV VDD VSS sg13g2_buf_4"
 puts $out "Xbsae SAE_B SAE VDD VSS sg13g2_buf_8"
 puts $out "Xbsel REFSEL_B REFSEL VDD VSS sg13g2_buf_1"
 puts $out "Xben REF_EN_B REF_EN VDD VSS sg13g2_buf_1"
-puts $out "Xref REFSEL_B REF_EN_B VREF VDD VSS ref_ladder"
-puts $out "Xarr [join [bus WWL $rows]] [join [bus RWL_N $rows]] [join [bus WBL $width]] [join [bus RBL $width]] PRE_B VDD VSS gc_array"
+puts $out "Xref REFSEL_B REF_EN_B VREF VDD_REF VSS ref_ladder"
+puts $out "Xarr [join [bus WWL $rows]] [join [bus RWL_N $rows]] [join [bus WBL $width]] [join [bus RBL $width]] PRE_B VDD_ARRAY VSS gc_array"
 foreach net {WDRV_B SAE_B VREF} {
     puts $out "Xc$net $net VSS cparasitic c=$wire_global"
 }
