@@ -9,7 +9,7 @@ DRIVES     := pattern_fast pattern_ret whole_tt access mode_switch standby
 
 export TMPDIR := /tmp
 
-.PHONY: all netlists spice rtl sim test whole check clean
+.PHONY: all netlists spice rtl sim test whole check crossed clean
 all: netlists spice rtl sim
 
 netlists: $(LEAVES)
@@ -75,6 +75,16 @@ check: all test
 	@echo "== signoff/pending"; cat signoff/pending
 	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  echo "== signoff run $$config"; signoff run $$config || status=1; done; exit $$status
+
+# CROSSED CORNERS
+# Each block's shortest bench at the pairings that the locked corners leave out; never run in CI.
+CROSSED_CORNERS := ss_cold_hv ff_hot_lv ss_fastrc ff_slowrc
+CROSSED_BENCHES := write_level park_sweep latch column hold_fast access
+crossed: all
+	@for corner in $(CROSSED_CORNERS); do for bench in $(CROSSED_BENCHES); do echo $$bench $$corner; done; done | \
+	  xargs -P 8 -n 2 sh -c 'signoff sim signoff/crossed/crossed.toml $$0 --corner $$1 \
+	    --out build/signoff/crossed_$$0_$$1 > build/crossed_$$0_$$1.log 2>&1'; \
+	  grep -h "^[a-z_]* [a-z_]*[: ]" build/crossed_*.log
 
 clean:
 	rm -rf build
