@@ -7,7 +7,7 @@ abandonrefresh is a 16-word by 16-bit gain-cell eDRAM macro for IHP SG13G2 that 
 | fast | 0 | 200 MHz (4 ticks of the 800 MHz bench clock) | 2 us |
 | retention | 1 | 100 MHz (8 ticks) | 8 us |
 
-The cell is a mixed-oxide three-transistor gain cell: an sg13_hv NMOS write device (MW), an sg13_hv PMOS storage device (MS) and an sg13_lv PMOS read select (MR). The thick-oxide devices give the storage node no gate leakage and a write device that is off at WWL = 0 V. MW's length is the longest that still writes a high storage node to VDD - 0.2 V at the slowest pairing, and the write bit lines park at VSS between writes. Nothing is trimmed.
+The cell is a mixed-oxide three-transistor gain cell: an sg13_hv NMOS write device (MW), an sg13_hv PMOS storage device (MS) and an sg13_lv PMOS read select (MR). The thick-oxide devices give the storage node no gate leakage and a write device that is off at WWL = 0 V. MW has the shortest length that meets the hold at the typical corner, lengthened only where importance sampling at the fast corner misses the failure target. Between writes the write bit lines park at VDD, the level of least storage-node leakage. Nothing is trimmed.
 
 ```
   CLK  RST_N  MODE  WE  A[3:0]  D[15:0]
@@ -57,8 +57,8 @@ Rows not built yet stand in `signoff/pending` with their reasons: the failure pr
 
 ## Design
 
-- **Cell.** MW is sg13_hv_nmos 0.3/0.8 um, MS is sg13_hv_pmos 3/0.5 um in two fingers sharing one drain, MR is sg13_lv_pmos 0.3/0.13 um. MW alone leaks about 54 fA at tt and 70 C, so the hold is milliseconds long and MW's length is set by the write: the longest that still writes a high SN to 1120 mV at ss, 0 C, VDD 1.32 V and VPP 2.25 V.
-- **Write.** wwl_drv shifts EN to VPP with an sg13_hv cross-coupled stage and feedback-gated pull-ups, and falls in 0.36 to 0.46 ns early in t2 while WBL is still driven. wbl_drv drives WBL to the inverse of the data and parks it at VSS through an NMOS. A stored 1 is a low SN.
+- **Cell.** MW is sg13_hv_nmos 0.3/0.45 um, MS is sg13_hv_pmos 3/0.5 um in two fingers sharing one drain, MR is sg13_lv_pmos 0.3/0.13 um. MW at the kit's shortest hv length already holds a high SN for milliseconds at tt and 70 C, so the length stays at 0.45 um unless the estimator asks for more. The write then has 68 mV to spare at the slowest pairing (ss, 0 C, VDD 1.32 V, VPP 2.25 V).
+- **Write.** wwl_drv shifts EN to VPP with an sg13_hv cross-coupled stage and feedback-gated pull-ups, and falls in 0.36 to 0.46 ns early in t2 while WBL is still driven. wbl_drv is a NAND of DL and WDRV. WBL parks at VDD whenever WDRV is low and is pulled low only while WDRV and DL are both high, so a column whose last word was a 1 does not fight the park through reads. A stored 1 is a low SN.
 - **Read.** rwl_drv pulls RWL_N low from t1 to the sense tick. RBL is pre-discharged to VSS and a low SN pulls it up through MS and MR. A PMOS-input StrongARM latch per column compares RBL with VREF at SAE, with dummy input devices that cancel most of the kickback, and an SR latch holds Q.
 - **Reference.** ref_ladder is a 42.6 kOhm rppd string with a fast tap at 0.24 VDD and a retention tap at 0.32 VDD, each on cap_cmim, and a transmission gate per tap onto VREF. REF_EN turns the string off in reset.
 - **Sequencer.** rtl/seq.sv runs a tick counter and five phase flops on the 800 MHz clock. A, WE and MODE are captured through a kit clock gate at t0, D on writes only. Word-line enables are the decoded address ANDed with a phase flop, so they cannot glitch while the address changes. Yosys maps it onto 134 sg13g2_stdcell cells.
