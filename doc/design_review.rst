@@ -2,9 +2,10 @@ Design review
 =============
 
 The plan was reviewed before any circuit existed, by reviewers who had only the specification and
-the plan, working from hand calculation. A second reading of the plan raised cases C1 to C4. Every
-finding is listed below with the test or run that covers it. A finding whose test is not built yet
-names the pending entry that carries it.
+the plan, working from hand calculation. A second reading of the plan raised cases C1 to C4. The
+first cut of the whole macro was then read and partly rerun (L1 to L9), and the revised plan read
+again by hand (V1 to V5). Every finding is listed below with the test or run that covers it. A
+finding whose test is not built yet names the pending entry that carries it.
 
 .. list-table::
    :header-rows: 1
@@ -52,9 +53,9 @@ names the pending entry that carries it.
    * - R6
      - Logic and clock at 800 MHz take about 780 uW, leaving 270 uW.
      - serious
-     - Logic budget 800 uW. D is captured on writes only. The park stays at VSS unless the sweep
-       shows 25% more hold.
-     - whole_tt prints power_mw (power_active). park_sweep is recorded.
+     - Logic budget 800 uW. D is captured on writes only. The park at VDD needs no source of its
+       own (L1), so it costs no standing current.
+     - whole_tt prints power_mw (power_active): 0.786 mW at tt with the park at VDD.
    * - R7
      - No bench changed MODE, and a fast-written word read in retention mode sees twice the
        up-stress of hold_ret.
@@ -127,9 +128,39 @@ names the pending entry that carries it.
        mode.
    * - P1
      - park_sweep at ff_hot finds that a park level near VDD lengthens the shorter hold by 296%
-       (about 260% already at 106 mV, retention mode), past the 25% that sends the park source
-       back to review.
-     - open
-     - The park stays at VSS until the review. The holds at VSS already exceed both limits at tt
-       and ff_hot (hold_ret at ff_hot: 2683 us, extrapolated).
-     - park_sweep; pending entry ``park_review``.
+       (about 260% already at 106 mV, retention mode).
+     - closed by L1
+     - The park moved to VDD through wbl_drv's own PMOS, with no park source (L1, V1).
+     - park_sweep, project row park_level.
+   * - L1
+     - The write bit lines parked at VSS, though park_sweep at ff_hot and 70 C gave a shorter hold
+       four times longer with the park at VDD.
+     - serious
+     - wbl_drv is a NAND of DL and WDRV. WBL parks at VDD whenever WDRV is low. A stored 1 is
+       written by pulling WBL low for t1 and t2, and WBL returns to VDD only after WWL has fallen.
+     - park_level (park_sweep at ff_hot and fs_hot, the park in use within 5% of the best level's
+       hold). write_low_slow and write_low_fast (low SN 1 ns after WBL returns, 100 mV or less).
+   * - L2
+     - MW was 0.8 um long, the longest the write allowed, so write_level_slow was met by 4.5 mV
+       while the hold had decades to spare.
+     - serious
+     - MW at 0.45 um, the shortest that meets the hold, lengthened only where the estimator misses
+       1e-6. Each length tried is recorded in doc/notes.md.
+     - write_level_slow and write_level_fast, the hold rows and pfail_8us at 0.45 um.
+   * - L9
+     - Standby leakage was 404 pA a bit at tt and 70 C against the 20 pA stretch, and where it went
+       was not known.
+     - minor
+     - The core draws each block's VDD through its own 0 V source, and standby prints the share of
+       the array, the word-line, read and write drivers, the latches, the ladder and the kit
+       buffers. At tt and 70 C (commit 26548a3) it is 374 pA a bit: buffers 120, array 95,
+       latches 72, word-line drivers 54, read and write drivers 15 each, ladder 3.
+       The row stays a stretch row, and a gated periphery is a candidate mode.
+     - standby at every corner (standby_leak, stretch).
+   * - V1
+     - With the park at VDD, a pull-down gated by DL alone would fight the park in every column
+       whose last word was a 1, about 0.25 mA a column.
+     - serious
+     - The pull-down is two NMOS in series, on DL and on WDRV.
+     - wbl_park (write_level: WBL below VDD in t3 with DL = 1, 20 mV or less at ss_cold and
+       ff_hot). whole_tt power_mw.
