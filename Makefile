@@ -66,6 +66,7 @@ build/sim/bench_%.vvp: sim/bench.v sim/drive.v sim/programs.vh build/seq/seq_gat
 
 test:
 	tclsh tests/run.tcl
+	tclsh tests/pfail.tcl
 
 whole: all
 	signoff sim signoff/edram.toml whole_tt --corner tt
