@@ -2,7 +2,6 @@ pfail_read: failure levels of both storage-node levels, one read path a column, 
 
 * MODE
 .param tick=1.25n sense_tick=6
-.param offset=30m
 .param sn_high_try={vdd} sn_low_try=0
 
 * SUPPLIES

@@ -186,3 +186,22 @@ proc sn_slope {cell nominal level} {
     set capacitance [expr {([lindex $ramp [expr {$count - $m - 1}]] - [lindex $ramp [expr {$count - $m}]]) / $step}]
     return [expr {[grid_value $leak $low $step $level] / $capacitance}]
 }
+
+# LOW SN SETTLING
+# First level above from at which the park no longer pulls a low SN up, or "none" on the grid.
+proc settle_level {park low step from} {
+    set previous ""
+    set k 0
+    foreach current $park {
+        set level [expr {$low + $k * $step}]
+        if {$level > $from && $current >= 0} {
+            if {$previous eq "" || $previous >= 0} {
+                return $level
+            }
+            return [expr {$level - $step * $current / ($current - $previous)}]
+        }
+        set previous $current
+        incr k
+    }
+    return none
+}

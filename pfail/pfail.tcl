@@ -32,8 +32,8 @@ if {[info exists env(SIGNOFF_SEED)] && [string is integer -strict $env(SIGNOFF_S
 }
 set grid_low -0.1
 set grid_step 0.02
-set offset 0.03
-set duty 0.25
+set offset 0.03 ;# read-good budget B on RBL at SAE
+set duty 0.25 ;# retention-mode write stress of the other rows
 
 # CELL EVALUATION
 # One leakage deck (dc sweeps of SN) and one charge deck (a ramp transient) for a whole batch of
@@ -276,6 +276,12 @@ proc main {} {
     puts "shift_sigma = [format %.3f [norm [dict get $search shift]]]"
     puts "hold_nominal_us = [format %.1f [dict get $sample hold]]"
     puts "worst_vdd = $worst"
+    set settle [settle_level [dict get $nominal($worst) cell park] [dict get $nominal($worst) grid_low] \
+        [dict get $nominal($worst) grid_step] [dict get $sample start_low]]
+    if {$settle ne "none"} {
+        puts "low_settle_mv = [format %.1f [expr {1000 * $settle}]]"
+    }
+    puts "low_fail_mv = [format %.1f [expr {1000 * [dict get $sample fail_low]}]]"
     foreach supply $supplies {
         set tag [string map {. _} $supply]
         puts "p_fail_$tag = [format %.4g [dict get $results $supply figure]]"
