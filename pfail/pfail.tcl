@@ -270,7 +270,9 @@ proc main {} {
     # FIGURES
     set sample [dict get $nominal($worst) sample]
     puts "p_fail = [format %.4g [dict get $chosen figure]]"
-    puts "p_fail_estimate = [format %.4g [dict get $estimate p_fail]]"
+    if {[dict get $estimate failed] > 0} {
+        puts "p_fail_estimate = [format %.4g [dict get $estimate p_fail]]"
+    }
     puts "n_samples = [dict get $estimate count]"
     puts "n_failed = [dict get $estimate failed]"
     puts "shift_sigma = [format %.3f [norm [dict get $search shift]]]"

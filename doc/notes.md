@@ -13,13 +13,22 @@ Each entry is a failure met while building the macro, with its cause and the fix
 | L (um) | write_level_slow (mV) | write_level_fast (mV) | shorter retention hold at ff_hot, 70 C | p_fail at 8 us |
 |---|---|---|---|---|
 | 0.8 | 1124.5 | 1168.1 | 2683 us (hold_ret, park at VSS, extrapolated) | not run |
-| 0.45 | 1187.9 | 1202.0 | 1864 us (park_sweep, park at VDD) | see the estimator |
+| 0.45 | 1187.9 | 1202.0 | 1864 us (park_sweep, park at VDD) | below 6.2e-16, the 8-sigma bound |
 
-The 0.8 um figures are from the CI run of commit df0b75e. The 0.45 um write levels are from `signoff sim signoff/edram.toml write_level --corner ss_cold --at vdd=1.32 --at vpp=2.25` and `--corner ff_hot` on commit 5eb7c86, and the hold from `signoff sim signoff/edram.toml park_sweep --corner ff_hot` on commit 1b9a5cd.
+The 0.8 um figures are from the CI run of commit df0b75e. The 0.45 um write levels are from `signoff sim signoff/edram.toml write_level --corner ss_cold --at vdd=1.32 --at vpp=2.25` and `--corner ff_hot` on commit 5eb7c86, and the hold from `signoff sim signoff/edram.toml park_sweep --corner ff_hot` on commit 1b9a5cd. The estimator (`signoff sim signoff/edram.toml pfail --corner ff_hot`, commit 55e8909) finds no failing point within 8 sigma. Along its steepest direction the hold is still 99 us at 8 sigma and 20.5 us at 12 sigma, so a failure needs about 14 sigma of MW, and 0.45 um stands.
 
 - **The last fifth of the hold window is set by X, not by leakage.** After a high write, X is kicked about 0.27 V above VDD and relaxes, pulling SN down by about 30 mV. The extrapolated holds therefore read short, which is the safe side.
 
 - **hold_ret stopped at sf_cold.** In the CI run of commit df0b75e, hold_ret at sf_cold and 70 C ended at 1.99 us with "Timestep too small" on the PRE buffer's inner node, so the row had no value there. The hold window runs with reltol 1e-3 and trtol 20 to save time (2.4 times faster at tt). An earlier run of the same deck had printed 1000 us there from the truncated waveform, because the bench went on measuring after the aborted transient. Three attempts changed only the window's trtol (10, 7 and 14, run on the CI's own deck outside signoff): each stopped early in the same way, so the time-step tolerance is not the cause. The row stays in signoff/pending until the window runs through at sf_cold; the other four corners meet it. The bench itself must also refuse to print a hold when its window transient ends early, which it does not do yet (signoff voids such a run because ngspice reports the error).
+
+## Importance sampling
+
+- **Method.** pfail draws MW, MS and MR threshold shifts around the most probable failing point, found by steepest descent and a few refinement steps. Each sample is a DC sweep of SN at both bit-line levels plus a charge ramp. The hold is the charge from the X-at-VDD start to the X-discharged failure level over the duty-weighted leakage (25% opposite data, 75% park in retention mode).
+- **Write operating point failed at 1.08 V.** The floating storage nodes made gmin and source stepping fail. The write deck now presets every SN with `.ic`.
+- **Read current read with the wrong sign.** ngspice gives the current into RBL's holding source as positive. The first cut negated it and found no failure-level crossing.
+- **Slope measure out of its interval.** The window ended at the transient's stop time. The transient now runs 50 ns past the window.
+- **Slope resolution.** ngspice keeps a measure to 7 digits and echo prints 6, so the SN drop is formed inside ngspice and printed in uV.
+- **Slope 16% above the transient.** X tracks SN through its own DC level (gain about 0.77) and couples back through MS's gate-drain capacitance, which explains about 9 points of the gap. The estimator errs on the short, safe side.
 
 ## Drivers
 
