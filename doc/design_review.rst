@@ -66,20 +66,24 @@ finding whose test is not built yet names the pending entry that carries it.
      - The hold benches bisected with an offset-free latch.
      - serious
      - One read-good definition: RBL clears VREF at SAE by 30 mV in the data direction.
-     - hold_fast and hold_ret use it. The estimator is pending (``pfail``).
+     - hold_fast and hold_ret use it, and pfail finds each sample's failure level by it (a read
+       transient of the nominal cell, then that sample's read current).
    * - R9
      - The estimator used one SN capacitance, though a high SN has about half the capacitance of a
        low one.
      - serious
      - Hold from the SN charge between start and failure level, per sample.
-     - Pending with the estimator (``pfail``).
+     - pfail at zero shift against a transient of the same cell at ff_hot and 70 C under the
+       duty-cycled bit line (row pfail_slope, 20% or less: 16.1% on commit 55e8909).
    * - R10
      - A max-only row passes 0, and the estimator could print 0 when its search failed.
      - serious
      - Failed operating points stop the estimator. No failing point within 8 sigma prints the
        8-sigma tail as a bound. Garbled, truncated and repeated files are refused.
-     - Pending with the estimator and its tests (``pfail``). The pattern checkers count unchecked
-       bits as errors, tested in tests/run.tcl.
+     - tests/pfail.tcl: 4-sigma and 6-sigma analytic tails within 2x, an unreachable limit that
+       prints the 8-sigma bound, garbled, truncated, repeated and missing sample files refused. Row
+       pfail_mc: importance sampling against plain Monte Carlo of the same cell near 1e-2. The
+       pattern checkers count unchecked bits as errors, tested in tests/run.tcl.
    * - R11
      - MW's length had no upper bound in the sizing loop.
      - minor
@@ -102,7 +106,8 @@ finding whose test is not built yet names the pending entry that carries it.
      - serious
      - Every victim is written with opposite data before its final write. The estimator will take
        its starting charge with X at VDD and its failure charge with X discharged by the read.
-     - hold_fast, hold_ret and write_level write opposite data first. Estimator pending (``pfail``).
+     - hold_fast, hold_ret and write_level write opposite data first. pfail takes each sample's
+       starting charge with X at VDD and its failure charge with X at its level after a read.
    * - C2
      - VREF has not settled at the first read after a MODE change, because the VREF capacitor shares
        charge with the newly selected tap.
