@@ -173,22 +173,23 @@ foreach park_share 0 0.005 0.01 0.015 0.02 0.03 0.04 0.05 0.06 0.08 0.1 0.125 0.
     set k = "$&next"
   end
 
-  * A failure level that the leakage never carries SN past is printed as a hold of 1e6 us.
+  * A failure level that the leakage never carries SN past is printed as a hold of 1e12 us. Cold
+  * corners give real holds of seconds, so a smaller stand-in would rank below them.
   let hold_high_fast = 1e6 * t_high_fast
   let hold_low_fast = 1e6 * t_low_fast
   let hold_high_ret = 1e6 * t_high_ret
   let hold_low_ret = 1e6 * t_low_ret
   if stuck_high_fast
-    let hold_high_fast = 1e6
+    let hold_high_fast = 1e12
   end
   if stuck_low_fast
-    let hold_low_fast = 1e6
+    let hold_low_fast = 1e12
   end
   if stuck_high_ret
-    let hold_high_ret = 1e6
+    let hold_high_ret = 1e12
   end
   if stuck_low_ret
-    let hold_low_ret = 1e6
+    let hold_low_ret = 1e12
   end
   let park_mv = 1000 * $park
   if in_use
