@@ -73,3 +73,20 @@ The dummy at 1.5u was not kept, because the whole-macro corner runs had been mad
 ## Sequencer netlist
 
 - **A port-to-port short in the transistor netlist.** Yosys wrote `assign REF_EN = RST_N`, which a SPICE subcircuit cannot express. insbuf now puts a kit buffer there. Run before opt_clean, insbuf had added 103 buffers on internal aliases, so it runs after it.
+
+## Crossed corners
+
+The locked corners leave out four pairings that the specification's ranges allow. signoff/crossed/crossed.toml adds them to the macro's configuration, and `make crossed` runs each block's shortest bench at each of them, outside CI:
+
+| Corner | Process | VDD | VPP | Temperature | Passives |
+|---|---|---|---|---|---|
+| ss_cold_hv | ss | 1.32 V | 2.25 V | 0 C | wcs |
+| ff_hot_lv | ff | 1.08 V | 2.75 V | 70 C | bcs |
+| ss_fastrc | ss | 1.08 V | 2.25 V | 0 C | bcs |
+| ff_slowrc | ff | 1.32 V | 2.75 V | 70 C | wcs |
+
+Results, run one bench at a time with `signoff sim signoff/crossed/crossed.toml BENCH --corner CORNER`:
+
+- write_level (commit aee931e). The high SN stays within 120 mV of VDD everywhere (962.6 mV at ff_hot_lv, 989.4 mV at ss_fastrc, 1187.9 mV at ss_cold_hv, 1202.7 mV at ff_slowrc). The low SN sits between -46 and -36 mV, and WBL is within 0.4 mV of VDD in t3 with DL = 1.
+- park_sweep (commit aee931e) printed a loss of 85% at ss_cold_hv and ss_fastrc. Its stand-in of 1e6 us for a level that never fails ranked below the real holds of several seconds that cold corners give. The stand-in is now 1e12 us. Run again, the park at VDD gives up 10.2% (ss_cold_hv) and 12.6% (ss_fastrc) of a 6 s retention hold against a park at 0.9 VDD. The low SN sets that hold at 0 C. The park row stays at the hot corners, where leakage sets the hold, and the cold figures are listed here. The hot crossings give 0% (ff_hot_lv 1600 us, ff_slowrc 1864 us).
+
