@@ -138,6 +138,42 @@ foreach {rise fall want about} {12.95n 11.95n 2.95 "rising Q slower" 11.95n 13.4
     check "access measure, $about, gives $want ns" [expr {$access ne "" && abs($access - $want) < 0.01}] "got '$access'"
 }
 
+# HOLD MEASURE
+# SN ramps from 50 ns to 10.05 us against failure levels of 0.6 V (high) and 0.55 V (low). A crossing
+# inside the window is timed; otherwise the last fifth (8.05 to 10.05 us) is extended.
+set deck [read_file tests/cases/hold_measure.sp]
+set cases {
+    {0.0  0.45 10.1u 10.1e-6 4    12   4    "high SN crosses at 4 us, low SN projected to 12 us"}
+    {0.8  0.95 10.1u 10.1e-6 20   6    6    "high SN projected to 20 us, low SN crosses at 6 us"}
+    {1.05 0.45 10.1u 10.1e-6 1000 12   12   "high SN rising stands for a hold past the window"}
+    {0.0  0.45 8u    10.1e-6 ""   ""   ""   "a window that ends at 8 of 10.1 us is refused"}
+}
+foreach case $cases {
+    lassign $case high_end low_end stop asked want_high want_low want_hold about
+    set case_file $scratch/hold_measure.sp
+    set channel [open $case_file w]
+    puts $channel [string map [list "{high_end}" $high_end "{low_end}" $low_end "{stop}" $stop "{asked}" $asked \
+        "../../benches/" "$root/benches/"] $deck]
+    close $channel
+    lassign [run ngspice -b $case_file] status output
+    set high [figure $output hold_high_us]
+    set low [figure $output hold_low_us]
+    set hold [figure $output hold_us]
+    if {$want_hold eq ""} {
+        check "hold measure: $about" [expr {$status != 0 && $hold eq "" && $high eq "" && $low eq ""}] \
+            "status $status, hold_us '$hold'"
+        continue
+    }
+    set good [expr {$status == 0 && $high ne "" && $low ne "" && $hold ne ""}]
+    if {$good} {
+        set good [expr {abs($high - $want_high) < 0.01 && abs($low - $want_low) < 0.01 && abs($hold - $want_hold) < 0.01}]
+    }
+    check "hold measure: $about" $good "status $status, got $high, $low, $hold"
+    if {$want_high == 4} {
+        check "hold measure calls the 12 us hold a projection" [regexp -line {^note: hold_low_us is a projection} $output]
+    }
+}
+
 puts "\n[expr {$passed}] passed, $failed failed"
 if {$failed > 0} {
     puts "misses: [join $misses {; }]"
