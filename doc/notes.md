@@ -19,7 +19,11 @@ The 0.8 um figures are from the CI run of commit df0b75e. The 0.45 um write leve
 
 - **The last fifth of the hold window is set by X, not by leakage.** After a high write, X is kicked about 0.27 V above VDD and relaxes, pulling SN down by about 30 mV. The extrapolated holds therefore read short, which is the safe side.
 
-- **hold_ret stopped at sf_cold.** In the CI run of commit df0b75e, hold_ret at sf_cold and 70 C ended at 1.99 us with "Timestep too small" on the PRE buffer's inner node, so the row had no value there. The hold window runs with reltol 1e-3 and trtol 20 to save time (2.4 times faster at tt). An earlier run of the same deck had printed 1000 us there from the truncated waveform, because the bench went on measuring after the aborted transient. Three attempts changed only the window's trtol (10, 7 and 14, run on the CI's own deck outside signoff): each stopped early in the same way, so the time-step tolerance is not the cause. The row stays in signoff/pending until the window runs through at sf_cold; the other four corners meet it. The bench itself must also refuse to print a hold when its window transient ends early, which it does not do yet (signoff voids such a run because ngspice reports the error).
+- **hold_ret stopped at sf_cold.** In the CI run of commit df0b75e (park at VSS), hold_ret at sf_cold and 70 C ended at 1.99 us with "Timestep too small", and an earlier run of the same deck had printed 1000 us from the truncated waveform. The window always stopped at a rising edge of WDRV and WWL_EN1 after the step had grown to several ns across the idle ticks, and the step after that edge then failed to converge at every size. The stop moved with reltol and with the sources, but not with trtol (10, 7, 14 and 20 were tried), the Newton limit or a 100 ns step cap. The node that ngspice named (the PRE buffer's inner node) is only the first free node in its list. The window now caps the step at 1 ns, which ran the same deck through 10 us with no extra CPU. The cap is an empirical fix.
+- **Failure-level reads started from the wrong SN.** The operating point with the preset SN failed at about one preset in four, and ngspice's fallback dropped the presets (the old sf_cold fresh read gave 31 mV on RBL for a stored 1). Nodes left to their leakage balance were the cause: SN of the rest of rows 0 and 1, and X of the high-SN cells. Every storage node is now preset, and a read that does not start from its presets stops the bench.
+- **A truncated window printed a hold.** The hold measure (benches/hold_measure.inc) now compares the time reached with the time asked and exits 1 with no hold, and a project test feeds it a truncated window.
+- **The low SN sets hold_ret at four corners.** Its slow rise at the end of the window, extended as a straight line, gives the shorter hold (814 us at ff_hot). The estimator shows that the low SN settles near 687 mV at ff_hot, below its 826 mV failure level, so the projection is short on the safe side.
+- **Hold benches' cost.** hold_fast and hold_ret now share benches/hold.inc, and the five corners of each cost 719 and 1419 CPU s against 805 and 1651 before. A window of 1.0 times the limit or reltol 2e-3 would cut 13 to 20% of the window but move the shorter hold by 6 to 7%, so neither was taken.
 
 ## Importance sampling
 
