@@ -152,6 +152,21 @@ finding whose test is not built yet names the pending entry that carries it.
      - MW at 0.45 um, the shortest that meets the hold, lengthened only where the estimator misses
        1e-6. Each length tried is recorded in doc/notes.md.
      - write_level_slow and write_level_fast, the hold rows and pfail_8us at 0.45 um.
+   * - L4
+     - hold_ret at sf_cold stopped at 1.99 us on a time step too small, and an earlier run printed
+       a hold from the truncated window.
+     - serious
+     - The window caps its step at 1 ns. The hold measure compares the time reached with the time
+       asked and exits 1 with no hold. Every storage node of a failure-level read is preset.
+     - hold_ret and hold_fast at every corner at 70 C. tests/cases/hold_measure.sp feeds the
+       measure a truncated window and known ramps.
+   * - L6
+     - Holds of hundreds to thousands of us are printed from a window of 1.25 times the limit.
+     - minor
+     - The bench and the README call them projections, and the rows are judged on 8 us and 2 us.
+       The model's transistor reference is simulated in segments (C3).
+     - hold_fast, hold_ret. The segment-wise reference is pending with the model (``model``), and
+       the layout half of this finding goes with the drawn array (``array_layout``).
    * - L9
      - Standby leakage was 404 pA a bit at tt and 70 C against the 20 pA stretch, and where it went
        was not known.
