@@ -138,6 +138,138 @@ foreach {rise fall want about} {12.95n 11.95n 2.95 "rising Q slower" 11.95n 13.4
     check "access measure, $about, gives $want ns" [expr {$access ne "" && abs($access - $want) < 0.01}] "got '$access'"
 }
 
+# SENSE BENCH FIGURES
+# The figure sections of latch.sp and column.sp run on known inputs. A wide or inverted bracket,
+# an offset out of range, a missing vector or a value that is not a number must leave no figure.
+proc section {path marker} {
+    set text [read_file $path]
+    set start [string first "\n$marker\n" $text]
+    if {$start < 0} { return "" }
+    return [string range $text [expr {$start + 1}] end]
+}
+
+proc vector_lets {name values} {
+    set lines [list "let $name = vector([llength $values])"]
+    set i 0
+    foreach value $values {
+        lappend lines "let $name\[$i\] = $value"
+        incr i
+    }
+    return [join $lines \n]
+}
+
+proc run_figures {name inputs section} {
+    global scratch
+    set case $scratch/sense_$name.sp
+    set channel [open $case w]
+    puts $channel [string map [list "{inputs}" $inputs] [read_file tests/cases/sense_figures.sp]]
+    puts -nonewline $channel $section
+    close $channel
+    return [run ngspice -b $case]
+}
+
+proc near {text name want} {
+    set value [figure $text $name]
+    return [expr {$value ne "" && abs($value - $want) < 0.01}]
+}
+
+proc repeat {count value} {
+    return [lrepeat $count $value]
+}
+
+set margin_section [section benches/column.sp "* MARGIN"]
+regexp -line {^let budget = (\S+)$} [read_file benches/column.sp] -> budget
+regexp -line {^let tolerance = (\S+)$} [read_file benches/column.sp] -> tolerance
+check "column.sp has its margin section and budget" [expr {$margin_section ne "" && [info exists budget] && [info exists tolerance]}]
+
+# Each case gives the trip points of 16 fast and 16 retention latches, one of them the worst.
+proc trips {fast fast_at fast_worst retention retention_at retention_worst} {
+    set offsets [concat [repeat 16 $fast] [repeat 16 $retention]]
+    lset offsets $fast_at $fast_worst
+    lset offsets [expr {16 + $retention_at}] $retention_worst
+    return $offsets
+}
+proc column_inputs {offsets kick {skip ""}} {
+    global budget tolerance
+    set lo {}
+    set hi {}
+    foreach offset $offsets {
+        lappend lo [expr {$offset - 0.0005}]
+        lappend hi [expr {$offset + 0.0005}]
+    }
+    set lines [list "let budget = $budget" "let tolerance = $tolerance"]
+    foreach {name values} [list lo $lo hi $hi kick $kick] {
+        if {$name ne $skip} { lappend lines [vector_lets $name $values] }
+    }
+    return [join $lines \n]
+}
+set kick_a [repeat 32 0.001]
+lset kick_a 30 -0.007
+set kick_b [repeat 32 0.001]
+lset kick_b 2 0.003
+set b_mv [expr {1000 * $budget}]
+foreach {name offsets kick want_margin want_mode want_latch want_kick} [list \
+    "worst fast, negative" [trips 0.004 3 -0.021 0.002 9 0.014] $kick_a [expr {$b_mv - 21}] 0 3 7 \
+    "worst retention, after a larger fast one of the other sign" [trips -0.003 12 0.011 -0.002 0 -0.024] $kick_b [expr {$b_mv - 24}] 1 0 3] {
+    lassign [run_figures column [column_inputs $offsets $kick] $margin_section] status output
+    check "column margin, $name" [expr {[near $output margin_mv $want_margin] && [near $output worst_mode $want_mode] \
+        && [near $output worst_latch $want_latch] && [near $output kick_diff_mv $want_kick]}] \
+        "margin_mv=[figure $output margin_mv] worst_mode=[figure $output worst_mode] kick_diff_mv=[figure $output kick_diff_mv]"
+}
+set good [trips 0.004 3 -0.021 0.002 9 0.014]
+set inputs [column_inputs $good $kick_a]
+foreach {name inputs} [list \
+    "a bracket wider than the tolerance" "$inputs\nlet hi\[7\] = lo\[7\] + 0.005" \
+    "an inverted bracket" "$inputs\nlet lo\[5\] = 0.01\nlet hi\[5\] = 0.009" \
+    "a kick of 2 V" "$inputs\nlet kick\[4\] = 2" \
+    "no upper bracket" [column_inputs $good $kick_a hi]] {
+    lassign [run_figures column $inputs $margin_section] status output
+    check "column margin refuses $name" [expr {[figure $output margin_mv] eq ""}] "status=$status"
+}
+
+set latch_section [section benches/latch.sp "* FIGURES"]
+check "latch.sp has its figure section" [expr {$latch_section ne ""}]
+proc latch_inputs {offsets settle {skip ""}} {
+    set lines {}
+    foreach {name text} [list \
+        offset [vector_lets offset $offsets] \
+        decide "let decide = 0.9e-9" \
+        sae_high "let sae_high = 1.25e-9" \
+        wrong "let wrong = 0" \
+        vref_level [vector_lets vref_level {0.29 0.38}] \
+        settle [vector_lets settle $settle]] {
+        if {$name ne $skip} { lappend lines $text }
+    }
+    return [join $lines \n]
+}
+# Fast offsets alternate about their mean, retention ones about theirs.
+proc alternating {mean swing} {
+    set values {}
+    for {set i 0} {$i < 16} {incr i} {
+        lappend values [expr {$mean + ($i % 2 ? -$swing : $swing)}]
+    }
+    return $values
+}
+foreach {name offsets settle want} [list \
+    "worst in retention" [concat [alternating 0 0.004] [alternating 0.002 0.006]] {-0.0031 0.0012} {0 2 5.099 8 0.35 3.1} \
+    "worst in fast" [concat [alternating 0 0.009] [alternating 0 0.003]] {0.0012 -0.0031} {0 0 6.708 9 0.35 3.1}] {
+    lassign [run_figures latch [latch_inputs $offsets $settle] $latch_section] status output
+    set got {}
+    set fine 1
+    foreach figure_name {offset_fast_mv offset_ret_mv offset_sigma_mv offset_worst_mv decide_margin_ns vref_settle_mv} value $want {
+        lappend got "$figure_name=[figure $output $figure_name]"
+        if {![near $output $figure_name $value]} { set fine 0 }
+    }
+    check "latch figures, $name" $fine [join $got]
+}
+set offsets [concat [alternating 0 0.004] [alternating 0.002 0.006]]
+foreach {name inputs} [list \
+    "an offset outside the search range" "[latch_inputs $offsets {0.001 0.001}]\nlet offset\[4\] = 0.07" \
+    "no decision time" [latch_inputs $offsets {0.001 0.001} decide]] {
+    lassign [run_figures latch $inputs $latch_section] status output
+    check "latch figures refuse $name" [expr {[figure $output offset_sigma_mv] eq ""}] "status=$status"
+}
+
 puts "\n[expr {$passed}] passed, $failed failed"
 if {$failed > 0} {
     puts "misses: [join $misses {; }]"

@@ -4,110 +4,110 @@ K {}
 V {}
 S {}
 E {}
-T {clock inverter, one small gate load on SAE} -260 -170 0 0 0.2 0.2 {}
+T {clock inverter} -260 -170 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -200 -60 0 0 {name=MCP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -220 -60 0 0 {name=l1 lab=SAE}
 C {lab_pin.sym} -180 -60 0 0 {name=l2 lab=VDD}
 C {lab_pin.sym} -180 -90 0 0 {name=l3 lab=VDD}
 C {lab_pin.sym} -180 -30 0 0 {name=l4 lab=SAE_N}
-T {clock inverter} 0 -170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 60 -60 0 0 {name=MCN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {clock inverter: 2u, because its threshold mismatch sets when each latch kicks RBL against the shared VREF} 0 -170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 60 -60 0 0 {name=MCN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 40 -60 0 0 {name=l5 lab=SAE}
 C {lab_pin.sym} 80 -60 0 0 {name=l6 lab=VSS}
 C {lab_pin.sym} 80 -90 0 0 {name=l7 lab=SAE_N}
 C {lab_pin.sym} 80 -30 0 0 {name=l8 lab=VSS}
-T {tail: decision 0.44 ns after SAE at tt} 260 -170 0 0 0.2 0.2 {}
+T {tail: kept at 4u so the wide pair runs at low overdrive} 260 -170 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 320 -60 0 0 {name=MT l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 300 -60 0 0 {name=l9 lab=SAE_N}
 C {lab_pin.sym} 340 -60 0 0 {name=l10 lab=VDD}
 C {lab_pin.sym} 340 -90 0 0 {name=l11 lab=VDD}
 C {lab_pin.sym} 340 -30 0 0 {name=l12 lab=TAIL}
-T {input pair: 0.8 um2 gives the pair a 1-sigma offset near 3.5 mV} 520 -170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 580 -60 0 0 {name=MIR l=0.4u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {input pair: 2.4 um2 and W/L 60, so its gain divides the offset of the latch devices} 520 -170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 580 -60 0 0 {name=MIR l=0.2u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 560 -60 0 0 {name=l13 lab=RBL}
 C {lab_pin.sym} 600 -60 0 0 {name=l14 lab=VDD}
 C {lab_pin.sym} 600 -90 0 0 {name=l15 lab=TAIL}
 C {lab_pin.sym} 600 -30 0 0 {name=l16 lab=P1}
 T {input pair: matches MIR} -260 -430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -200 -320 0 0 {name=MIV l=0.4u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -200 -320 0 0 {name=MIV l=0.2u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -220 -320 0 0 {name=l17 lab=VREF}
 C {lab_pin.sym} -180 -320 0 0 {name=l18 lab=VDD}
 C {lab_pin.sym} -180 -350 0 0 {name=l19 lab=TAIL}
 C {lab_pin.sym} -180 -290 0 0 {name=l20 lab=P2}
-T {dummy: its channel collapses as SAE_N falls, cancelling most of the tail kick on RBL} 0 -430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 60 -320 0 0 {name=MDR l=0.4u w=1.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {dummy: its channel collapses as SAE_N falls, cancelling most of the tail kick on RBL; 8.1u centres the trip points over the three sense corners, about 30 mV per um} 0 -430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 60 -320 0 0 {name=MDR l=0.2u w=8.1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 40 -320 0 0 {name=l21 lab=RBL}
 C {lab_pin.sym} 80 -320 0 0 {name=l22 lab=VDD}
 C {lab_pin.sym} 80 -350 0 0 {name=l23 lab=SAE_N}
 C {lab_pin.sym} 80 -290 0 0 {name=l24 lab=SAE_N}
-T {dummy: the same on VREF, so the net kick is small on both lines} 260 -430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 -320 0 0 {name=MDV l=0.4u w=1.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {dummy: the same on VREF, 0.7 of the pair's width, so the net kick is small on both lines} 260 -430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 -320 0 0 {name=MDV l=0.2u w=8.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 300 -320 0 0 {name=l25 lab=VREF}
 C {lab_pin.sym} 340 -320 0 0 {name=l26 lab=VDD}
 C {lab_pin.sym} 340 -350 0 0 {name=l27 lab=SAE_N}
 C {lab_pin.sym} 340 -290 0 0 {name=l28 lab=SAE_N}
-T {cross-coupled pmos: 0.3 um2 for matching} 520 -430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 580 -320 0 0 {name=MLA l=0.2u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {cross-coupled pmos: 0.8 um2, the largest share of the offset after the pair's gain} 520 -430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 580 -320 0 0 {name=MLA l=0.2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 560 -320 0 0 {name=l29 lab=OUTB}
 C {lab_pin.sym} 600 -320 0 0 {name=l30 lab=VDD}
 C {lab_pin.sym} 600 -350 0 0 {name=l31 lab=P1}
 C {lab_pin.sym} 600 -290 0 0 {name=l32 lab=OUTA}
-T {cross-coupled pmos: 0.3 um2 for matching} -260 -690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -200 -580 0 0 {name=MLB l=0.2u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {cross-coupled pmos: matches MLA} -260 -690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -200 -580 0 0 {name=MLB l=0.2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -220 -580 0 0 {name=l33 lab=OUTA}
 C {lab_pin.sym} -180 -580 0 0 {name=l34 lab=VDD}
 C {lab_pin.sym} -180 -610 0 0 {name=l35 lab=P2}
 C {lab_pin.sym} -180 -550 0 0 {name=l36 lab=OUTB}
-T {cross-coupled nmos: 0.6 um2, about 5 mV each before the input gain} 0 -690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 60 -580 0 0 {name=MNA l=0.3u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {cross-coupled nmos: short, since its capacitance on OUT sets the regeneration time} 0 -690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 60 -580 0 0 {name=MNA l=0.2u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 40 -580 0 0 {name=l37 lab=OUTB}
 C {lab_pin.sym} 80 -580 0 0 {name=l38 lab=VSS}
 C {lab_pin.sym} 80 -610 0 0 {name=l39 lab=OUTA}
 C {lab_pin.sym} 80 -550 0 0 {name=l40 lab=VSS}
-T {cross-coupled nmos: 0.6 um2, about 5 mV each before the input gain} 260 -690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 -580 0 0 {name=MNB l=0.3u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {cross-coupled nmos: matches MNA} 260 -690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 -580 0 0 {name=MNB l=0.2u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 300 -580 0 0 {name=l41 lab=OUTA}
 C {lab_pin.sym} 340 -580 0 0 {name=l42 lab=VSS}
 C {lab_pin.sym} 340 -610 0 0 {name=l43 lab=OUTB}
 C {lab_pin.sym} 340 -550 0 0 {name=l44 lab=VSS}
-T {reset: clears P1 within the low half of SAE} 520 -690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 580 -580 0 0 {name=MRP1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {reset: clears P1 within the low half of SAE; 0.4 um long, since a minimum device's mismatch moves its release} 520 -690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 580 -580 0 0 {name=MRP1 l=0.4u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 560 -580 0 0 {name=l45 lab=SAE_N}
 C {lab_pin.sym} 600 -580 0 0 {name=l46 lab=VSS}
 C {lab_pin.sym} 600 -610 0 0 {name=l47 lab=P1}
 C {lab_pin.sym} 600 -550 0 0 {name=l48 lab=VSS}
 T {reset: clears P2} -260 -950 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -200 -840 0 0 {name=MRP2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 -840 0 0 {name=MRP2 l=0.4u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -220 -840 0 0 {name=l49 lab=SAE_N}
 C {lab_pin.sym} -180 -840 0 0 {name=l50 lab=VSS}
 C {lab_pin.sym} -180 -870 0 0 {name=l51 lab=P2}
 C {lab_pin.sym} -180 -810 0 0 {name=l52 lab=VSS}
 T {reset: OUTA low so the SR latch holds} 0 -950 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 60 -840 0 0 {name=MRA l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 60 -840 0 0 {name=MRA l=0.4u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 40 -840 0 0 {name=l53 lab=SAE_N}
 C {lab_pin.sym} 80 -840 0 0 {name=l54 lab=VSS}
 C {lab_pin.sym} 80 -870 0 0 {name=l55 lab=OUTA}
 C {lab_pin.sym} 80 -810 0 0 {name=l56 lab=VSS}
 T {reset: OUTB low so the SR latch holds} 260 -950 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 -840 0 0 {name=MRB l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 -840 0 0 {name=MRB l=0.4u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 300 -840 0 0 {name=l57 lab=SAE_N}
 C {lab_pin.sym} 340 -840 0 0 {name=l58 lab=VSS}
 C {lab_pin.sym} 340 -870 0 0 {name=l59 lab=OUTB}
 C {lab_pin.sym} 340 -810 0 0 {name=l60 lab=VSS}
-T {NOR pull-up, series pair} 520 -950 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 580 -840 0 0 {name=MQP1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {NOR pull-up, series pair, 2u so Q settles within the tick} 520 -950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 580 -840 0 0 {name=MQP1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 560 -840 0 0 {name=l61 lab=OUTA}
 C {lab_pin.sym} 600 -840 0 0 {name=l62 lab=VDD}
 C {lab_pin.sym} 600 -870 0 0 {name=l63 lab=VDD}
 C {lab_pin.sym} 600 -810 0 0 {name=l64 lab=QS}
 T {NOR pull-up, series pair} -260 -1210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -200 -1100 0 0 {name=MQP2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -200 -1100 0 0 {name=MQP2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -220 -1100 0 0 {name=l65 lab=QB}
 C {lab_pin.sym} -180 -1100 0 0 {name=l66 lab=VDD}
 C {lab_pin.sym} -180 -1130 0 0 {name=l67 lab=QS}
 C {lab_pin.sym} -180 -1070 0 0 {name=l68 lab=Q}
-T {set-reset input, small to load OUTA lightly} 0 -1210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 60 -1100 0 0 {name=MQN1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {set-reset input: 1u flips the latch early in the rise of OUTA} 0 -1210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 60 -1100 0 0 {name=MQN1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 40 -1100 0 0 {name=l69 lab=OUTA}
 C {lab_pin.sym} 80 -1100 0 0 {name=l70 lab=VSS}
 C {lab_pin.sym} 80 -1130 0 0 {name=l71 lab=Q}
@@ -119,19 +119,19 @@ C {lab_pin.sym} 340 -1100 0 0 {name=l74 lab=VSS}
 C {lab_pin.sym} 340 -1130 0 0 {name=l75 lab=Q}
 C {lab_pin.sym} 340 -1070 0 0 {name=l76 lab=VSS}
 T {NOR pull-up, series pair} 520 -1210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 580 -1100 0 0 {name=MBP1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 580 -1100 0 0 {name=MBP1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 560 -1100 0 0 {name=l77 lab=OUTB}
 C {lab_pin.sym} 600 -1100 0 0 {name=l78 lab=VDD}
 C {lab_pin.sym} 600 -1130 0 0 {name=l79 lab=VDD}
 C {lab_pin.sym} 600 -1070 0 0 {name=l80 lab=BS}
 T {NOR pull-up, series pair} -260 -1470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -200 -1360 0 0 {name=MBP2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -200 -1360 0 0 {name=MBP2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -220 -1360 0 0 {name=l81 lab=Q}
 C {lab_pin.sym} -180 -1360 0 0 {name=l82 lab=VDD}
 C {lab_pin.sym} -180 -1390 0 0 {name=l83 lab=BS}
 C {lab_pin.sym} -180 -1330 0 0 {name=l84 lab=QB}
 T {set-reset input, matches MQN1} 0 -1470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 60 -1360 0 0 {name=MBN1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 60 -1360 0 0 {name=MBN1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 40 -1360 0 0 {name=l85 lab=OUTB}
 C {lab_pin.sym} 80 -1360 0 0 {name=l86 lab=VSS}
 C {lab_pin.sym} 80 -1390 0 0 {name=l87 lab=QB}

@@ -1,0 +1,6 @@
+sense_figures: known answers for the figures of the latch and column benches
+* The test writes the inputs and appends the bench's own figure section, which ends the deck.
+V1 a 0 1
+R1 a 0 1k
+.control
+{inputs}
