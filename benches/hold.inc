@@ -7,9 +7,9 @@
 .param sn_high_try={vdd} sn_low_try=0
 
 * LATCH STAND-INS
-* The slice carries no latch. Each RBL gets the gate area of one sa_latch input (1u x 0.4u and
-* 0.7u x 0.4u) and VREF that of 16, so the failure search sees no kick.
-.param latch_rbl=5f latch_vref=80f
+* The slice carries no latch. Each RBL gets what one sa_latch puts on it with SAE low (34 fF,
+* input pair and dummy) and VREF what 16 put on it (0.54 pF), so the failure search sees no kick.
+.param latch_rbl=34f latch_vref=540f
 
 * WIRE ESTIMATE
 * Cell pitch 2.6 um across and 3.9 um down at 0.2 fF/um, as in gen/gc_array.tcl.

@@ -3,7 +3,8 @@ latch: 16 sense latches on the shared reference, offset by bisection, decision t
 .option reltol=1e-3 noinit
 
 * STIMULUS
-* RBL of latch c sits at vbase + dc. SAE fires at tsae and every period after it. REFSEL goes
+* RBL of latch c sits at vbase + dc. SAE fires at tsae and every period after it, high for 1.5
+* ticks as the sequencer stretches it. REFSEL goes
 * from sel0 to sel1 at tchange, and qinit presets every Q.
 .param tick=1.25n edge=50p rbit=1meg
 .param tsae=1n period=1u tchange=1u sel0=0 sel1=0 qinit=0 vbase=0.3
@@ -16,7 +17,7 @@ VSS VSS 0 0
 * SEQUENCER OUTPUTS
 * Each comes through a kit buffer, SAE through the macro's sg13g2_buf_8. A resistor in front of
 * a buffer leaves a node so small that the time step collapses on it.
-Vsae sae_s 0 pulse(0 {vdd} {tsae} {edge} {edge} {tick-edge} {period})
+Vsae sae_s 0 pulse(0 {vdd} {tsae} {edge} {edge} {1.5*tick-edge} {period})
 Xbsae SAE sae_s VDD VSS sg13g2_buf_8
 Vrefsel refsel_s 0 pwl(0 {sel0*vdd} {tchange} {sel0*vdd} {tchange+edge} {sel1*vdd})
 Xbrefsel REFSEL refsel_s VDD VSS sg13g2_buf_1
@@ -281,10 +282,10 @@ while sign > -2
   set qold = "$&qx"
   reset
   save v(sae) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
-  tran 50p 2.6n
+  tran 50p 3.4n
   set run = $curplot
   let reached = time[length(time) - 1]
-  if reached < 2.6e-9 - 1e-12
+  if reached < 3.4e-9 - 1e-12
     echo Error: the analysis ended early at $&reached
     quit 1
   end
@@ -294,11 +295,11 @@ while sign > -2
   let missed = 0
   let c = 0
   while c < 16
-    meas tran qend find v(q{$&c}) at=2.6n
+    meas tran qend find v(q{$&c}) at=$&tf
     if abs(qend - $qold) < $half
       let missed = missed + 1
     else
-      let tq = 2.6e-9
+      let tq = tf
       meas tran tq when v(q{$&c})=$qlevel $qedge=1 from=$&tr
       if tq - tr > worst
         let worst = tq - tr

@@ -50,10 +50,10 @@ Xrow0_rest wwl0 wbl_side rwl_n0 rbl_side vdd 0 gc3t m=14
 Xpre_side pre rbl_side 0 rbl_pre
 
 * LATCH INPUTS
-* Gate area of sa_latch on RBL, 5 fF, and 16 of them on VREF.
-Xclatch0 rbl0 0 cparasitic c=5f
-Xclatch1 rbl1 0 cparasitic c=5f
-Xclatch_ref vref 0 cparasitic c=80f
+* What sa_latch puts on RBL with SAE low, 34 fF, and 16 of them on VREF.
+Xclatch0 rbl0 0 cparasitic c=34f
+Xclatch1 rbl1 0 cparasitic c=34f
+Xclatch_ref vref 0 cparasitic c=540f
 
 * WIRE LOADS
 * 16 cells of 3.9 um at 0.2 fF/um on each bit line; 0.52 fF a cell on the read word line.

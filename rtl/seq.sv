@@ -78,6 +78,15 @@ module seq (
             phase_wdrv <= ~start & we_q & ((next == 3'd1) | (next == 3'd2));
         end
 
+    // SAE STRETCH
+    // SAE stays high to the falling edge inside the next t0, so the latch has 1.5 ticks to set Q
+    // at the slow corner. PRE then already holds RBL low, and Q is held by the SR latch.
+    logic sae_late;
+
+    always_ff @(negedge CLK)
+        if (!RST_N) sae_late <= 1'b0;
+        else        sae_late <= phase_sae;
+
     // OUTPUTS
     always_comb
         for (int row = 0; row < 16; row++) begin
@@ -87,7 +96,7 @@ module seq (
 
     assign PRE    = phase_pre;
     assign WDRV   = phase_wdrv;
-    assign SAE    = phase_sae;
+    assign SAE    = phase_sae | sae_late;
     assign REFSEL = mode_q;
     assign REF_EN = RST_N;
 
