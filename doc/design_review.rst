@@ -152,6 +152,16 @@ finding whose test is not built yet names the pending entry that carries it.
      - MW at 0.45 um, the shortest that meets the hold, lengthened only where the estimator misses
        1e-6. Each length tried is recorded in doc/notes.md.
      - write_level_slow and write_level_fast, the hold rows and pfail_8us at 0.45 um.
+   * - L3
+     - The latch's 3-sigma offset was about 47 mV against the 30 mV budget, and the column bench's
+       calibration diverged at ss_cold and still printed a margin.
+     - serious
+     - The offset came mostly from each latch's own kick timing. The clock inverter, reset devices,
+       input pair (12u/0.2u) and dummies were resized and the RBL dummy trimmed. The column bench
+       finds each trip by a bounded search that stops with an error, and every analysis checks that
+       it reached its stop time. B stays at 30 mV.
+     - sense_margin at tt, ss_cold and fs_hot with 20 samples. latch prints the offset sigma by
+       bisection. tests/cases/sense_figures.sp checks the margin and offset arithmetic.
    * - L4
      - hold_ret at sf_cold stopped at 1.99 us on a time step too small, and an earlier run printed
        a hold from the truncated window.
@@ -167,6 +177,26 @@ finding whose test is not built yet names the pending entry that carries it.
        The model's transistor reference is simulated in segments (C3).
      - hold_fast, hold_ret. The segment-wise reference is pending with the model (``model``), and
        the layout half of this finding goes with the drawn array (``array_layout``).
+   * - L5
+     - CI took 560 CPU minutes, 79 minutes on 8 cores.
+     - serious
+     - CI must finish within 90 minutes on 8 cores, and every addition pays for itself: the column
+       bench went from about 84 to about 55 CPU s a sample and the hold benches from 2456 to 2138
+       CPU s over their corners. The 30-minute aim stays unmet.
+     - The CPU table of the final CI run, in the README.
+   * - L7
+     - The hold slices load RBL with 5 fF in place of the latch, so their failure search sees no
+       kick.
+     - minor
+     - The slices and the estimator's read take the final latch's loads (34 fF on RBL, 0.54 pF on
+       VREF). Kick is held in the column bench with all 16 latches.
+     - column prints kick_diff_mv: 32 to 46 mV against the 10 mV budget, listed in
+       ``kick_budget``. sense_margin, which includes the kick, is met.
+   * - L8
+     - hold_fast.sp and hold_ret.sp were 268-line near copies, and column.sp was 516 lines.
+     - minor
+     - One slice include and one measure include for both hold benches. column.sp is 369 lines.
+     - tests/cases/hold_measure.sp and tests/cases/sense_figures.sp.
    * - L9
      - Standby leakage was 404 pA a bit at tt and 70 C against the 20 pA stretch, and where it went
        was not known.
@@ -184,3 +214,34 @@ finding whose test is not built yet names the pending entry that carries it.
      - The pull-down is two NMOS in series, on DL and on WDRV.
      - wbl_park (write_level: WBL below VDD in t3 with DL = 1, 20 mV or less at ss_cold and
        ff_hot). whole_tt power_mw.
+   * - V2
+     - SAE was high for one tick, and a latch sized for offset could decide after SAE fell.
+     - serious
+     - The latch's offset was bought with the input pair and the clock inverter, not the
+       cross-coupled devices. It still left only 0.11 to 0.16 ns at ss_cold, so SAE is now held to
+       the falling clock edge inside the next t0, as the plan allows.
+     - latch_decide (latch bench at ss_cold, at least 0.2 ns before SAE falls). access_fast and the
+       pattern rows at ss_cold.
+   * - V3
+     - Larger dummies load VREF with about 0.5 pF, and after a MODE change VREF was still 23 to
+       28 mV off at the first read that the mode rule allows.
+     - serious
+     - The ladder string went from 42.6 to 12.6 kOhm (about 81 uW more). The mode rule stays. The
+       hold slices take 34 fF and 0.54 pF from the final latch.
+     - latch_vref_settle (latch bench, 2 mV or less at tt and ss_cold). mode_switch at every corner.
+       whole_tt power_mw.
+   * - V4
+     - A fallback B measured in the same fixed-seed run would make sense_margin pass by
+       construction.
+     - minor
+     - The fallback was not needed: sense_margin is met with B = 30 mV.
+     - sense_margin in CI.
+   * - V5
+     - The cell needs about 3.9 um down by the kit's rules, not 3.4, and NWell stripes tied at their
+       ends leave the middle past the latch-up distance.
+     - minor
+     - The wire estimate uses 2.6 by 3.9 um (gen/gc_array.tcl, the slices, write_level and
+       park_sweep) until the extraction replaces it. The tie column goes with the layout.
+     - gc_array's pitch test in tests/run.tcl. DRC, LVS and the tie-distance check are pending
+       with the layout (``array_layout``).
+

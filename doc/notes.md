@@ -45,18 +45,28 @@ The 0.8 um figures are from the CI run of commit df0b75e. The 0.45 um write leve
 - **VREF drifted during back-to-back reads.** VREF sat 12 mV under its idle level from kick charge leaking through the ladder. The dummies cut this to about 2.5 mV.
 - **Column calibration missed by 30 mV.** A line fitted over a spread of SN levels placed the failure levels about 30 mV off, because RBL moves 4 to 5 mV per mV of SN. Each cell's failure level now comes from two reads of that cell.
 
+- **Latch offset came from kick timing, not the input pair.** A run that shifted one device per latch by 20 mV showed that the clock inverter's 0.5u NMOS moved the trip by 0.3 to 1.3 mV per mV, because each latch kicks its own RBL at its own clock edge while VREF carries the average of 16. A five-times input pair made the spread worse (14.5 mV against 11 mV), since a bigger pair kicks harder. MCN went to 2u, the reset devices to 0.4 um long, the pair to 12u/0.2u (three times the first cut's area) and the cross-coupled PMOS to 4u/0.2u.
+- **Trip points off centre.** With the RBL dummy at 8.4u they sat at +6 to +13 mV at tt and fs_hot. At 8.1u they sit near 0 to +5 mV. The trip moves about 30 mV per um of dummy width, so this trim is fragile.
+- **Q settled after SAE fell.** The SR latch's 0.3u set devices and 1u series pull-ups took about 0.58 ns from the outputs' half swing to Q at 90% at ss_cold. They are now 1u and 2u. Even so, the latch bench left only 0.11 to 0.16 ns before SAE fell at ss_cold, against 0.2 ns, because a latch with a few mV of overdrive left after its static offset decides slowly. The sequencer now holds SAE to the falling clock edge inside the next t0 (one negative-edge flop), where PRE already holds RBL low and the SR latch holds Q.
+- **VREF missed its settled level at the first permitted read.** It was 23 mV (tt) and 28 mV (ss_cold) off, because the larger dummies' kick recovered through the 42 kOhm ladder. At 15 kOhm it still missed by 3.3 mV at ss_cold. The string is now 12.6 kOhm (96 uA at tt, about 81 uW more), which leaves 0.64 mV (tt) and 1.45 mV (ss_cold) against 2 mV, and the mode rule stays as it was.
+- **The column calibration diverged.** It is replaced by a trip search that stops with an error after 12 reads, and its margin and figure arithmetic have known-answer tests (tests/cases/sense_figures.sp).
+- **A stalled analysis printed a margin.** One read stopped on a time step too small and the bench went on with stale data. Every analysis now checks that it reached its stop time. The resistors in front of the kit buffers are removed, because they left a node so small that the step collapsed on it, and steps are capped at 50 ps.
+- **The latch still misses two of the plan's budgets.** Its offset at tt is 7.1 to 7.3 mV at one sigma against 6 mV, and kick_diff_mv is 32 to 46 mV against 10 mV (the first cut gave 35 mV). sense_margin, which counts both, is met.
+
 ### Sense margin attempts
 
-The row sense_margin (3-sigma margin past the latch offset, 20 samples) is still missed at tt. Each attempt was run with `signoff sim signoff/edram.toml column --corner tt --samples N`.
+The row sense_margin (3-sigma margin past the latch offset, 20 samples, tt, ss_cold and fs_hot) was missed by the first cut. Each attempt was run with `signoff sim signoff/edram.toml column --corner C --samples N`.
 
 | Attempt | Change | Samples | 3-sigma margin |
 |---|---|---|---|
-| 1 | input pair 2u/0.4u, cross-coupled pair 1.5u/0.2u and 2u/0.3u, tail 4u, dummies 1.4u/0.4u; eight transients a sample | 20 | -20.4 mV (errors 0 to 2 a sample) |
-| 2 | offset search stepping from each cell's latest read | 3 | -9.6 mV |
-| 3 | column bench cut to two transients a sample (about 44 s instead of 170 s at tt); RBL-side dummy 1.4u to 2u | 20 | every sample negative (-61.8 to -30.7 mV), offsets +35 to +58 mV |
-| 4 | RBL-side dummy at 1.5u | 20 | -8.2 mV (errors 0 to 3 a sample; mean offsets about -2 mV fast, +5 mV retention) |
+| 1 | input pair 2u/0.4u, cross-coupled pair 1.5u/0.2u and 2u/0.3u, tail 4u, dummies 1.4u/0.4u; eight transients a sample | 20 | -20.4 mV at tt (errors 0 to 2 a sample) |
+| 2 | offset search stepping from each cell's latest read | 3 | -9.6 mV at tt |
+| 3 | column bench cut to two transients a sample; RBL-side dummy 1.4u to 2u | 20 | every sample negative at tt (-61.8 to -30.7 mV) |
+| 4 | RBL-side dummy at 1.5u | 20 | -8.2 mV at tt |
+| 5 | latch resized (pair 12u/0.2u, dummies 8.4u/0.2u), ladder 12.6 kOhm, column bench rebuilt around a trip search | 20 | tt: no figure (1 of 20 runs stalled; the 19 good ones gave +1.0 mV); ss_cold +8.6 mV; fs_hot: no figure (2 of 20 stalled; the 18 good ones gave -0.4 mV) |
+| 6 | RBL dummy 8.1u; no resistor before the kit buffers, steps capped at 50 ps | 20 | tt +7.0 mV, ss_cold +6.6 mV, fs_hot +8.1 mV |
 
-The dummy at 1.5u was not kept, because the whole-macro corner runs had been made with 1.4u, where the new bench gave -2.8 mV over two samples. The offset estimate of the new bench (a linear fit of the latch's output difference) agreed with reads 4 mV either side in 52 of 64 latch-modes, so it is good to a few mV. The settling rule after a MODE change was confirmed at tt with this latch. The CI run of commit df0b75e (dummy at 1.4u) gave -17.0 mV at tt and -9.4 mV at fs_hot; at ss_cold the bench's calibration did not converge and printed margins down to -25600 mV, so that corner's figure says nothing about the latch. At ss_cold the bench's first guesses of the failure levels landed far from target, and its repeated calibration was not run again after its last change.
+Attempts 1 to 4 used the first-cut column bench, whose offset estimate and calibration were later found unreliable (its calibration printed -25600 mV at ss_cold in the CI run of commit df0b75e). Attempts 5 and 6 were run on the latch branch before it was merged (commit e97c3aa). The offset budget B stays at 30 mV, so the fallback of a frozen larger B was not needed.
 
 ## Co-simulation of the sequencer
 
