@@ -59,9 +59,10 @@ Rows not built yet stand in `signoff/pending` with their reasons: the failure pr
 
 - **Cell.** MW is sg13_hv_nmos 0.3/0.45 um, MS is sg13_hv_pmos 3/0.5 um in two fingers sharing one drain, MR is sg13_lv_pmos 0.3/0.13 um. MW at the kit's shortest hv length already holds a high SN for milliseconds at tt and 70 C, so the length stays at 0.45 um unless the estimator asks for more. The write then has 68 mV to spare at the slowest pairing (ss, 0 C, VDD 1.32 V, VPP 2.25 V).
 - **Write.** wwl_drv shifts EN to VPP with an sg13_hv cross-coupled stage and feedback-gated pull-ups, and falls in 0.36 to 0.46 ns early in t2 while WBL is still driven. wbl_drv is a NAND of DL and WDRV. WBL parks at VDD whenever WDRV is low and is pulled low only while WDRV and DL are both high, so a column whose last word was a 1 does not fight the park through reads. A stored 1 is a low SN.
-- **Read.** rwl_drv pulls RWL_N low from t1 to the sense tick. RBL is pre-discharged to VSS and a low SN pulls it up through MS and MR. A PMOS-input StrongARM latch per column compares RBL with VREF at SAE, with dummy input devices that cancel most of the kickback, and an SR latch holds Q.
-- **Reference.** ref_ladder is a 42.6 kOhm rppd string with a fast tap at 0.24 VDD and a retention tap at 0.32 VDD, each on cap_cmim, and a transmission gate per tap onto VREF. REF_EN turns the string off in reset.
-- **Sequencer.** rtl/seq.sv runs a tick counter and five phase flops on the 800 MHz clock. A, WE and MODE are captured through a kit clock gate at t0, D on writes only. Word-line enables are the decoded address ANDed with a phase flop, so they cannot glitch while the address changes. Yosys maps it onto 134 sg13g2_stdcell cells.
+- **Read.** rwl_drv pulls RWL_N low from t1 to the sense tick. RBL is pre-discharged to VSS and a low SN pulls it up through MS and MR. A PMOS-input StrongARM latch per column compares RBL with VREF at SAE, and an SR latch holds Q. The input pair is 12/0.2 um at low overdrive, so its gain divides the offset of the cross-coupled devices. Dummy input devices on RBL (8.1/0.2 um) and VREF (8.4/0.2 um) cancel most of the kickback. One latch puts about 34 fF on its RBL and the 16 latches about 0.54 pF on VREF.
+- **Reference.** ref_ladder is a 12.6 kOhm rppd string with a fast tap at 0.24 VDD and a retention tap at 0.32 VDD, each on cap_cmim, and a transmission gate per tap onto VREF. The low string resistance lets VREF settle within 2 mV by the first read that the mode rule allows. REF_EN turns the string off in reset.
+- **Sequencer.** rtl/seq.sv runs a tick counter and five phase flops on the 800 MHz clock, and one flop on its falling edge that holds SAE into the next t0. A, WE and MODE are captured through a kit clock gate at t0, D on writes only. Word-line enables are the decoded address ANDed with a phase flop, so they cannot glitch while the address changes. Yosys maps it onto 139 sg13g2_stdcell cells.
+- **Importance sampling.** pfail/ is the estimator that sizes MW against the failure target. It draws threshold shifts of MW, MS and MR around the most probable failing point and takes each sample's hold as the storage-node charge between its starting level (X at VDD) and its failure level (X discharged by the read) over its duty-weighted leakage at both bit-line levels.
 
 ## Verification
 
@@ -71,11 +72,13 @@ Rows not built yet stand in `signoff/pending` with their reasons: the failure pr
 | pattern_fast, pattern_ret | whole macro, sequencer co-simulated, checkerboard then inverse at 200 MHz and 100 MHz | errors | pattern_fast, pattern_ret |
 | access | whole macro, far row read after a read of the opposite word, fast mode | t_access_ns, errors | access_fast, access_errors |
 | mode_switch | whole macro, retention-written words read in fast mode and fast-written words read in retention mode, on four rows each way | errors | mode_switch |
-| standby | whole macro, clock stopped, RST_N low | leak_pa_per_bit | standby_leak |
-| hold_fast, hold_ret | two-by-two slice with the real drivers and ladder, victims at both levels | hold_us | hold_fast, hold_ret |
-| column | 16 columns and latches on the real VREF, mismatch | margin_mv, errors, kick_diff_mv | sense_margin |
-| write_level | one column at the slowest pairing and at ff_hot | sn_high_mv | write_level_slow, write_level_fast |
-| park_sweep | one cell and its write driver, idle WBL swept | leakage and hold against the park level | none |
+| standby | whole macro, clock stopped, RST_N low | leak_pa_per_bit and each block's share | standby_leak |
+| hold_fast, hold_ret | two-by-two slice with the real drivers and ladder, victims at both levels, the latch's loads as capacitors | hold_us | hold_fast, hold_ret |
+| column | 16 columns and latches on the real VREF, mismatch | margin_mv, kick_diff_mv | sense_margin |
+| latch | 16 latches on the real VREF, mismatch | offset_sigma_mv, decide_margin_ns, vref_settle_mv | latch_decide, latch_vref_settle |
+| write_level | one column at the slowest pairing and at ff_hot | sn_high_mv, sn_low_mv, wbl_park_drop_mv | write_level_slow, write_level_fast, write_low_slow, write_low_fast, wbl_park |
+| park_sweep | one cell and its write driver, idle WBL swept | park_loss_pct, holds against the park level | park_level |
+| pfail | command: importance sampling of the cell's operating points at VDD 1.08 and 1.32 V | p_fail, worst_vdd, mc_ratio, slope_error_pct | pfail_8us, pfail_8us_stretch, pfail_mc, pfail_slope |
 
 In every whole-macro bench the testbench driver and read checker run in Icarus through ngspice's d_cosim (sim/drive.v), behind kit buffers on their own supply. The checker counts wrong bits and every bit it never got to check, so a run cut short reports errors. Every whole-macro bench except whole_tt co-simulates the sequencer's gate netlist, whose outputs enter the core through kit buffers. The slice benches (hold, column, write_level) drive the enables from sources through kit buffers on the timing above. Two planted faults run in copies of the project: a word-line driver whose output stage is sourced from VDD (caught by write_level_slow) and a WDRV pulse one tick short (caught by access_errors).
 
@@ -120,7 +123,7 @@ Ticks are 1.25 ns. Inputs are captured at the rising edge that starts t0 of each
 | capture A, WE, MODE (D on writes) | start of t0 | start of t0 |
 | PRE (RBL to VSS) | t0, and every tick of writes | same |
 | RWL_N low (read) | t1 to t3 | t1 to t6 |
-| SAE (read) | t3 | t6 |
+| SAE (read) | t3 and the first half of the next t0 | t6 and the first half of the next t0 |
 | WWL high (write) | t1, falling early in t2 | same |
 | WBL driven (write) | t1, t2 | t1, t2 |
 
