@@ -103,4 +103,6 @@ Results, run one bench at a time with `signoff sim signoff/crossed/crossed.toml 
 
 - write_level (commit aee931e). The high SN stays within 120 mV of VDD everywhere (962.6 mV at ff_hot_lv, 989.4 mV at ss_fastrc, 1187.9 mV at ss_cold_hv, 1202.7 mV at ff_slowrc). The low SN sits between -46 and -36 mV, and WBL is within 0.4 mV of VDD in t3 with DL = 1.
 - park_sweep (commit aee931e) printed a loss of 85% at ss_cold_hv and ss_fastrc. Its stand-in of 1e6 us for a level that never fails ranked below the real holds of several seconds that cold corners give. The stand-in is now 1e12 us. Run again, the park at VDD gives up 10.2% (ss_cold_hv) and 12.6% (ss_fastrc) of a 6 s retention hold against a park at 0.9 VDD. The low SN sets that hold at 0 C. The park row stays at the hot corners, where leakage sets the hold, and the cold figures are listed here. The hot crossings give 0% (ff_hot_lv 1600 us, ff_slowrc 1864 us).
+- latch, column, hold_fast and access (commit b427ed9, the final latch with SAE stretched into t0). Each block works at every crossing. latch_decide leaves 0.67 to 1.47 ns and VREF settles within 0.41 to 1.42 mV. hold_fast gives 336 us (ff_hot_lv), 401 us (ss_fastrc), 429 us (ss_cold_hv) and 464 us (ff_slowrc), all projections. access gives 2.76 to 3.11 ns with no error.
+- sense_margin misses at ff_slowrc (ff, 1.32 V, 70 C, slow passives): the 3-sigma margin over 20 samples is -4.6 mV, with one sample at -2.2 mV (its worst latch in fast mode). The other crossings meet it, at 2.0 mV (ff_hot_lv), 7.3 mV (ss_cold_hv) and 11.0 mV (ss_fastrc). The case is listed in signoff/pending as crossed_sense_ff_slowrc. It has not been mended.
 
