@@ -1,34 +1,9 @@
 #!/usr/bin/env tclsh
 # Tests of the failure-probability estimator that need no simulator.
 
-set root [file normalize [file join [file dirname [info script]] ..]]
-cd $root
+source [file join [file dirname [info script]] harness.tcl]
 source pfail/sampling.tcl
 source pfail/hold.tcl
-set scratch [file join $root build/tests]
-file mkdir $scratch
-set passed 0
-set failed 0
-set misses {}
-
-proc check {name condition {detail ""}} {
-    global passed failed misses
-    if {$condition} {
-        incr passed
-        puts "pass  $name"
-    } else {
-        incr failed
-        lappend misses $name
-        puts "FAIL  $name $detail"
-    }
-}
-
-proc run {args} {
-    if {[catch {exec {*}$args 2>@1} output]} {
-        return [list 1 $output]
-    }
-    return [list 0 $output]
-}
 
 # SYNTHETIC LIMIT
 # The hold falls by e for every sigma along a fixed direction and crosses the limit at beta, so the
@@ -148,8 +123,4 @@ set sample [sample_hold $cell $nominal {0 0 0}]
 check "a failure charge taken with X discharged shortens the hold" [expr {abs([dict get $sample hold_high] / 600.0 - 1) < 1e-3}] \
     "got [dict get $sample hold_high]"
 
-puts "\n$passed passed, $failed failed"
-if {$failed > 0} {
-    puts "misses: [join $misses {; }]"
-    exit 1
-}
+finish

@@ -1,47 +1,8 @@
 #!/usr/bin/env tclsh
 # Project tests: generators, the testbench checker and the measurements that the decks make.
 
-set root [file normalize [file join [file dirname [info script]] ..]]
-cd $root
+source [file join [file dirname [info script]] harness.tcl]
 set kit_verilog [file join $env(PDK_ROOT) ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog]
-set scratch [file join $root build/tests]
-file mkdir $scratch
-set passed 0
-set failed 0
-set misses {}
-
-proc check {name condition {detail ""}} {
-    global passed failed misses
-    if {$condition} {
-        incr passed
-        puts "pass  $name"
-    } else {
-        incr failed
-        lappend misses $name
-        puts "FAIL  $name $detail"
-    }
-}
-
-proc read_file {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc run {args} {
-    if {[catch {exec {*}$args 2>@1} output]} {
-        return [list 1 $output]
-    }
-    return [list 0 $output]
-}
-
-proc figure {text name} {
-    if {[regexp -line "^\\s*$name\\s*=\\s*(\\S+)" $text -> value]} {
-        return $value
-    }
-    return ""
-}
 
 # ARRAY GENERATOR
 set array_file $scratch/gc_array.spice
@@ -306,8 +267,4 @@ foreach {name inputs} [list \
     check "latch figures refuse $name" [expr {[figure $output offset_sigma_mv] eq ""}] "status=$status"
 }
 
-puts "\n[expr {$passed}] passed, $failed failed"
-if {$failed > 0} {
-    puts "misses: [join $misses {; }]"
-    exit 1
-}
+finish
