@@ -34,10 +34,10 @@ finding whose test is not built yet names the pending entry that carries it.
      - serious
      - The plan put at least 16 times C_RBL (0.3 pF) of cap_cmim on VREF. With 0.4 pF on VREF the
        tail kicked RBL by 90 mV and VREF by 51 mV, and every stored 0 read as 1. Each latch now has
-       dummy input devices that cancel most of its kick, and VREF carries 0.09 pF. Kick difference
-       budget 10 mV.
-     - column prints kick_diff_mv with all 16 latches on the real VREF (sense_margin, pending:
-       kick_diff_mv reads 37 to 49 mV, and the metric itself is not yet validated).
+       dummy input devices that cancel most of its kick. Kick difference budget 10 mV.
+     - column prints kick_diff_mv with all 16 latches on the real VREF. With the final latch it
+       reads 32 to 46 mV, past the 10 mV budget (pending ``kick_budget``), while sense_margin, which
+       includes the kick, is met.
    * - R4
      - X of a cell that held a low SN dumps charge onto RBL when a stored 0 is read.
      - serious
