@@ -55,7 +55,8 @@ finding whose test is not built yet names the pending entry that carries it.
      - serious
      - Logic budget 800 uW. D is captured on writes only. The park at VDD needs no source of its
        own (L1), so it costs no standing current.
-     - whole_tt prints power_mw (power_active): 0.786 mW at tt with the park at VDD.
+     - whole_tt prints power_mw (power_active): 0.786 mW at tt with the park at VDD and the first-cut
+       latch, 1.153 mW with the final latch and ladder (CI run of commit 282ac3e).
    * - R7
      - No bench changed MODE, and a fast-written word read in retention mode sees twice the
        up-stress of hold_ret.
@@ -183,7 +184,8 @@ finding whose test is not built yet names the pending entry that carries it.
      - CI must finish within 90 minutes on 8 cores, and every addition pays for itself: the column
        bench went from about 84 to about 55 CPU s a sample and the hold benches from 2456 to 2138
        CPU s over their corners. The 30-minute aim stays unmet.
-     - The CPU table of the final CI run, in the README.
+     - The CPU table of the CI run of commit 282ac3e in the README: 55 minutes on 8 cores, about
+       396 CPU minutes of benches.
    * - L7
      - The hold slices load RBL with 5 fF in place of the latch, so their failure search sees no
        kick.
@@ -203,8 +205,8 @@ finding whose test is not built yet names the pending entry that carries it.
      - minor
      - The core draws each block's VDD through its own 0 V source, and standby prints the share of
        the array, the word-line, read and write drivers, the latches, the ladder and the kit
-       buffers. At tt and 70 C (commit 26548a3) it is 374 pA a bit: buffers 120, array 95,
-       latches 72, word-line drivers 54, read and write drivers 15 each, ladder 3.
+       buffers. At tt and 70 C, in the CI run of commit 282ac3e, it is 501 pA a bit: latches 192,
+       buffers 121, array 95, word-line drivers 54, read and write drivers 15 each, ladder 9.
        The row stays a stretch row, and a gated periphery is a candidate mode.
      - standby at every corner (standby_leak, stretch).
    * - V1

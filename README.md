@@ -33,27 +33,34 @@ The cell is a mixed-oxide three-transistor gain cell: an sg13_hv NMOS write devi
 
 ## Results
 
-Every figure is from the schematic with estimated wire loads: the array is not drawn yet. Figures come from the CI run of commit df0b75e (`signoff run signoff/edram.toml`, 2026-12-20) at the corners of the locked table: tt; ss_cold (1.08 V, VPP 2.25 V, 0 C); ff_hot (1.32 V, 2.75 V, 70 C); sf_cold (1.08 V, 2.75 V, 0 C); fs_hot (1.08 V, 2.25 V, 70 C).
+Every figure is from the schematic with estimated wire loads: the array is not drawn yet. Figures come from the CI run of commit 282ac3e (`bash .ci/run` on a clean clone, `signoff run signoff/edram.toml`, 2026-12-21, ending SIGNOFF OPEN) at the corners of the locked table: tt; ss_cold (1.08 V, VPP 2.25 V, 0 C); ff_hot (1.32 V, 2.75 V, 70 C); sf_cold (1.08 V, 2.75 V, 0 C); fs_hot (1.08 V, 2.25 V, 70 C). Holds are projections from a window of 1.25 times the limit, and the rows are judged on that window.
 
 | Row | Limit | Figure | Where |
 |---|---|---|---|
 | function_tt: checkerboard at 200 MHz, sequencer as transistors | 0 errors | 0 errors | tt |
-| power_active: VDD and VPP, 200 MHz checkerboard | 1.5 mW or less | 0.783 mW | tt |
+| power_active: VDD and VPP, 200 MHz checkerboard | 1.5 mW or less | 1.153 mW | tt |
 | pattern_fast: checkerboard and inverse at 200 MHz | 0 errors | 0 errors | every corner |
 | pattern_ret: checkerboard and inverse at 100 MHz | 0 errors | 0 errors | every corner |
-| access_fast: word line to latched data, fast mode | 4 ns or less | 3.08 ns at tt, worst 3.44 ns at ss_cold | every corner |
+| access_fast: word line to latched data, fast mode | 4 ns or less | 2.85 ns at tt, worst 3.11 ns at ss_cold | every corner |
 | access_errors: the access bench's reads | 0 errors | 0 errors | every corner |
 | mode_switch: words read across MODE changes | 0 errors | 0 errors | every corner |
-| hold_fast at 70 C | 2 us or more | 1855 us at tt, worst 393 us at ss_cold (extrapolated) | every corner |
-| hold_ret at 70 C | 8 us or more | 9618 us at tt, worst 2683 us at ff_hot (extrapolated); the sf_cold run stopped at 2 us on a time step too small | every corner |
-| write_level_slow: SN high 1 ns after WWL falls, ss, 0 C, 1.32 V, 2.25 V | 1120 mV or more | 1124.5 mV | project row |
-| write_level_fast: the same at ff_hot | 1120 mV or more | 1168.1 mV | project row |
-| sense_margin: 3-sigma margin past the latch offset, 20 samples | 0 mV or more | -17.0 mV at tt, -9.4 mV at fs_hot; the bench's calibration fails at ss_cold | tt, ss_cold, fs_hot |
-| standby_leak at 70 C (stretch) | 20 pA a bit or less | 404 pA at tt, 37.9 at ss_cold, 3390 at ff_hot | every corner |
+| hold_fast at 70 C | 2 us or more | 908 us at tt, worst 416 us at ss_cold (projected) | every corner |
+| hold_ret at 70 C | 8 us or more | 2785 us at tt, worst 731 us at ff_hot (projected) | every corner |
+| pfail_8us: failure probability at 8 us, retention mode, 70 C, worst-leakage supply (1.32 V) | 1e-6 or less | below 6.2e-16, the 8-sigma tail, because no failing point lies within 8 sigma | ff_hot |
+| pfail_8us_stretch | 1e-9 or less | below 6.2e-16 | ff_hot |
+| sense_margin: 3-sigma margin past the latch offset, 20 samples | 0 mV or more | 7.0 mV at tt, 6.6 mV at ss_cold, 8.1 mV at fs_hot | tt, ss_cold, fs_hot |
+| standby_leak at 70 C (stretch) | 20 pA a bit or less | 501 pA at tt, 62 at ss_cold, 3583 at ff_hot | every corner |
+| write_level_slow: SN high 1 ns after WWL falls, ss, 0 C, 1.32 V, 2.25 V | 1120 mV or more | 1187.9 mV | project row |
+| write_level_fast: the same at ff_hot | 1120 mV or more | 1202.0 mV | project row |
+| write_low_slow, write_low_fast: SN low 1 ns after WBL returns to the park | -300 to 100 mV | -36.5 mV at ss_cold, -44.9 mV at ff_hot | project rows |
+| wbl_park: WBL below VDD in t3 with DL = 1 | 0 to 20 mV | 0.35 mV at ss_cold, 0.19 mV at ff_hot | project row |
+| park_level: shorter hold given up by the park in use against the best swept level | 0 to 5% | 0% at ff_hot and fs_hot | project row |
+| latch_decide: time left before SAE falls, 16 latches | 0.2 ns or more | 0.72 ns, 2 samples | ss_cold, project row |
+| latch_vref_settle: VREF error at the first read allowed after a MODE change | 2 mV or less | 0.81 mV at tt, 1.71 mV at ss_cold | project row |
+| pfail_mc: importance sampling against plain Monte Carlo near 1e-2 | 0.5 to 2 | 0.961 | ff_hot, project row |
+| pfail_slope: estimator's SN slope against a transient of the same cell | 20% or less | 16.1% | ff_hot, project row |
 
-park_sweep has no row and is not run by CI. Its figures (ff_hot, 70 C, commit a57afca) are in doc/notes.md.
-
-Rows not built yet stand in `signoff/pending` with their reasons: the failure probability by importance sampling (pfail_8us), the behavioural model (model_hold), and the sequencer's RTL bench, reset test and OpenROAD flow (logic_bench, logic_reset, flow_setup, flow_hold, flow_route).
+Rows not built yet stand in `signoff/pending` with their reasons: the behavioural model (model_hold), and the sequencer's RTL bench, reset test and OpenROAD flow (logic_bench, logic_reset, flow_setup, flow_hold, flow_route). The pending list also names two of the plan's budgets that the latch misses (offset 7.1 to 7.3 mV at one sigma against 6 mV, kick difference 32 to 46 mV against 10 mV) while sense_margin is met, and a sense-margin miss at one crossed corner outside CI (doc/notes.md).
 
 ## Design
 
@@ -82,22 +89,25 @@ Rows not built yet stand in `signoff/pending` with their reasons: the failure pr
 
 In every whole-macro bench the testbench driver and read checker run in Icarus through ngspice's d_cosim (sim/drive.v), behind kit buffers on their own supply. The checker counts wrong bits and every bit it never got to check, so a run cut short reports errors. Every whole-macro bench except whole_tt co-simulates the sequencer's gate netlist, whose outputs enter the core through kit buffers. The slice benches (hold, column, write_level) drive the enables from sources through kit buffers on the timing above. Two planted faults run in copies of the project: a word-line driver whose output stage is sourced from VDD (caught by write_level_slow) and a WDRV pulse one tick short (caught by access_errors).
 
-CI runs every bench at every corner of its rows in one `signoff run`. The run of commit df0b75e took about 75 minutes on 8 cores, far over the 30-minute aim. Wall minutes of each run, summed over its corners and samples, with all 8 cores busy:
+CI runs every bench at every corner of its rows in one `signoff run`. The run of commit 282ac3e took 55 minutes on 8 cores, within the 90 minutes that CI must hold and far over the 30-minute aim, which stays unmet while five corners of the two whole-macro pattern rows run in CI. CPU minutes of each bench, summed over its corners and samples, are ngspice's elapsed time where it prints one and the span of the run folder's files otherwise (hold, column, latch, write_level, park_sweep, pfail):
 
-| Bench | Runs | Minutes |
+| Bench | Runs | CPU minutes |
 |---|---|---|
-| pattern_ret | 5 | 191 |
-| pattern_fast | 5 | 123 |
-| column | 60 | 83 |
-| mode_switch | 5 | 49 |
-| hold_ret | 5 | 37 |
-| whole_tt | 1 | 27 |
-| standby | 5 | 8 |
-| access | 5 | 15 |
-| hold_fast | 5 | 24 |
-| write_level | 2 | 1 |
+| pattern_ret | 5 | 132.5 |
+| pattern_fast | 5 | 85.6 |
+| column | 60 | 59.6 |
+| mode_switch | 5 | 32.2 |
+| hold_ret | 5 | 28.2 |
+| whole_tt | 1 | 18.9 |
+| hold_fast | 5 | 13.6 |
+| access | 5 | 9.7 |
+| standby | 5 | 5.1 |
+| pfail | 1 | 4.7 |
+| latch | 4 | 4.4 |
+| write_level | 3 | 0.8 |
+| park_sweep | 2 | 0.3 |
 
-The planted faults rerun access and write_level at every corner in copies of the project on top of these.
+That is about 396 CPU minutes, against about 560 for the first cut. The spec group took 52 minutes of wall time and the planted faults 3.2 more, rerunning access at every corner and write_level at ss_cold in copies of the project.
 
 ## Ports
 
@@ -142,6 +152,7 @@ The project needs the tools of this machine image: ngspice 45 with d_cosim and I
 ```
 make whole     # builds everything, then runs whole_tt at tt and prints its figures
 make check     # builds everything, runs the project's own tests, then signoff run on each configuration
+make crossed   # each block's shortest bench at the crossed corners, outside CI (about 15 minutes on 8 cores)
 ```
 
 `bash .ci/run` installs what is missing and runs `make check`; CI calls it on every landing. While designing, one bench runs at one corner with `signoff sim signoff/edram.toml BENCH --corner tt`.
