@@ -18,7 +18,7 @@ The cell is a mixed-oxide three-transistor gain cell: an sg13_hv NMOS write devi
     |WWL_EN      |RWL_EN     |PRE  |WDRV  |SAE   |REFSEL, REF_EN, DL
  +--v--------+ +-v--------+  |   +-v------v--+   |
  |16 wwl_drv | |16 rwl_drv|  |   |16 wbl_drv |   |
- |VDD to VPP | |          |  |   |park at VSS|   |
+ |VDD to VPP | |          |  |   |park at VDD|   |
  +--+--------+ +-+--------+  |   +--+--------+   |
     |WWL         |RWL_N      |      |WBL         |
  +--v------------v-----------v------v---------+  |
