@@ -5,7 +5,9 @@ The plan was reviewed before any circuit existed, by reviewers who had only the 
 the plan, working from hand calculation. A second reading of the plan raised cases C1 to C4. The
 first cut of the whole macro was then read and partly rerun (L1 to L9), and the revised plan read
 again by hand (V1 to V5). Every finding is listed below with the test or run that covers it. A
-finding whose test is not built yet names the pending entry that carries it.
+finding whose test is not built yet names the pending entry that carries it. Latch and column
+figures in the L and V rows are from `signoff sim` runs of commit e97c3aa, and the others name their
+run.
 
 .. list-table::
    :header-rows: 1

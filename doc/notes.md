@@ -22,8 +22,8 @@ The 0.8 um figures are from the CI run of commit df0b75e. The 0.45 um write leve
 - **hold_ret stopped at sf_cold.** In the CI run of commit df0b75e (park at VSS), hold_ret at sf_cold and 70 C ended at 1.99 us with "Timestep too small", and an earlier run of the same deck had printed 1000 us from the truncated waveform. The window always stopped at a rising edge of WDRV and WWL_EN1 after the step had grown to several ns across the idle ticks, and the step after that edge then failed to converge at every size. The stop moved with reltol and with the sources, but not with trtol (10, 7, 14 and 20 were tried), the Newton limit or a 100 ns step cap. The node that ngspice named (the PRE buffer's inner node) is only the first free node in its list. The window now caps the step at 1 ns, which ran the same deck through 10 us with no extra CPU. The cap is an empirical fix.
 - **Failure-level reads started from the wrong SN.** The operating point with the preset SN failed at about one preset in four, and ngspice's fallback dropped the presets (the old sf_cold fresh read gave 31 mV on RBL for a stored 1). Nodes left to their leakage balance were the cause: SN of the rest of rows 0 and 1, and X of the high-SN cells. Every storage node is now preset, and a read that does not start from its presets stops the bench.
 - **A truncated window printed a hold.** The hold measure (benches/hold_measure.inc) now compares the time reached with the time asked and exits 1 with no hold, and a project test feeds it a truncated window.
-- **The low SN sets hold_ret at four corners.** Its slow rise at the end of the window, extended as a straight line, gives the shorter hold (814 us at ff_hot). The estimator shows that the low SN settles near 687 mV at ff_hot, below its 826 mV failure level, so the projection is short on the safe side.
-- **Hold benches' cost.** hold_fast and hold_ret now share benches/hold.inc, and the five corners of each cost 719 and 1419 CPU s against 805 and 1651 before. A window of 1.0 times the limit or reltol 2e-3 would cut 13 to 20% of the window but move the shorter hold by 6 to 7%, so neither was taken.
+- **The low SN sets hold_ret at four corners.** In `signoff sim signoff/edram.toml hold_ret --corner C --at temp=70` runs of commit fd47d68, its slow rise at the end of the window, extended as a straight line, gives the shorter hold (814 us at ff_hot). The estimator shows that the low SN settles near 687 mV at ff_hot, below its 826 mV failure level, so the projection is short on the safe side.
+- **Hold benches' cost.** hold_fast and hold_ret now share benches/hold.inc, and the five corners of each cost 719 and 1419 CPU s on commit fd47d68 against 805 and 1651 on commit acf4a8e. A window of 1.0 times the limit or reltol 2e-3 would cut 13 to 20% of the window but move the shorter hold by 6 to 7%, so neither was taken.
 
 ## Importance sampling
 
@@ -44,6 +44,8 @@ The 0.8 um figures are from the CI run of commit df0b75e. The 0.45 um write leve
 - **Every stored 0 read as 1.** The latch's tail kicked RBL by about 90 mV and VREF, on 0.4 pF, by only 51 mV, a systematic -40 mV offset. Dummy input devices with source and drain on SAE_N now cancel most of the kick, and the VREF and tap capacitors were reduced to 0.09 pF and 0.1 pF.
 - **VREF drifted during back-to-back reads.** VREF sat 12 mV under its idle level from kick charge leaking through the ladder. The dummies cut this to about 2.5 mV.
 - **Column calibration missed by 30 mV.** A line fitted over a spread of SN levels placed the failure levels about 30 mV off, because RBL moves 4 to 5 mV per mV of SN. Each cell's failure level now comes from two reads of that cell.
+
+Unless a bullet says otherwise, the latch figures below come from `signoff sim signoff/edram.toml latch` and `column` runs at tt, ss_cold and fs_hot on commit e97c3aa (the latch work before its merge), two samples for latch and 20 for column.
 
 - **Latch offset came from kick timing, not the input pair.** A run that shifted one device per latch by 20 mV showed that the clock inverter's 0.5u NMOS moved the trip by 0.3 to 1.3 mV per mV, because each latch kicks its own RBL at its own clock edge while VREF carries the average of 16. A five-times input pair made the spread worse (14.5 mV against 11 mV), since a bigger pair kicks harder. MCN went to 2u, the reset devices to 0.4 um long, the pair to 12u/0.2u (three times the first cut's area) and the cross-coupled PMOS to 4u/0.2u.
 - **Trip points off centre.** With the RBL dummy at 8.4u they sat at +6 to +13 mV at tt and fs_hot. At 8.1u they sit near 0 to +5 mV. The trip moves about 30 mV per um of dummy width, so this trim is fragile.
