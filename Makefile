@@ -9,8 +9,8 @@ DRIVES     := pattern_fast pattern_ret whole_tt access mode_switch standby
 
 export TMPDIR := /tmp
 
-.PHONY: all netlists spice rtl sim test whole check crossed clean
-all: netlists spice rtl sim
+.PHONY: all netlists spice rtl sim layout plots test whole check crossed clean
+all: netlists spice rtl sim layout
 
 netlists: $(LEAVES)
 
@@ -44,6 +44,23 @@ build/spice/seq.spice: gen/seq_spice.tcl build/seq/seq_gates.v
 	@mkdir -p build/spice
 	tclsh $< build/seq/seq_gates.v $(CELL_SPICE) $@
 
+# LAYOUT
+# The drawn array; only the script is committed, the GDS is built.
+layout: build/gds/gc_array.gds
+
+build/gds/gc_array.gds: gen/gc_array_layout.tcl
+	@mkdir -p build/gds && rm -f $@
+	cd build/gds && GC_ARRAY_GDS=$(CURDIR)/$@ magic -dnull -noconsole \
+	  -rcfile $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc $(CURDIR)/$< > layout.log 2>&1 \
+	  || { cat layout.log; exit 1; }
+	@grep -E "^(tie_distance|array_um)" build/gds/layout.log
+	@test -s $@
+
+# The committed PNGs of the layout in doc/, rendered with the klayout module; not run in CI.
+PYTHON_EXE ?= python3
+plots: build/gds/gc_array.gds
+	$(PYTHON_EXE) gen/layout_png.py $< doc
+
 # SEQUENCER
 build/seq/seq_gates.v: rtl/seq.sv
 	@mkdir -p build/seq
@@ -72,10 +89,18 @@ whole: all
 	signoff sim signoff/edram.toml whole_tt --corner tt
 
 # Every configuration is signed off even when one fails, and the pending list is printed first.
+# signoff does not say which netlist of the array a deck simulated, so every run of a bench that
+# holds gc_array must show the extraction in the cells that signoff gave it.
 check: all test
 	@echo "== signoff/pending"; cat signoff/pending
 	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
-	  echo "== signoff run $$config"; signoff run $$config || status=1; done; exit $$status
+	  echo "== signoff run $$config"; signoff run $$config || status=1; done; \
+	echo "== gc_array in the runs of signoff/edram.toml"; \
+	held=0; for cells in build/signoff/edram/spec/*/*/cells.spice; do \
+	  grep -q "^\.subckt gc_array " $$cells 2>/dev/null || continue; held=$$((held + 1)); \
+	  if grep -q "^\* gc_array, extracted by Magic" $$cells; then echo "extracted: $$cells"; \
+	  else echo "not extracted: $$cells"; status=1; fi; done; \
+	[ $$held -gt 0 ] || { echo "no run of signoff/edram.toml holds gc_array"; status=1; }; exit $$status
 
 # CROSSED CORNERS
 # Each block's shortest bench at the pairings that the locked corners leave out; never run in CI.

@@ -36,8 +36,8 @@ Xbref_en REF_EN ref_en_s VDD VSS sg13g2_buf_1
 
 * COLUMNS
 * The read cell of each column is its own instance, the other 15 one instance of m=15, with the
-* array's 12.5 fF of bit-line wire and the word line's 8.3 fF.
-Xcrwl RWL_N VSS cparasitic c=8.3f
+* wire capacitance of the drawn array's extraction: 10.5 fF on RBL and 10.1 fF on RWL_N.
+Xcrwl RWL_N VSS cparasitic c=10.1f
 Xread0 VSS VDD RWL_N RBL0 VDD VSS gc3t
 Xread1 VSS VDD RWL_N RBL1 VDD VSS gc3t
 Xread2 VSS VDD RWL_N RBL2 VDD VSS gc3t
@@ -86,26 +86,26 @@ Xpre12 VSS RBL12 VSS rbl_pre
 Xpre13 VSS RBL13 VSS rbl_pre
 Xpre14 VSS RBL14 VSS rbl_pre
 Xpre15 VSS RBL15 VSS rbl_pre
-Xcrbl0 RBL0 VSS cparasitic c=12.5f
-Xcrbl1 RBL1 VSS cparasitic c=12.5f
-Xcrbl2 RBL2 VSS cparasitic c=12.5f
-Xcrbl3 RBL3 VSS cparasitic c=12.5f
-Xcrbl4 RBL4 VSS cparasitic c=12.5f
-Xcrbl5 RBL5 VSS cparasitic c=12.5f
-Xcrbl6 RBL6 VSS cparasitic c=12.5f
-Xcrbl7 RBL7 VSS cparasitic c=12.5f
-Xcrbl8 RBL8 VSS cparasitic c=12.5f
-Xcrbl9 RBL9 VSS cparasitic c=12.5f
-Xcrbl10 RBL10 VSS cparasitic c=12.5f
-Xcrbl11 RBL11 VSS cparasitic c=12.5f
-Xcrbl12 RBL12 VSS cparasitic c=12.5f
-Xcrbl13 RBL13 VSS cparasitic c=12.5f
-Xcrbl14 RBL14 VSS cparasitic c=12.5f
-Xcrbl15 RBL15 VSS cparasitic c=12.5f
+Xcrbl0 RBL0 VSS cparasitic c=10.5f
+Xcrbl1 RBL1 VSS cparasitic c=10.5f
+Xcrbl2 RBL2 VSS cparasitic c=10.5f
+Xcrbl3 RBL3 VSS cparasitic c=10.5f
+Xcrbl4 RBL4 VSS cparasitic c=10.5f
+Xcrbl5 RBL5 VSS cparasitic c=10.5f
+Xcrbl6 RBL6 VSS cparasitic c=10.5f
+Xcrbl7 RBL7 VSS cparasitic c=10.5f
+Xcrbl8 RBL8 VSS cparasitic c=10.5f
+Xcrbl9 RBL9 VSS cparasitic c=10.5f
+Xcrbl10 RBL10 VSS cparasitic c=10.5f
+Xcrbl11 RBL11 VSS cparasitic c=10.5f
+Xcrbl12 RBL12 VSS cparasitic c=10.5f
+Xcrbl13 RBL13 VSS cparasitic c=10.5f
+Xcrbl14 RBL14 VSS cparasitic c=10.5f
+Xcrbl15 RBL15 VSS cparasitic c=10.5f
 
 * SENSE
 Xref REFSEL REF_EN VREF VDD VSS ref_ladder
-Xcvref VREF VSS cparasitic c=8.3f
+Xcvref VREF VSS cparasitic c=12f
 Xsa0 SAE RBL0 VREF Q0 VDD VSS sa_latch
 Xsa1 SAE RBL1 VREF Q1 VDD VSS sa_latch
 Xsa2 SAE RBL2 VREF Q2 VDD VSS sa_latch

@@ -11,9 +11,9 @@
 * input pair and dummy) and VREF what 16 put on it (0.54 pF), so the failure search sees no kick.
 .param latch_rbl=34f latch_vref=540f
 
-* WIRE ESTIMATE
-* Cell pitch 2.6 um across and 3.9 um down at 0.2 fF/um, as in gen/gc_array.tcl.
-.param cell_bl=0.78f cell_wl=0.52f
+* WIRE LOADS
+* Each line's wire capacitance in the drawn array's extraction, the worst column or row.
+.param wire_rbl=10.5f wire_wbl=9.8f wire_wwl=8.5f wire_rwl=10.1f
 
 * SUPPLIES
 Vdd vdd 0 {vdd}
@@ -85,14 +85,14 @@ Xpre_side pre rbl_side 0 rbl_pre
 Xclatch0 rbl0 0 cparasitic c={latch_rbl}
 Xclatch1 rbl1 0 cparasitic c={latch_rbl}
 Xclatch_ref vref 0 cparasitic c={latch_vref}
-Xcwbl0 wbl0 0 cparasitic c={16*cell_bl}
-Xcwbl1 wbl1 0 cparasitic c={16*cell_bl}
-Xcrbl0 rbl0 0 cparasitic c={16*cell_bl}
-Xcrbl1 rbl1 0 cparasitic c={16*cell_bl}
-Xcwwl0 wwl0 0 cparasitic c={16*cell_wl}
-Xcwwl1 wwl1 0 cparasitic c={16*cell_wl}
-Xcrwl0 rwl_n0 0 cparasitic c={16*cell_wl}
-Xcrwl1 rwl_n1 0 cparasitic c={16*cell_wl}
+Xcwbl0 wbl0 0 cparasitic c={wire_wbl}
+Xcwbl1 wbl1 0 cparasitic c={wire_wbl}
+Xcrbl0 rbl0 0 cparasitic c={wire_rbl}
+Xcrbl1 rbl1 0 cparasitic c={wire_rbl}
+Xcwwl0 wwl0 0 cparasitic c={wire_wwl}
+Xcwwl1 wwl1 0 cparasitic c={wire_wwl}
+Xcrwl0 rwl_n0 0 cparasitic c={wire_rwl}
+Xcrwl1 rwl_n1 0 cparasitic c={wire_rwl}
 
 * PRESET FOR THE FAILURE-LEVEL SEARCH
 * X of the high-SN victim starts at VDD, as after a stored 1, so its charge is dumped on RBL.

@@ -25,14 +25,14 @@ Vref_en ref_en_s 0 {vdd}
 Xbref_en REF_EN ref_en_s VDD VSS sg13g2_buf_1
 
 * REFERENCE
-* The global VREF wire as in the macro.
+* The global VREF wire as in the macro: 60 um at 0.2 fF/um.
 Xref REFSEL REF_EN VREF VDD VSS ref_ladder
-Xcvref VREF VSS cparasitic c=8.3f
+Xcvref VREF VSS cparasitic c=12f
 
 * BIT LINES
 * The source stands for the read cell, whose saturated devices leave RBL nearly floating while
 * the latch decides. Each line carries its column: 16 unselected cells, the pre-discharge device
-* and 12.5 fF of wire.
+* and the 10.5 fF of wire of the drawn array's extraction.
 Vrbl0 rbl0_s 0 {vbase+d0}
 Vrbl1 rbl1_s 0 {vbase+d1}
 Vrbl2 rbl2_s 0 {vbase+d2}
@@ -97,22 +97,22 @@ Xpre12 VSS RBL12 VSS rbl_pre
 Xpre13 VSS RBL13 VSS rbl_pre
 Xpre14 VSS RBL14 VSS rbl_pre
 Xpre15 VSS RBL15 VSS rbl_pre
-Xcrbl0 RBL0 VSS cparasitic c=12.5f
-Xcrbl1 RBL1 VSS cparasitic c=12.5f
-Xcrbl2 RBL2 VSS cparasitic c=12.5f
-Xcrbl3 RBL3 VSS cparasitic c=12.5f
-Xcrbl4 RBL4 VSS cparasitic c=12.5f
-Xcrbl5 RBL5 VSS cparasitic c=12.5f
-Xcrbl6 RBL6 VSS cparasitic c=12.5f
-Xcrbl7 RBL7 VSS cparasitic c=12.5f
-Xcrbl8 RBL8 VSS cparasitic c=12.5f
-Xcrbl9 RBL9 VSS cparasitic c=12.5f
-Xcrbl10 RBL10 VSS cparasitic c=12.5f
-Xcrbl11 RBL11 VSS cparasitic c=12.5f
-Xcrbl12 RBL12 VSS cparasitic c=12.5f
-Xcrbl13 RBL13 VSS cparasitic c=12.5f
-Xcrbl14 RBL14 VSS cparasitic c=12.5f
-Xcrbl15 RBL15 VSS cparasitic c=12.5f
+Xcrbl0 RBL0 VSS cparasitic c=10.5f
+Xcrbl1 RBL1 VSS cparasitic c=10.5f
+Xcrbl2 RBL2 VSS cparasitic c=10.5f
+Xcrbl3 RBL3 VSS cparasitic c=10.5f
+Xcrbl4 RBL4 VSS cparasitic c=10.5f
+Xcrbl5 RBL5 VSS cparasitic c=10.5f
+Xcrbl6 RBL6 VSS cparasitic c=10.5f
+Xcrbl7 RBL7 VSS cparasitic c=10.5f
+Xcrbl8 RBL8 VSS cparasitic c=10.5f
+Xcrbl9 RBL9 VSS cparasitic c=10.5f
+Xcrbl10 RBL10 VSS cparasitic c=10.5f
+Xcrbl11 RBL11 VSS cparasitic c=10.5f
+Xcrbl12 RBL12 VSS cparasitic c=10.5f
+Xcrbl13 RBL13 VSS cparasitic c=10.5f
+Xcrbl14 RBL14 VSS cparasitic c=10.5f
+Xcrbl15 RBL15 VSS cparasitic c=10.5f
 
 * LATCHES
 * Each Q is loaded by the gate that takes it in the macro benches.

@@ -56,12 +56,12 @@ Xclatch1 rbl1 0 cparasitic c=34f
 Xclatch_ref vref 0 cparasitic c=540f
 
 * WIRE LOADS
-* 16 cells of 3.9 um at 0.2 fF/um on each bit line; 0.52 fF a cell on the read word line.
-Xcrbl0 rbl0 0 cparasitic c=12.5f
-Xcrbl1 rbl1 0 cparasitic c=12.5f
-Xcwbl0 wbl0 0 cparasitic c=12.5f
-Xcwbl1 wbl1 0 cparasitic c=12.5f
-Xcrwl0 rwl_n0 0 cparasitic c=8.32f
+* Each line's wire capacitance in the drawn array's extraction, the worst column or row.
+Xcrbl0 rbl0 0 cparasitic c=10.5f
+Xcrbl1 rbl1 0 cparasitic c=10.5f
+Xcwbl0 wbl0 0 cparasitic c=9.8f
+Xcwbl1 wbl1 0 cparasitic c=9.8f
+Xcrwl0 rwl_n0 0 cparasitic c=10.1f
 
 * PRESET
 * X of the high-SN victim starts at VDD, as after a stored 1, so its charge is dumped on RBL.

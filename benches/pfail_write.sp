@@ -33,11 +33,12 @@ Xpre pre rbl 0 rbl_pre
 Xpre_side pre rbl_side 0 rbl_pre
 
 * WIRE LOADS
-Xcwwl0 wwl0 0 cparasitic c=8.32f
-Xcwbl wbl 0 cparasitic c=12.5f
-Xcwbl_side wbl_side 0 cparasitic c=12.5f
-Xcrbl rbl 0 cparasitic c=12.5f
-Xcrbl_side rbl_side 0 cparasitic c=12.5f
+* Each line's wire capacitance in the drawn array's extraction, the worst column or row.
+Xcwwl0 wwl0 0 cparasitic c=8.5f
+Xcwbl wbl 0 cparasitic c=9.8f
+Xcwbl_side wbl_side 0 cparasitic c=9.8f
+Xcrbl rbl 0 cparasitic c=10.5f
+Xcrbl_side rbl_side 0 cparasitic c=10.5f
 
 * PRESET
 * The storage nodes float with WWL low, and at 1.08 V the operating point fails without them.

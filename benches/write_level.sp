@@ -97,42 +97,43 @@ Xside15 wwl0 wbl_side rwl_n0 rbl_side vdd 0 gc3t
 Xpre_side pre rbl_side 0 rbl_pre
 
 * WIRE LOADS
-Xcwwl0 wwl0 0 cparasitic c=8.32f
-Xcrwl0 rwl_n0 0 cparasitic c=8.32f
-Xcwwl1 wwl1 0 cparasitic c=8.32f
-Xcrwl1 rwl_n1 0 cparasitic c=8.32f
-Xcwwl2 wwl2 0 cparasitic c=8.32f
-Xcrwl2 rwl_n2 0 cparasitic c=8.32f
-Xcwwl3 wwl3 0 cparasitic c=8.32f
-Xcrwl3 rwl_n3 0 cparasitic c=8.32f
-Xcwwl4 wwl4 0 cparasitic c=8.32f
-Xcrwl4 rwl_n4 0 cparasitic c=8.32f
-Xcwwl5 wwl5 0 cparasitic c=8.32f
-Xcrwl5 rwl_n5 0 cparasitic c=8.32f
-Xcwwl6 wwl6 0 cparasitic c=8.32f
-Xcrwl6 rwl_n6 0 cparasitic c=8.32f
-Xcwwl7 wwl7 0 cparasitic c=8.32f
-Xcrwl7 rwl_n7 0 cparasitic c=8.32f
-Xcwwl8 wwl8 0 cparasitic c=8.32f
-Xcrwl8 rwl_n8 0 cparasitic c=8.32f
-Xcwwl9 wwl9 0 cparasitic c=8.32f
-Xcrwl9 rwl_n9 0 cparasitic c=8.32f
-Xcwwl10 wwl10 0 cparasitic c=8.32f
-Xcrwl10 rwl_n10 0 cparasitic c=8.32f
-Xcwwl11 wwl11 0 cparasitic c=8.32f
-Xcrwl11 rwl_n11 0 cparasitic c=8.32f
-Xcwwl12 wwl12 0 cparasitic c=8.32f
-Xcrwl12 rwl_n12 0 cparasitic c=8.32f
-Xcwwl13 wwl13 0 cparasitic c=8.32f
-Xcrwl13 rwl_n13 0 cparasitic c=8.32f
-Xcwwl14 wwl14 0 cparasitic c=8.32f
-Xcrwl14 rwl_n14 0 cparasitic c=8.32f
-Xcwwl15 wwl15 0 cparasitic c=8.32f
-Xcrwl15 rwl_n15 0 cparasitic c=8.32f
-Xcwbl wbl 0 cparasitic c=12.5f
-Xcrbl rbl 0 cparasitic c=12.5f
-Xcwbl_side wbl_side 0 cparasitic c=12.5f
-Xcrbl_side rbl_side 0 cparasitic c=12.5f
+* Each line's wire capacitance in the drawn array's extraction, the worst column or row.
+Xcwwl0 wwl0 0 cparasitic c=8.5f
+Xcrwl0 rwl_n0 0 cparasitic c=10.1f
+Xcwwl1 wwl1 0 cparasitic c=8.5f
+Xcrwl1 rwl_n1 0 cparasitic c=10.1f
+Xcwwl2 wwl2 0 cparasitic c=8.5f
+Xcrwl2 rwl_n2 0 cparasitic c=10.1f
+Xcwwl3 wwl3 0 cparasitic c=8.5f
+Xcrwl3 rwl_n3 0 cparasitic c=10.1f
+Xcwwl4 wwl4 0 cparasitic c=8.5f
+Xcrwl4 rwl_n4 0 cparasitic c=10.1f
+Xcwwl5 wwl5 0 cparasitic c=8.5f
+Xcrwl5 rwl_n5 0 cparasitic c=10.1f
+Xcwwl6 wwl6 0 cparasitic c=8.5f
+Xcrwl6 rwl_n6 0 cparasitic c=10.1f
+Xcwwl7 wwl7 0 cparasitic c=8.5f
+Xcrwl7 rwl_n7 0 cparasitic c=10.1f
+Xcwwl8 wwl8 0 cparasitic c=8.5f
+Xcrwl8 rwl_n8 0 cparasitic c=10.1f
+Xcwwl9 wwl9 0 cparasitic c=8.5f
+Xcrwl9 rwl_n9 0 cparasitic c=10.1f
+Xcwwl10 wwl10 0 cparasitic c=8.5f
+Xcrwl10 rwl_n10 0 cparasitic c=10.1f
+Xcwwl11 wwl11 0 cparasitic c=8.5f
+Xcrwl11 rwl_n11 0 cparasitic c=10.1f
+Xcwwl12 wwl12 0 cparasitic c=8.5f
+Xcrwl12 rwl_n12 0 cparasitic c=10.1f
+Xcwwl13 wwl13 0 cparasitic c=8.5f
+Xcrwl13 rwl_n13 0 cparasitic c=10.1f
+Xcwwl14 wwl14 0 cparasitic c=8.5f
+Xcrwl14 rwl_n14 0 cparasitic c=10.1f
+Xcwwl15 wwl15 0 cparasitic c=8.5f
+Xcrwl15 rwl_n15 0 cparasitic c=10.1f
+Xcwbl wbl 0 cparasitic c=9.8f
+Xcrbl rbl 0 cparasitic c=10.5f
+Xcwbl_side wbl_side 0 cparasitic c=9.8f
+Xcrbl_side rbl_side 0 cparasitic c=10.5f
 
 * MEASUREMENTS
 * Every measured value starts at -1, because a failed measure keeps the old value. A figure is printed only when all of its measures succeeded.

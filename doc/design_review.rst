@@ -244,8 +244,12 @@ run.
      - The cell needs about 3.9 um down by the kit's rules, not 3.4, and NWell stripes tied at their
        ends leave the middle past the latch-up distance.
      - minor
-     - The wire estimate uses 2.6 by 3.9 um (gen/gc_array.tcl, the slices, write_level and
-       park_sweep) until the extraction replaces it. The tie column goes with the layout.
-     - gc_array's pitch test in tests/run.tcl. DRC, LVS and the tie-distance check are pending
-       with the layout (``array_layout``).
-
+     - The array is drawn (gen/gc_array_layout.tcl): the cell is 3.45 by 4.15 um, and tie columns
+       at both ends and at mid-array leave no diffusion more than 14.6 um from a tie of its well.
+       Benches that hold the array simulate its extraction, and the slices, write_level, park_sweep
+       and the estimator take its line capacitances (RBL 10.5, WBL 9.8, WWL 8.5, RWL_N 10.1 fF,
+       the worst column or row). The kit's full deck, which signoff also runs, has the latch-up
+       rules after all, so no 'tool:' entry is needed; the script's own check stays.
+     - signoff/gc_array.toml: DRC (LU.a included), LVS, extraction and array_read at every corner;
+       the script's tie-distance check in every build, and its failing case in tests/run.tcl;
+       ``make check`` shows that every run holding the array simulated the extraction.

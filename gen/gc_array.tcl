@@ -1,17 +1,9 @@
 #!/usr/bin/env tclsh
-# Writes the 16 x 16 gain-cell array with its pre-discharge row as a SPICE subcircuit.
+# Writes the 16 x 16 gain-cell array with its pre-discharge row as a SPICE subcircuit: the
+# schematic that LVS matches gen/gc_array_layout.tcl against. Benches simulate the extraction.
 
 set rows 16
 set cols 16
-
-# WIRE ESTIMATES
-# Cell pitch taken as 2.6 um across and 3.9 um down, the size that the kit's contact and
-# NWell rules give the cell, with Metal wires at 0.2 fF/um.
-set pitch_x 2.6
-set pitch_y 3.9
-set farad_per_um 0.2e-15
-set wire_wl [expr {$cols * $pitch_x * $farad_per_um}]
-set wire_bl [expr {$rows * $pitch_y * $farad_per_um}]
 
 proc bus {name count} {
     set nets {}
@@ -36,15 +28,5 @@ for {set c 0} {$c < $cols} {incr c} {
     puts $out "Xpre$c PRE RBL$c VSS rbl_pre"
 }
 
-# WIRE LOADS
-for {set r 0} {$r < $rows} {incr r} {
-    puts $out "Xcwwl$r WWL$r VSS cparasitic c=[format %.3g $wire_wl]"
-    puts $out "Xcrwl$r RWL_N$r VSS cparasitic c=[format %.3g $wire_wl]"
-}
-for {set c 0} {$c < $cols} {incr c} {
-    puts $out "Xcwbl$c WBL$c VSS cparasitic c=[format %.3g $wire_bl]"
-    puts $out "Xcrbl$c RBL$c VSS cparasitic c=[format %.3g $wire_bl]"
-}
-puts $out "Xcpre PRE VSS cparasitic c=[format %.3g $wire_wl]"
 puts $out ".ends gc_array"
 close $out

@@ -13,7 +13,28 @@ check "gc_array writes 16 pre-discharge devices" [expr {[regexp -all -line {rbl_
 regexp -line {^\.subckt gc_array (.*)$} $text -> ports
 check "gc_array has 67 ports" [expr {[llength $ports] == 67}] "got [llength $ports]"
 check "cell 3,7 sits on WWL3, WBL7, RWL_N3 and RBL7" [regexp -line {^Xc3_7 WWL3 WBL7 RWL_N3 RBL7 VDD VSS gc3t$} $text]
-check "bit-line wire load is 16 cells of 3.9 um at 0.2 fF/um" [regexp -line {^Xcrbl0 RBL0 VSS cparasitic c=1.25e-14$} $text]
+check "gc_array carries no wire loads, which its extraction gives" [expr {![regexp {cparasitic} $text]}]
+
+# TIE DISTANCE OF THE LAYOUT SCRIPT
+# A copy of gen/gc_array_layout.tcl without its mid-array tie column must fail its own check and
+# write no GDS; the script itself passes it in every build.
+set layout_copy $scratch/gc_array_layout_no_mid_ties.tcl
+set text [read_file gen/gc_array_layout.tcl]
+set cut [string map [list "if \{\$c == \$cols / 2\} \{" "if \{0\} \{"] $text]
+check "the tie-column case differs from the script in one place" [expr {$cut ne $text}]
+set channel [open $layout_copy w]
+puts -nonewline $channel $cut
+close $channel
+set gds $scratch/no_mid_ties.gds
+file delete $gds
+set env(GC_ARRAY_GDS) $gds
+set magicrc [file join $env(PDK_ROOT) ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc]
+lassign [run magic -dnull -noconsole -rcfile $magicrc $layout_copy] status output
+set distance [figure $output tie_distance_um]
+check "without the mid-array ties the farthest diffusion is over 20 um from a tie" \
+    [expr {[string is double -strict $distance] && $distance > 20}] "got '$distance'"
+check "without the mid-array ties the script stops before the GDS" \
+    [expr {[string match "*tie distance exceeds*" $output] && ![file exists $gds]}]
 
 # TRANSISTOR NETLIST OF THE SEQUENCER
 set cells $scratch/cells.spice

@@ -69,6 +69,10 @@ Rows not built yet stand in `signoff/pending` with their reasons: the behavioura
 - **Read.** rwl_drv pulls RWL_N low from t1 to the sense tick. RBL is pre-discharged to VSS and a low SN pulls it up through MS and MR. A PMOS-input StrongARM latch per column compares RBL with VREF at SAE, and an SR latch holds Q. The input pair is 12/0.2 um at low overdrive, so its gain divides the offset of the cross-coupled devices. Dummy input devices on RBL (8.1/0.2 um) and VREF (8.4/0.2 um) cancel most of the kickback. One latch puts about 34 fF on its RBL and the 16 latches about 0.54 pF on VREF.
 - **Reference.** ref_ladder is a 12.6 kOhm rppd string with a fast tap at 0.24 VDD and a retention tap at 0.32 VDD, each on cap_cmim, and a transmission gate per tap onto VREF. The low string resistance lets VREF settle within 2 mV by the first read that the mode rule allows. REF_EN turns the string off in reset.
 - **Sequencer.** rtl/seq.sv runs a tick counter and five phase flops on the 800 MHz clock, and one flop on its falling edge that holds SAE into the next t0. A, WE and MODE are captured through a kit clock gate at t0, D on writes only. Word-line enables are the decoded address ANDed with a phase flop, so they cannot glitch while the address changes. Yosys maps it onto 139 sg13g2_stdcell cells.
+- **Layout.** gen/gc_array_layout.tcl draws the array with its pre-discharge row in Magic, with the kit's own device generators for the four devices. The cell is 3.45 by 4.15 um (14.3 um2): MW at the bottom on the WBL edge, MS turned so that its gates run along the row, MR beside MS on the X line, and rows mirrored about the WBL and VDD edges that they share. WWL and RWL_N are poly lines, WBL and RBL run down each column on Metal2, and VDD runs along each pair of rows on Metal1. Tie columns at both ends and at mid-array (1.6 um wide) tie the NWell to VDD and the substrate to VSS, so no diffusion lies more than 14.6 um from a tie of its well. The array is 60.0 by 68.6 um, and signoff gives its area as 4200.7 um2 (gc_array.area_um2). The build writes the GDS; doc/gc_array_layout.png and doc/gc3t_layout.png are rendered from it by gen/layout_png.py (`make plots`).
+
+![The array](doc/gc_array_layout.png) ![Two rows of two cells, with a tie column and the pre-discharge row](doc/gc3t_layout.png)
+
 - **Importance sampling.** pfail/ is the estimator that sizes MW against the failure target. It draws threshold shifts of MW, MS and MR around the most probable failing point and takes each sample's hold as the storage-node charge between its starting level (X at VDD) and its failure level (X discharged by the read) over its duty-weighted leakage at both bit-line levels.
 
 ## Verification
@@ -85,6 +89,7 @@ Rows not built yet stand in `signoff/pending` with their reasons: the behavioura
 | latch | 16 latches on the real VREF, mismatch | offset_sigma_mv, decide_margin_ns, vref_settle_mv | latch_decide, latch_vref_settle |
 | write_level | one column at the slowest pairing and at ff_hot | sn_high_mv, sn_low_mv, wbl_park_drop_mv | write_level_slow, write_level_fast, write_low_slow, write_low_fast, wbl_park |
 | park_sweep | one cell and its write driver, idle WBL swept | park_loss_pct, holds against the park level | park_level |
+| array_read | the extracted array alone (signoff/gc_array.toml), ideal drivers: row 15 read in two columns, a stored 1 among fifteen 0s and a stored 0 among fifteen 1s | margin_mv past the fast tap and B, 2.0 ns after RWL_N falls | array_read |
 | pfail | command: importance sampling of the cell's operating points at VDD 1.08 and 1.32 V | p_fail, worst_vdd, mc_ratio, slope_error_pct | pfail_8us, pfail_8us_stretch, pfail_mc, pfail_slope |
 
 In every whole-macro bench the testbench driver and read checker run in Icarus through ngspice's d_cosim (sim/drive.v), behind kit buffers on their own supply. The checker counts wrong bits and every bit it never got to check, so a run cut short reports errors. Every whole-macro bench except whole_tt co-simulates the sequencer's gate netlist, whose outputs enter the core through kit buffers. The slice benches (hold, column, write_level) drive the enables from sources through kit buffers on the timing above. Two planted faults run in copies of the project: a word-line driver whose output stage is sourced from VDD (caught by write_level_slow) and a WDRV pulse one tick short (caught by access_errors).
@@ -147,7 +152,7 @@ Ticks are 1.25 ns. Inputs are captured at the rising edge that starts t0 of each
 
 ## Running it
 
-The project needs the tools of this machine image: ngspice 45 with d_cosim and Icarus support, Icarus Verilog, Yosys with read_slang, xschem, Tcl and GNU make, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command that judges every figure. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+The project needs the tools of this machine image: ngspice 45 with d_cosim and Icarus support, Icarus Verilog, Yosys with read_slang, xschem, Magic, KLayout with its Python module, netgen, Tcl and GNU make, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command that judges every figure. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 ```
 make whole     # builds everything, then runs whole_tt at tt and prints its figures
@@ -162,10 +167,10 @@ make crossed   # each block's shortest bench at the crossed corners, outside CI 
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf cells as xschem schematics: gc3t, rbl_pre, wwl_drv, rwl_drv, wbl_drv, sa_latch, ref_ladder |
-| gen/ | Tcl generators: the array, the core and top level, the sequencer's transistor netlist, the testbench harness |
+| gen/ | Tcl generators: the array's schematic and its Magic layout script, the core and top level, the sequencer's transistor netlist, the testbench harness; the layout's PNG renderer |
 | rtl/ | the access sequencer in SystemVerilog |
 | sim/ | the testbench driver and checker, and the co-simulation top |
 | benches/ | ngspice decks, one per bench |
-| signoff/ | the configuration, the locked limits and the pending list |
+| signoff/ | the configurations (edram.toml for the macro, gc_array.toml for the drawn array), the locked limits and the pending list |
 | tests/ | the project's own tests, their cases and the planted faults |
-| doc/ | design review and design notes |
+| doc/ | design review, design notes and the layout's PNGs |
