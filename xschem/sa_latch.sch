@@ -34,8 +34,8 @@ C {lab_pin.sym} -220 -320 0 0 {name=l17 lab=VREF}
 C {lab_pin.sym} -180 -320 0 0 {name=l18 lab=VDD}
 C {lab_pin.sym} -180 -350 0 0 {name=l19 lab=TAIL}
 C {lab_pin.sym} -180 -290 0 0 {name=l20 lab=P2}
-T {dummy: its channel collapses as SAE_N falls, cancelling most of the tail kick on RBL; 8.1u centres the trip points over the three sense corners, about 30 mV per um} 0 -430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 60 -320 0 0 {name=MDR l=0.2u w=8.1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {dummy: its channel collapses as SAE_N falls, cancelling most of the tail kick on RBL; 7.95u centres the trip points over the three sense corners on the extracted bit-line loads, about 30 mV per um} 0 -430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 60 -320 0 0 {name=MDR l=0.2u w=7.95u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 40 -320 0 0 {name=l21 lab=RBL}
 C {lab_pin.sym} 80 -320 0 0 {name=l22 lab=VDD}
 C {lab_pin.sym} 80 -350 0 0 {name=l23 lab=SAE_N}

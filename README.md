@@ -66,7 +66,7 @@ Rows not built yet stand in `signoff/pending` with their reasons: the behavioura
 
 - **Cell.** MW is sg13_hv_nmos 0.3/0.45 um, MS is sg13_hv_pmos 3/0.5 um in two fingers sharing one drain, MR is sg13_lv_pmos 0.3/0.13 um. MW at the kit's shortest hv length already holds a high SN for milliseconds at tt and 70 C, so the length stays at 0.45 um unless the estimator asks for more. The write then has 68 mV to spare at the slowest pairing (ss, 0 C, VDD 1.32 V, VPP 2.25 V).
 - **Write.** wwl_drv shifts EN to VPP with an sg13_hv cross-coupled stage and feedback-gated pull-ups, and falls in 0.36 to 0.46 ns early in t2 while WBL is still driven. wbl_drv is a NAND of DL and WDRV. WBL parks at VDD whenever WDRV is low and is pulled low only while WDRV and DL are both high, so a column whose last word was a 1 does not fight the park through reads. A stored 1 is a low SN.
-- **Read.** rwl_drv pulls RWL_N low from t1 to the sense tick. RBL is pre-discharged to VSS and a low SN pulls it up through MS and MR. A PMOS-input StrongARM latch per column compares RBL with VREF at SAE, and an SR latch holds Q. The input pair is 12/0.2 um at low overdrive, so its gain divides the offset of the cross-coupled devices. Dummy input devices on RBL (8.1/0.2 um) and VREF (8.4/0.2 um) cancel most of the kickback. One latch puts about 34 fF on its RBL and the 16 latches about 0.54 pF on VREF.
+- **Read.** rwl_drv pulls RWL_N low from t1 to the sense tick. RBL is pre-discharged to VSS and a low SN pulls it up through MS and MR. A PMOS-input StrongARM latch per column compares RBL with VREF at SAE, and an SR latch holds Q. The input pair is 12/0.2 um at low overdrive, so its gain divides the offset of the cross-coupled devices. Dummy input devices on RBL (7.95/0.2 um) and VREF (8.4/0.2 um) cancel most of the kickback. One latch puts about 34 fF on its RBL and the 16 latches about 0.54 pF on VREF.
 - **Reference.** ref_ladder is a 12.6 kOhm rppd string with a fast tap at 0.24 VDD and a retention tap at 0.32 VDD, each on cap_cmim, and a transmission gate per tap onto VREF. The low string resistance lets VREF settle within 2 mV by the first read that the mode rule allows. REF_EN turns the string off in reset.
 - **Sequencer.** rtl/seq.sv runs a tick counter and five phase flops on the 800 MHz clock, and one flop on its falling edge that holds SAE into the next t0. A, WE and MODE are captured through a kit clock gate at t0, D on writes only. Word-line enables are the decoded address ANDed with a phase flop, so they cannot glitch while the address changes. Yosys maps it onto 139 sg13g2_stdcell cells.
 - **Layout.** gen/gc_array_layout.tcl draws the array with its pre-discharge row in Magic, with the kit's own device generators for the four devices. The cell is 3.45 by 4.15 um (14.3 um2): MW at the bottom on the WBL edge, MS turned so that its gates run along the row, MR beside MS on the X line, and rows mirrored about the WBL and VDD edges that they share. WWL and RWL_N are poly lines, WBL and RBL run down each column on Metal2, and VDD runs along each pair of rows on Metal1. Tie columns at both ends and at mid-array (1.6 um wide) tie the NWell to VDD and the substrate to VSS, so no diffusion lies more than 14.6 um from a tie of its well. The array is 60.0 by 68.6 um, and signoff gives its area as 4200.7 um2 (gc_array.area_um2). The build writes the GDS; doc/gc_array_layout.png and doc/gc3t_layout.png are rendered from it by gen/layout_png.py (`make plots`).

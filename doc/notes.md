@@ -48,7 +48,7 @@ The 0.8 um figures are from the CI run of commit df0b75e. The 0.45 um write leve
 Unless a bullet says otherwise, the latch figures below come from `signoff sim signoff/edram.toml latch` and `column` runs at tt, ss_cold and fs_hot on commit e97c3aa (the latch work before its merge), two samples for latch and 20 for column.
 
 - **Latch offset came from kick timing, not the input pair.** A run that shifted one device per latch by 20 mV showed that the clock inverter's 0.5u NMOS moved the trip by 0.3 to 1.3 mV per mV, because each latch kicks its own RBL at its own clock edge while VREF carries the average of 16. A five-times input pair made the spread worse (14.5 mV against 11 mV), since a bigger pair kicks harder. MCN went to 2u, the reset devices to 0.4 um long, the pair to 12u/0.2u (three times the first cut's area) and the cross-coupled PMOS to 4u/0.2u.
-- **Trip points off centre.** With the RBL dummy at 8.4u they sat at +6 to +13 mV at tt and fs_hot. At 8.1u they sit near 0 to +5 mV. The trip moves about 30 mV per um of dummy width, so this trim is fragile.
+- **Trip points off centre.** With the RBL dummy at 8.4u they sat at +6 to +13 mV at tt and fs_hot. At 8.1u they sat near 0 to +5 mV. The trip moves about 30 mV per um of dummy width, so this trim is fragile: the extraction's lighter RBL (10.5 fF of wire against the 12.5 fF estimate) moved them to +7 to +9 mV at tt and fs_hot, and the dummy is now 7.95u (attempts 7 to 9 below).
 - **Q settled after SAE fell.** The SR latch's 0.3u set devices and 1u series pull-ups took about 0.58 ns from the outputs' half swing to Q at 90% at ss_cold. They are now 1u and 2u. Even so, the latch bench left only 0.11 to 0.16 ns before SAE fell at ss_cold, against 0.2 ns, because a latch with a few mV of overdrive left after its static offset decides slowly. The sequencer now holds SAE to the falling clock edge inside the next t0 (one negative-edge flop), where PRE already holds RBL low and the SR latch holds Q.
 - **VREF missed its settled level at the first permitted read.** It was 23 mV (tt) and 28 mV (ss_cold) off, because the larger dummies' kick recovered through the 42 kOhm ladder. At 15 kOhm it still missed by 3.3 mV at ss_cold. The string is now 12.6 kOhm (96 uA at tt, about 81 uW more), which leaves 0.64 mV (tt) and 1.45 mV (ss_cold) against 2 mV, and the mode rule stays as it was.
 - **The column calibration diverged.** It is replaced by a trip search that stops with an error after 12 reads, and its margin and figure arithmetic have known-answer tests (tests/cases/sense_figures.sp).
@@ -67,8 +67,11 @@ The row sense_margin (3-sigma margin past the latch offset, 20 samples, tt, ss_c
 | 4 | RBL-side dummy at 1.5u | 20 | -8.2 mV at tt |
 | 5 | latch resized (pair 12u/0.2u, dummies 8.4u/0.2u), ladder 12.6 kOhm, column bench rebuilt around a trip search | 20 | tt: no figure (1 of 20 runs stalled; the 19 good ones gave +1.0 mV); ss_cold +8.6 mV; fs_hot: no figure (2 of 20 stalled; the 18 good ones gave -0.4 mV) |
 | 6 | RBL dummy 8.1u; no resistor before the kit buffers, steps capped at 50 ps | 20 | tt +7.0 mV, ss_cold +6.6 mV, fs_hot +8.1 mV |
+| 7 | the column bench takes the drawn array's extracted loads (RBL 10.5 fF, RWL_N 10.1 fF, VREF 12 fF); dummy still 8.1u | 20 | tt -0.4 mV, ss_cold +11.2 mV, fs_hot +4.4 mV (CI run of commit 67a0f15); every sample positive, but the trip points sat at +7.3 and +8.8 mV on average at tt |
+| 8 | RBL dummy 7.8u and 8.4u, tt only | 4 | +4.2 mV at 7.8u (trip points near -2 and 0 mV), -6.1 mV at 8.4u (+15 to +17 mV): 30 mV per um, as before |
+| 9 | RBL dummy 7.95u, chosen from attempt 7's trip points of all 32 latches of every sample, shifted by 30 mV per um, to even out the three corners | 20 | tt +5.0 mV, ss_cold +6.5 mV, fs_hot +8.1 mV |
 
-Attempts 1 to 4 used the first-cut column bench, whose offset estimate and calibration were later found unreliable (its calibration printed -25600 mV at ss_cold in the CI run of commit df0b75e). Attempts 5 and 6 were run on the latch branch before it was merged (commit e97c3aa). The offset budget B stays at 30 mV, so the fallback of a frozen larger B was not needed.
+Attempts 1 to 4 used the first-cut column bench, whose offset estimate and calibration were later found unreliable (its calibration printed -25600 mV at ss_cold in the CI run of commit df0b75e). Attempts 5 and 6 were run on the latch branch before it was merged (commit e97c3aa), and attempts 8 and 9 on commit 67a0f15 with only the dummy changed. The latch bench at 7.95u gives latch_decide 0.64 ns at ss_cold and latch_vref_settle 1.72 mV at ss_cold. The offset budget B stays at 30 mV, so the fallback of a frozen larger B was not needed.
 
 ## Layout
 
