@@ -8,8 +8,9 @@ array_read: the drawn array alone, a far-row read of both data against the fast 
 *   0 to 3 ns    write every row: WBL15 low (1), the rest at the park (0)
 *   3 to 6 ns    write row 15: WBL14 low (1), WBL15 back at the park (0)
 *   7 ns         PRE falls and RWL_N15 falls
-* RBL is sampled 2.0 ns after RWL_N15 falls: the 2.5 ns from the word-line enable to SAE in fast
-* mode, less 0.5 ns for the enable buffer and rwl_drv (0.3 to 0.4 ns in the access bench).
+* RBL is sampled 2.0 ns after RWL_N15 falls: the 2.5 ns from the clock edge of t1 to that of SAE
+* in fast mode, less 0.5 ns for the path from the clock edge to RWL_N (0.31 ns at tt and 0.41 ns
+* at ss_cold in the access bench); SAE's own delay from its clock edge is not credited.
 
 .param tedge=100p
 .param tread=7n

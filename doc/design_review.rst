@@ -248,8 +248,10 @@ run.
        at both ends and at mid-array leave no diffusion more than 14.6 um from a tie of its well.
        Benches that hold the array simulate its extraction, and the slices, write_level, park_sweep
        and the estimator take its line capacitances (RBL 10.5, WBL 9.8, WWL 8.5, RWL_N 10.1 fF,
-       the worst column or row). The kit's full deck, which signoff also runs, has the latch-up
-       rules after all, so no 'tool:' entry is needed; the script's own check stays.
-     - signoff/gc_array.toml: DRC (LU.a included), LVS, extraction and array_read at every corner;
-       the script's tie-distance check in every build, and its failing case in tests/run.tcl;
-       ``make check`` shows that every run holding the array simulated the extraction.
+       the worst column or row). signoff's DRC runs the kit's full deck as well, and fails on
+       LU.a and LU.b (a copy without the mid-array ties gave 120 and 50 places), so no 'tool:'
+       entry is needed; the script's own check stays.
+     - signoff/gc_array.toml: DRC (LU.a included), LVS, extraction and array_read at every corner
+       (216 to 272 mV, CI run of commit 57363f1, SIGNOFF PASS); the script's tie-distance check in
+       every build (14.6 um) and its failing case in tests/run.tcl; ``make check`` shows that every
+       run holding the array simulated the extraction (26 runs in that CI run).

@@ -33,34 +33,35 @@ The cell is a mixed-oxide three-transistor gain cell: an sg13_hv NMOS write devi
 
 ## Results
 
-Every figure is from the schematic with estimated wire loads: the array is not drawn yet. Figures come from the CI run of commit 282ac3e (`bash .ci/run` on a clean clone, `signoff run signoff/edram.toml`, 2026-12-21, ending SIGNOFF OPEN) at the corners of the locked table: tt; ss_cold (1.08 V, VPP 2.25 V, 0 C); ff_hot (1.32 V, 2.75 V, 70 C); sf_cold (1.08 V, 2.75 V, 0 C); fs_hot (1.08 V, 2.25 V, 70 C). Holds are projections from a window of 1.25 times the limit, and the rows are judged on that window.
+The array with its pre-discharge row is drawn, and every bench that holds it simulates its extraction (capacitance only); the drivers, latches, ladder and sequencer are schematics. Figures come from the CI run of commit 57363f1 (`bash .ci/run` on a clean clone, 2026-12-21), in which `signoff run signoff/edram.toml` ended SIGNOFF OPEN, with only the unbuilt rows below failing, and `signoff run signoff/gc_array.toml` ended SIGNOFF PASS. The corners are those of the locked table: tt; ss_cold (1.08 V, VPP 2.25 V, 0 C); ff_hot (1.32 V, 2.75 V, 70 C); sf_cold (1.08 V, 2.75 V, 0 C); fs_hot (1.08 V, 2.25 V, 70 C). Holds are projections from a window of 1.25 times the limit, and the rows are judged on that window. In the Netlist column, "extracted array" is the whole macro with the array's extraction, "slice" a few cells with the extraction's line capacitances as capacitors.
 
-| Row | Limit | Figure | Where |
-|---|---|---|---|
-| function_tt: checkerboard at 200 MHz, sequencer as transistors | 0 errors | 0 errors | tt |
-| power_active: VDD and VPP, 200 MHz checkerboard | 1.5 mW or less | 1.153 mW | tt |
-| pattern_fast: checkerboard and inverse at 200 MHz | 0 errors | 0 errors | every corner |
-| pattern_ret: checkerboard and inverse at 100 MHz | 0 errors | 0 errors | every corner |
-| access_fast: word line to latched data, fast mode | 4 ns or less | 2.85 ns at tt, worst 3.11 ns at ss_cold | every corner |
-| access_errors: the access bench's reads | 0 errors | 0 errors | every corner |
-| mode_switch: words read across MODE changes | 0 errors | 0 errors | every corner |
-| hold_fast at 70 C | 2 us or more | 908 us at tt, worst 416 us at ss_cold (projected) | every corner |
-| hold_ret at 70 C | 8 us or more | 2785 us at tt, worst 731 us at ff_hot (projected) | every corner |
-| pfail_8us: failure probability at 8 us, retention mode, 70 C, worst-leakage supply (1.32 V) | 1e-6 or less | below 6.2e-16, the 8-sigma tail, because no failing point lies within 8 sigma | ff_hot |
-| pfail_8us_stretch | 1e-9 or less | below 6.2e-16 | ff_hot |
-| sense_margin: 3-sigma margin past the latch offset, 20 samples | 0 mV or more | 7.0 mV at tt, 6.6 mV at ss_cold, 8.1 mV at fs_hot | tt, ss_cold, fs_hot |
-| standby_leak at 70 C (stretch) | 20 pA a bit or less | 501 pA at tt, 62 at ss_cold, 3583 at ff_hot | every corner |
-| write_level_slow: SN high 1 ns after WWL falls, ss, 0 C, 1.32 V, 2.25 V | 1120 mV or more | 1187.9 mV | project row |
-| write_level_fast: the same at ff_hot | 1120 mV or more | 1202.0 mV | project row |
-| write_low_slow, write_low_fast: SN low 1 ns after WBL returns to the park | -300 to 100 mV | -36.5 mV at ss_cold, -44.9 mV at ff_hot | project rows |
-| wbl_park: WBL below VDD in t3 with DL = 1 | 0 to 20 mV | 0.35 mV at ss_cold, 0.19 mV at ff_hot | project row |
-| park_level: shorter hold given up by the park in use against the best swept level | 0 to 5% | 0% at ff_hot and fs_hot | project row |
-| latch_decide: time left before SAE falls, 16 latches | 0.2 ns or more | 0.72 ns, 2 samples | ss_cold, project row |
-| latch_vref_settle: VREF error at the first read allowed after a MODE change | 2 mV or less | 0.81 mV at tt, 1.71 mV at ss_cold | project row |
-| pfail_mc: importance sampling against plain Monte Carlo near 1e-2 | 0.5 to 2 | 0.961 | ff_hot, project row |
-| pfail_slope: estimator's SN slope against a transient of the same cell | 20% or less | 16.1% | ff_hot, project row |
+| Row | Limit | Figure | Where | Netlist |
+|---|---|---|---|---|
+| function_tt: checkerboard at 200 MHz, sequencer as transistors | 0 errors | 0 errors | tt | extracted array |
+| power_active: VDD and VPP, 200 MHz checkerboard | 1.5 mW or less | 1.141 mW | tt | extracted array |
+| pattern_fast: checkerboard and inverse at 200 MHz | 0 errors | 0 errors | every corner | extracted array |
+| pattern_ret: checkerboard and inverse at 100 MHz | 0 errors | 0 errors | every corner | extracted array |
+| access_fast: word line to latched data, fast mode | 4 ns or less | 2.86 ns at tt, 3.11 at ss_cold, 2.76 at ff_hot, 2.94 at sf_cold, 2.99 at fs_hot | every corner | extracted array |
+| access_errors: the access bench's reads | 0 errors | 0 errors | every corner | extracted array |
+| mode_switch: words read across MODE changes | 0 errors | 0 errors | every corner | extracted array |
+| standby_leak at 70 C (stretch) | 20 pA a bit or less | 501 pA at tt, 62 at ss_cold, 3612 at ff_hot | every corner | extracted array |
+| array_read: far-row read on the array alone, both data, past the fast tap by B, 2.0 ns after RWL_N falls | 0 mV or more | 244.5 mV at tt, worst 215.9 mV at fs_hot | every corner, project row | extracted array alone |
+| hold_fast at 70 C | 2 us or more | 896 us at tt, worst 414 us at ss_cold (projected) | every corner | slice |
+| hold_ret at 70 C | 8 us or more | 2841 us at tt, worst 741 us at ff_hot (projected) | every corner | slice |
+| pfail_8us: failure probability at 8 us, retention mode, 70 C, worst-leakage supply (1.32 V) | 1e-6 or less | below 6.2e-16, the 8-sigma tail, because no failing point lies within 8 sigma | ff_hot | slice |
+| pfail_8us_stretch | 1e-9 or less | below 6.2e-16 | ff_hot | slice |
+| sense_margin: 3-sigma margin past the latch offset, 20 samples | 0 mV or more | 5.0 mV at tt, 6.5 mV at ss_cold, 8.1 mV at fs_hot | tt, ss_cold, fs_hot | slice |
+| write_level_slow: SN high 1 ns after WWL falls, ss, 0 C, 1.32 V, 2.25 V | 1120 mV or more | 1187.8 mV | project row | slice |
+| write_level_fast: the same at ff_hot | 1120 mV or more | 1202.0 mV | project row | slice |
+| write_low_slow, write_low_fast: SN low 1 ns after WBL returns to the park | -300 to 100 mV | -36.4 mV at ss_cold, -44.7 mV at ff_hot | project rows | slice |
+| wbl_park: WBL below VDD in t3 with DL = 1 | 0 to 20 mV | 0.33 mV at ss_cold, 0.19 mV at ff_hot | project row | slice |
+| park_level: shorter hold given up by the park in use against the best swept level | 0 to 5% | 0% at ff_hot and fs_hot | project row | slice |
+| latch_decide: time left before SAE falls, 16 latches | 0.2 ns or more | 0.64 and 0.74 ns, 2 samples | ss_cold, project row | 16 latches, extracted RBL loads |
+| latch_vref_settle: VREF error at the first read allowed after a MODE change | 2 mV or less | 0.79 to 0.82 mV at tt, 1.69 to 1.72 mV at ss_cold | project row | 16 latches, extracted RBL loads |
+| pfail_mc: importance sampling against plain Monte Carlo near 1e-2 | 0.5 to 2 | 0.961 | ff_hot, project row | slice |
+| pfail_slope: estimator's SN slope against a transient of the same cell | 20% or less | 15.5% | ff_hot, project row | slice |
 
-Rows not built yet stand in `signoff/pending` with their reasons: the behavioural model (model_hold), and the sequencer's RTL bench, reset test and OpenROAD flow (logic_bench, logic_reset, flow_setup, flow_hold, flow_route). The pending list also names two of the plan's budgets that the latch misses (offset 7.1 to 7.3 mV at one sigma against 6 mV, kick difference 32 to 46 mV against 10 mV) while sense_margin is met, and a sense-margin miss at one crossed corner outside CI (doc/notes.md).
+Rows not built yet stand in `signoff/pending` with their reasons: the behavioural model (model_hold), and the sequencer's RTL bench, reset test and OpenROAD flow (logic_bench, logic_reset, flow_setup, flow_hold, flow_route). The pending list also names two of the plan's budgets that the latch misses (offset 7.3 to 7.7 mV at one sigma at tt against 6 mV, kick difference 28 to 43 mV against 10 mV) while sense_margin is met, and a sense-margin miss at one crossed corner outside CI (doc/notes.md), found before the array was drawn.
 
 ## Design
 
@@ -92,27 +93,30 @@ Rows not built yet stand in `signoff/pending` with their reasons: the behavioura
 | array_read | the extracted array alone (signoff/gc_array.toml), ideal drivers: row 15 read in two columns, a stored 1 among fifteen 0s and a stored 0 among fifteen 1s | margin_mv past the fast tap and B, 2.0 ns after RWL_N falls | array_read |
 | pfail | command: importance sampling of the cell's operating points at VDD 1.08 and 1.32 V | p_fail, worst_vdd, mc_ratio, slope_error_pct | pfail_8us, pfail_8us_stretch, pfail_mc, pfail_slope |
 
-In every whole-macro bench the testbench driver and read checker run in Icarus through ngspice's d_cosim (sim/drive.v), behind kit buffers on their own supply. The checker counts wrong bits and every bit it never got to check, so a run cut short reports errors. Every whole-macro bench except whole_tt co-simulates the sequencer's gate netlist, whose outputs enter the core through kit buffers. The slice benches (hold, column, write_level) drive the enables from sources through kit buffers on the timing above. Two planted faults run in copies of the project: a word-line driver whose output stage is sourced from VDD (caught by write_level_slow) and a WDRV pulse one tick short (caught by access_errors).
+In every whole-macro bench the testbench driver and read checker run in Icarus through ngspice's d_cosim (sim/drive.v), behind kit buffers on their own supply. The checker counts wrong bits and every bit it never got to check, so a run cut short reports errors. Every whole-macro bench except whole_tt co-simulates the sequencer's gate netlist, whose outputs enter the core through kit buffers. The slice benches (hold, column, write_level) drive the enables from sources through kit buffers on the timing above. Every bench that holds the array (whole_tt, pattern_fast, pattern_ret, access, mode_switch, standby) simulates its extraction, capacitance only: the array is a listed cell with its layout in signoff/edram.toml, so signoff extracts it and gives the extraction to the decks in place of the schematic. signoff does not say which netlist a deck got, so `make check` ends by looking in the cells that every such run was given and fails on any run that did not get the extraction; the CI log lists each one. The slice benches, which hold single cells, carry the extraction's line capacitances as capacitors (RBL 10.5, WBL 9.8, WWL 8.5 and RWL_N 10.1 fF, the worst column or row), and the global lines 12 fF for the array's 60 um. The drivers, latches, ladder and sequencer are not drawn and are simulated as schematics.
 
-CI runs every bench at every corner of its rows in one `signoff run`. The run of commit 282ac3e took 55 minutes on 8 cores, within the 90 minutes that CI must hold and far over the 30-minute aim, which stays unmet while five corners of the two whole-macro pattern rows run in CI. CPU minutes of each bench, summed over its corners and samples, are ngspice's elapsed time where it prints one and the span of the run folder's files otherwise (hold, column, latch, write_level, park_sweep, pfail):
+Three planted faults run in copies of the project: a word-line driver whose output stage is sourced from VDD (caught by write_level_slow), a WDRV pulse one tick short (caught by access_errors), and in the layout an RBL jog that runs on onto the next column's WBL track (caught by LVS in signoff/gc_array.toml, which finds the ports shorted).
+
+CI runs every bench at every corner of its rows in one `signoff run` for the macro and one for the drawn array. The run of commit 57363f1 took 60 minutes on 8 cores, within the 90 minutes that CI must hold and far over the 30-minute aim, which stays unmet while five corners of the two whole-macro pattern rows run in CI. Against the run of commit 282ac3e, on the schematic with estimated wire loads, the array's extraction made whole_tt, pattern_ret, pattern_fast and access 13 to 38% slower; mode_switch took 14% less. CPU minutes of each bench, summed over its corners and samples, are ngspice's elapsed time where it prints one and the span of the run folder's files otherwise (hold, column, latch, write_level, park_sweep, pfail):
 
 | Bench | Runs | CPU minutes |
 |---|---|---|
-| pattern_ret | 5 | 132.5 |
-| pattern_fast | 5 | 85.6 |
-| column | 60 | 59.6 |
-| mode_switch | 5 | 32.2 |
-| hold_ret | 5 | 28.2 |
-| whole_tt | 1 | 18.9 |
-| hold_fast | 5 | 13.6 |
-| access | 5 | 9.7 |
-| standby | 5 | 5.1 |
-| pfail | 1 | 4.7 |
-| latch | 4 | 4.4 |
-| write_level | 3 | 0.8 |
-| park_sweep | 2 | 0.3 |
+| pattern_ret | 5 | 155.9 |
+| pattern_fast | 5 | 109.2 |
+| column | 60 | 53.4 |
+| mode_switch | 5 | 27.8 |
+| hold_ret | 5 | 27.2 |
+| whole_tt | 1 | 21.4 |
+| access | 5 | 13.4 |
+| hold_fast | 5 | 12.9 |
+| standby | 5 | 6.2 |
+| pfail | 1 | 4.5 |
+| latch | 4 | 3.3 |
+| array_read (signoff/gc_array.toml) | 5 | 1.1 |
+| write_level | 3 | 0.6 |
+| park_sweep | 2 | 0.2 |
 
-That is about 396 CPU minutes, against about 560 for the first cut. The spec group took 52 minutes of wall time and the planted faults 3.2 more, rerunning access at every corner and write_level at ss_cold in copies of the project.
+That is about 437 CPU minutes. The macro's spec group took 57 minutes of wall time and its planted faults 3 more, rerunning access at every corner and write_level at ss_cold in copies of the project. signoff/gc_array.toml took under a minute: DRC 8 s, LVS and extraction 2 s each, array_read 16 s, and its layout fault 2 s.
 
 ## Ports
 

@@ -69,7 +69,7 @@ The row sense_margin (3-sigma margin past the latch offset, 20 samples, tt, ss_c
 | 6 | RBL dummy 8.1u; no resistor before the kit buffers, steps capped at 50 ps | 20 | tt +7.0 mV, ss_cold +6.6 mV, fs_hot +8.1 mV |
 | 7 | the column bench takes the drawn array's extracted loads (RBL 10.5 fF, RWL_N 10.1 fF, VREF 12 fF); dummy still 8.1u | 20 | tt -0.4 mV, ss_cold +11.2 mV, fs_hot +4.4 mV (CI run of commit 67a0f15); every sample positive, but the trip points sat at +7.3 and +8.8 mV on average at tt |
 | 8 | RBL dummy 7.8u and 8.4u, tt only | 4 | +4.2 mV at 7.8u (trip points near -2 and 0 mV), -6.1 mV at 8.4u (+15 to +17 mV): 30 mV per um, as before |
-| 9 | RBL dummy 7.95u, chosen from attempt 7's trip points of all 32 latches of every sample, shifted by 30 mV per um, to even out the three corners | 20 | tt +5.0 mV, ss_cold +6.5 mV, fs_hot +8.1 mV |
+| 9 | RBL dummy 7.95u, chosen from attempt 7's trip points of all 32 latches of every sample, shifted by 30 mV per um, to even out the three corners | 20 | tt +5.0 mV, ss_cold +6.5 mV, fs_hot +8.1 mV, the same in the CI run of commit 57363f1 |
 
 Attempts 1 to 4 used the first-cut column bench, whose offset estimate and calibration were later found unreliable (its calibration printed -25600 mV at ss_cold in the CI run of commit df0b75e). Attempts 5 and 6 were run on the latch branch before it was merged (commit e97c3aa), and attempts 8 and 9 on commit 67a0f15 with only the dummy changed. The latch bench at 7.95u gives latch_decide 0.64 ns at ss_cold and latch_vref_settle 1.72 mV at ss_cold. The offset budget B stays at 30 mV, so the fallback of a frozen larger B was not needed.
 
@@ -82,7 +82,7 @@ gen/gc_array_layout.tcl draws the array in Magic with the kit's device generator
 - **First DRC: 5 rules, 2,400 places.** The substrate ties were under the least pSD area (pSD.k): they are now 0.6 by 0.44 um. Lone via pads were under the least M1 area (M1.d), and every via pad missed the 0.01 um side enclosure (V1.c, V1.c1): pads are now 0.21 by 0.29 um, or 0.3 um square where they stand alone. MS's generated gate contacts came within 0.13 um of the VDD line (M1.b).
 - **Second DRC: 5 rules; LVS split X.** MS drawn with no generated gate contacts is centred differently, so the X line stopped 0.02 um short of MS's middle row (LVS: 835 layout nets against 579), and the poly that joins MS's two gates came within 0.035 um of MS's diffusion (Gat.d) with its contact 0.1 um from it (Cnt.e). MS moved 0.1 um right, which also took its thick-oxide marker 0.27 um clear of the previous cell's MR (TGO.b). The tie column's VSS via sat 0.12 um from the tap's metal (M1.b): they are one piece now. DRC and LVS then passed.
 - **RBL coupled to the next column's WBL.** With the RBL track over MR's drain, 0.32 um from the next column's WBL for the whole 66 um, extraction gave 9.5 fF between the two and 14.6 fF on RBL. The RBL track now runs 1.3 um from that WBL, with a short M2 jog to MR. RBL then carries 9.9 to 10.5 fF and WBL 8.1 to 9.8 fF. The coupling that is left (3 fF, through the jogs) is to a WBL held at the park while RBL is read, and RBL is held at VSS while WBL moves.
-- **Latch-up rules.** The plan took the kit's default deck to leave the latch-up rules out. signoff 1.6c also runs the kit's full deck (sg13g2_maximal.drc), whose LU.a finds no error in the array. A copy drawn without the mid-array tie column gave 120 LU.a errors in that deck (run by hand), so the deck does check tie distance. The script's own check stays, because it costs nothing and fails the build: tests/run.tcl runs the same copy and expects it to stop before writing the GDS.
+- **Latch-up rules.** The plan took the kit's default deck to leave the latch-up rules out, and asked for a pending entry marked 'tool:'. signoff 1.6c also runs the kit's full deck (sg13g2_maximal.drc), and its drc check fails on latch-up: a copy of the array drawn without the mid-array tie column (its own check set aside) gave LU.a at 120 places and LU.b at 50 under `signoff run signoff/gc_array.toml --only drc`, run by hand in a scratch copy of the project. The drawn array passes both, so no 'tool:' entry is needed. The script's own check stays, because it costs nothing and stops the build before the GDS: tests/run.tcl runs the same copy and expects it to stop.
 
 ## Co-simulation of the sequencer
 
