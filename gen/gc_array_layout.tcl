@@ -8,7 +8,8 @@
 #               through its gate; RWL_N a poly line above it
 #   NWell band  MS (hv pmos, two fingers, gates horizontal): VDD contact rows at the bottom and on
 #               the VDD edge, the shared drain X in the middle; MR (lv pmos) beside it on the X row
-#   M1          SN from MW's source to MS's gate contacts; X from MS's middle row to MR; VDD on the edge
+#   M1          SN from MW's source to the contact on MS's joined gates; X from MS's middle row to MR;
+#               VDD on the edge
 #   M2          WBL and RBL run down the column; a short strap takes MS's lower row to the VDD edge
 
 set out $env(GC_ARRAY_GDS)
@@ -18,8 +19,8 @@ set cols 16
 # PITCH
 # The cell's height is MW's diffusion (0.98 above the WBL edge), then 0.62 to the NWell (NW.d1)
 # and 0.62 more to MS's diffusion (NW.c1), then MS's 2.06 um less the half row shared on the edge.
-# The width holds MS with its gate contacts, 0.27 um of thick-oxide marker on either side of MR's
-# thin diffusion (TGO.b), and MR itself.
+# The width holds MS with the poly that joins its gates, 0.27 um of thick-oxide marker on either
+# side of MR's thin diffusion (TGO.b), and MR itself.
 set W 3.45
 set H 4.15
 # Tie column width, and the NWell's lower edge in the cell
@@ -27,7 +28,7 @@ set WT 1.6
 set NW_Y 1.62
 
 # DEVICE CENTRES in the cell
-set x_w 0.325 ;# MW, under MS's gate contacts
+set x_w 0.325 ;# MW, under the SN contact
 set y_w 0.415 ;# puts MW's drain contact on the WBL edge
 set x_s 1.3   ;# MS
 set y_c [expr {$H - 0.88}] ;# MS's middle row (X) and MR
@@ -93,7 +94,7 @@ device rbl_pre_mp sg13_lv_nmos_draw sg13_lv_nmos_defaults {w 0.6 l 0.13 nf 1}
 
 # GC3T
 load gc3t -silent
-# MW turned so that its drain is down; MS turned so that its gate contacts face MW
+# MW turned so that its drain is down; MS turned so that its gates run along the row
 place gc3t_mw 270 $x_w $y_w
 place gc3t_ms 270 $x_s $y_c
 place gc3t_mr 0 $x_r $y_c
@@ -236,15 +237,20 @@ port_label VDD metal2 [expr {$xt + $x_tvdd - 0.1}] [expr {$top - 0.2}] [expr {$x
 port_label VSS metal2 [expr {$xt + $x_tvss - 0.1}] [expr {$top - 0.2}] [expr {$xt + $x_tvss + 0.1}] $top
 
 # TIE DISTANCE
-# The kit's KLayout deck leaves its latch-up rules out, so this check stands in for LU.a: every
-# P+ diffusion in an NWell (MS and MR) and every N+ diffusion in the substrate (MW and MP) lies
-# within 20 um of a tie of its own well. It measures the placement that this script made: each
-# row's taps are in the tie columns, at the x of their centres.
+# Every P+ diffusion in an NWell (MS and MR) and every N+ diffusion in the substrate (MW and MP)
+# lies within 20 um of a tie of its own well (LU.a, LU.b). signoff's DRC judges the same rules
+# with the kit's full deck; this check stops the build before a GDS past them is written. It
+# measures the placement that this script made: every row's taps are in the tie columns, at the
+# x of their centres, and each device's diffusion spans its centre plus or minus the half width.
 set limit 20.0
 set worst 0.0
+set diffusions [list $x_w 0.15 $x_s 0.75 $x_r 0.405 $x_p 0.3]
 foreach x $xs {
-    # the farthest edges of each cell's diffusions from either side
-    foreach edge [list [expr {$x + $x_w - 0.15}] [expr {$x + $x_r + 0.405}] [expr {$x + $x_s - 0.655}]] {
+    set edges {}
+    foreach {centre half} $diffusions {
+        lappend edges [expr {$x + $centre - $half}] [expr {$x + $centre + $half}]
+    }
+    foreach edge $edges {
         set nearest 1e9
         foreach t $ties {
             set d [expr {abs($edge - ($t + 0.8))}]
