@@ -81,7 +81,7 @@ gen/gc_array_layout.tcl draws the array in Magic with the kit's device generator
 - **Pitch.** The cell came to 3.45 by 4.15 um, not the plan's 2.6 by 3.9 um. Down, MW's diffusion needs 0.62 um to the NWell (NW.d1) and MS's 0.62 um more inside it (NW.c1). Across, MR's thin diffusion needs 0.27 um of thick-oxide marker on both sides (TGO.b) between two MS. MS is turned so that its gates run along the row and its middle drain X faces MR on one M1 line.
 - **First DRC: 5 rules, 2,400 places.** The substrate ties were under the least pSD area (pSD.k): they are now 0.6 by 0.44 um. Lone via pads were under the least M1 area (M1.d), and every via pad missed the 0.01 um side enclosure (V1.c, V1.c1): pads are now 0.21 by 0.29 um, or 0.3 um square where they stand alone. MS's generated gate contacts came within 0.13 um of the VDD line (M1.b).
 - **Second DRC: 5 rules; LVS split X.** MS drawn with no generated gate contacts is centred differently, so the X line stopped 0.02 um short of MS's middle row (LVS: 835 layout nets against 579), and the poly that joins MS's two gates came within 0.035 um of MS's diffusion (Gat.d) with its contact 0.1 um from it (Cnt.e). MS moved 0.1 um right, which also took its thick-oxide marker 0.27 um clear of the previous cell's MR (TGO.b). The tie column's VSS via sat 0.12 um from the tap's metal (M1.b): they are one piece now. DRC and LVS then passed.
-- **RBL coupled to the next column's WBL.** With the RBL track over MR's drain, 0.32 um from the next column's WBL for the whole 66 um, extraction gave 9.5 fF between the two and 14.6 fF on RBL. The RBL track now runs 1.3 um from that WBL, with a short M2 jog to MR. RBL then carries 9.9 to 10.5 fF and WBL 8.1 to 9.8 fF. The coupling that is left (3 fF, through the jogs) is to a WBL held at the park while RBL is read, and RBL is held at VSS while WBL moves.
+- **RBL coupled to the next column's WBL.** (Capacitances summed per net from `signoff extract signoff/gc_array.toml gc_array`, run on the working tree before commit 67a0f15; the extraction of that commit is the one the CI runs simulate.) With the RBL track over MR's drain, 0.32 um from the next column's WBL for the whole 66 um, extraction gave 9.5 fF between the two and 14.6 fF on RBL. The RBL track now runs 1.3 um from that WBL, with a short M2 jog to MR. RBL then carries 9.9 to 10.5 fF and WBL 8.1 to 9.8 fF. The coupling that is left (3 fF, through the jogs) is to a WBL held at the park while RBL is read, and RBL is held at VSS while WBL moves.
 - **Latch-up rules.** The plan took the kit's default deck to leave the latch-up rules out, and asked for a pending entry marked 'tool:'. signoff 1.6c also runs the kit's full deck (sg13g2_maximal.drc), and its drc check fails on latch-up: a copy of the array drawn without the mid-array tie column (its own check set aside) gave LU.a at 120 places and LU.b at 50 under `signoff run signoff/gc_array.toml --only drc`, run by hand in a scratch copy of the project. The drawn array passes both, so no 'tool:' entry is needed. The script's own check stays, because it costs nothing and stops the build before the GDS: tests/run.tcl runs the same copy and expects it to stop.
 
 ## Co-simulation of the sequencer
