@@ -24,7 +24,7 @@ proc deck_text {template supply {params {}} {fill {}} {control ""}} {
 
 # A deck that ends without its last line, stops on an error or falls back to a transient
 # operating point gives no figure.
-proc spice_run {name text} {
+proc spice_run {name text {last "pfail done"}} {
     global env
     set dir $env(SIGNOFF_DIR)
     set deck [file join $dir $name.sp]
@@ -39,6 +39,8 @@ proc spice_run {name text} {
     if {$status != 0} {
         error "ngspice failed on $name.sp ($message); see $log"
     }
+    # A singular matrix that dynamic gmin stepping then gets past is a converged operating point.
+    regsub -all -line {^Warning: singular matrix:.*\n(\s*\n)?Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed$} $output "" output
     foreach pattern {
         {(?i)\merror\M} {(?i)timestep too small} {(?i)singular matrix} {(?i)simulation\(s\) aborted}
         {(?i)transient op} {(?i)gmin stepping failed} {(?i)source stepping failed} {(?i)no convergence}
@@ -47,7 +49,7 @@ proc spice_run {name text} {
             error "ngspice on $name.sp: '[string trim $line]'; see $log"
         }
     }
-    if {![regexp -line {^pfail done$} $output]} {
+    if {![regexp -line "^$last\$" $output]} {
         error "ngspice on $name.sp ended before its last line; see $log"
     }
     return $output
