@@ -9,7 +9,7 @@ DRIVES     := pattern_fast pattern_ret whole_tt access mode_switch standby
 
 export TMPDIR := /tmp
 
-.PHONY: all netlists spice rtl sim layout plots test whole check crossed clean
+.PHONY: all netlists spice rtl sim layout plots bank test whole check crossed clean
 all: netlists spice rtl sim layout
 
 netlists: $(LEAVES)
@@ -61,6 +61,25 @@ PYTHON_EXE ?= python3
 plots: build/gds/gc_array.gds
 	$(PYTHON_EXE) gen/layout_png.py $< doc
 
+# BANK
+# BANK_WORDS words of edram16x16 macros: netlist, SystemVerilog view and the drawn arrays in a row.
+# Not part of all; the layout is checked by hand.
+BANK_WORDS ?= 64
+BANK       := build/bank/bank$(BANK_WORDS)x16
+
+bank: $(BANK).gds
+
+$(BANK).spice: gen/bank.tcl build/spice/edram16x16.spice
+	tclsh $< $(BANK_WORDS) build/bank
+
+$(BANK).gds: $(BANK).spice build/gds/gc_array.gds
+	rm -f $@
+	cd build/bank && magic -dnull -noconsole -rcfile $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc \
+	  $(CURDIR)/$(BANK)_layout.tcl > $(CURDIR)/$(BANK)_layout.log 2>&1 \
+	  || { cat $(CURDIR)/$(BANK)_layout.log; exit 1; }
+	@grep "^bank_um" $(BANK)_layout.log
+	@test -s $@
+
 # SEQUENCER
 build/seq/seq_gates.v: rtl/seq.sv
 	@mkdir -p build/seq
@@ -84,6 +103,7 @@ build/sim/bench_%.vvp: sim/bench.v sim/drive.v sim/programs.vh build/seq/seq_gat
 test:
 	tclsh tests/run.tcl
 	tclsh tests/pfail.tcl
+	tclsh tests/bank.tcl
 
 whole: all
 	signoff sim signoff/edram.toml whole_tt --corner tt
