@@ -5,7 +5,7 @@ CELL_SPICE := $(KIT)/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 CELL_V     := $(KIT)/libs.ref/sg13g2_stdcell/verilog
 CELLS      := gc3t rbl_pre wwl_drv rwl_drv wbl_drv sa_latch ref_ladder
 LEAVES     := $(foreach c,$(CELLS),$(if $(wildcard xschem/$(c).sch),build/xschem/$(c).spice))
-DRIVES     := pattern_fast pattern_ret whole_tt access mode_switch standby
+DRIVES     := pattern_fast pattern_ret whole_tt access mode_switch standby powerup
 
 export TMPDIR := /tmp
 

@@ -32,6 +32,14 @@
 `elsif PROGRAM_standby
     // RST_N falls after the closing access; the testbench then stops the clock.
     access(FAST, 1, 0, 16'h5555);
+`elsif PROGRAM_powerup
+    // RST_N stays low through both supply ramps. Clock edges reach the sequencer from about
+    // half way up the VDD ramp, so the count ends a few ns after VPP has settled. Writes follow,
+    // so no SAE kick moves VREF while the ladder settles.
+    repeat (27) @(negedge CLK);
+    access(FAST, 1, 0, 16'h0000);
+    access(FAST, 1, 0, 16'h0000);
+    access(FAST, 1, 0, 16'h0000);
 `else
     $fatal(1, "no PROGRAM_ defined");
 `endif

@@ -288,4 +288,94 @@ foreach {name inputs} [list \
     check "latch figures refuse $name" [expr {[figure $output offset_sigma_mv] eq ""}] "status=$status"
 }
 
+# POWER-UP FIGURES
+# Known waveforms on a 50 ps grid: VDD ramps over 1 to 21 ns, VPP over 24 to 44 ns, RST_N crosses
+# VDD/2 at 47 ns and VREF rises with a 3 ns time constant to 0.29 V, so it is last 2 mV off its
+# level at the end of the run 14.892 ns after RST_N. The copy of MW follows 80 mV a decade through
+# 100 nA at 0.6 V, so its threshold at 66.7 nA is 585.91 mV. Events outside their windows (a
+# write pulse after RST_N, a storage node moved after it) must not count.
+set powerup_section [section benches/powerup.sp "* FIGURES"]
+check "powerup.sp has its figure section" [expr {$powerup_section ne ""}]
+
+proc ramp {from to} {
+    return "(((time - $from)/($to - $from))*(time gt $from)*(time lt $to) + (time ge $to))"
+}
+proc bump {peak from top to} {
+    return "($peak*([ramp $from $top] - [ramp $top $to]))"
+}
+proc powerup_inputs {changes {skip ""}} {
+    set waves [dict create \
+        stop 75e-9 mw_width 0.3e-6 mw_length 0.45e-6 \
+        vdd_level "1.2*[ramp 1e-9 21e-9]" \
+        vpp_level "2.5*[ramp 24e-9 44e-9]" \
+        rst "1.2*[ramp 46.9e-9 47.1e-9]" \
+        done_flag [ramp 70e-9 70.1e-9] \
+        mw_gate "1.5*time/75e-9" \
+        mw_current "1e-7*exp((1.5*time/75e-9 - 0.6)*2.302585/0.08)" \
+        vref "0.29*(1 - exp(-(time - 47e-9)/3e-9))*(time gt 47e-9)"]
+    for {set c 0} {$c < 16} {incr c} {
+        dict set waves wwl$c "0*time"
+        dict set waves sn_high$c "1.2 + 1.1*[ramp 1e-9 21e-9]"
+        dict set waves sn_low$c "1.05*[ramp 1e-9 21e-9]"
+    }
+    dict set waves wwl0 [bump 2.5 50e-9 51e-9 52e-9]
+    dict set waves sn_low9 "1.05*[ramp 1e-9 21e-9] + 0.2*[ramp 55e-9 60e-9]"
+    set waves [dict merge $waves $changes]
+    set lines [list "let time = vector(1501)*50e-12"]
+    dict for {name value} $waves {
+        if {$name ne $skip} { lappend lines "let $name = $value" }
+    }
+    return [join $lines \n]
+}
+proc run_powerup {name inputs} {
+    global scratch powerup_section
+    set case $scratch/powerup_$name.sp
+    set channel [open $case w]
+    puts $channel [string map [list "{inputs}" $inputs] [read_file tests/cases/powerup_figures.sp]]
+    puts -nonewline $channel $powerup_section
+    close $channel
+    return [run ngspice -b $case]
+}
+
+set high_drop "1.2 + 1.1*[ramp 1e-9 21e-9] - 0.030*[ramp 30e-9 35e-9]"
+set low_rise "1.05*[ramp 1e-9 21e-9] + 0.012*[ramp 30e-9 35e-9]"
+set high_drop_small "1.2 + 1.1*[ramp 1e-9 21e-9] - 0.012*[ramp 30e-9 35e-9]"
+set low_rise_large "1.05*[ramp 1e-9 21e-9] + 0.030*[ramp 30e-9 35e-9]"
+foreach {name changes want} [list \
+    "worst word line on row 12, worst node high" \
+        [list wwl3 [bump 0.30 25e-9 30e-9 35e-9] wwl12 [bump 0.42 28e-9 32e-9 36e-9] \
+            sn_high7 $high_drop sn_low2 $low_rise] \
+        {47 12 420 585.91 165.91 1100 30 289.97 14.892} \
+    "worst word line on row 3, worst node low" \
+        [list wwl3 [bump 0.42 28e-9 32e-9 36e-9] wwl12 [bump 0.30 25e-9 30e-9 35e-9] \
+            sn_high7 $high_drop_small sn_low2 $low_rise_large] \
+        {47 3 420 585.91 165.91 1100 30 289.97 14.892}] {
+    lassign [run_powerup case [powerup_inputs $changes]] status output
+    set got {}
+    set fine [expr {$status == 0}]
+    foreach figure_name {t_rst_ns wwl_row wwl_peak_mv vth_mw_mv wwl_margin_mv sn_vdd_ramp_mv sn_change_mv \
+            vref_end_mv vref_settle_ns} value $want {
+        lappend got "$figure_name=[figure $output $figure_name]"
+        if {![near $output $figure_name $value]} { set fine 0 }
+    }
+    check "powerup figures, $name" $fine [join $got]
+}
+foreach {name inputs says} [list \
+    "a run cut short" [powerup_inputs {stop 80e-9}] "ended early" \
+    "VPP ramped before VDD settled" [powerup_inputs [list vpp_level "2.5*[ramp 15e-9 35e-9]"]] "before VDD" \
+    "RST_N released during the VPP ramp" [powerup_inputs [list rst "1.2*[ramp 39.9e-9 40.1e-9]"]] "before VPP" \
+    "VREF still moving at the end of the run" \
+        [powerup_inputs [list vref "0.29*(1 - exp(-(time - 47e-9)/10e-9))*(time gt 47e-9)"]] "had not settled" \
+    "a missing storage node" [powerup_inputs {} sn_low9] "no waveform sn_low9" \
+    "a driver that never finished" [powerup_inputs {done_flag 0*time}] "did not finish" \
+    "a copy of MW that never conducts" [powerup_inputs {mw_current 1e-12+0*time}] "never reached"] {
+    lassign [run_powerup refused $inputs] status output
+    set printed {}
+    foreach figure_name {wwl_margin_mv sn_change_mv vref_settle_ns} {
+        if {[figure $output $figure_name] ne ""} { lappend printed $figure_name }
+    }
+    check "powerup figures refuse $name" [expr {$status != 0 && $printed eq "" && [string match "*$says*" $output]}] \
+        "status=$status printed=$printed"
+}
+
 finish
