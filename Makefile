@@ -9,7 +9,7 @@ DRIVES     := pattern_fast pattern_ret whole_tt access mode_switch standby
 
 export TMPDIR := /tmp
 
-.PHONY: all netlists spice rtl sim layout plots test whole check crossed clean
+.PHONY: all netlists spice rtl sim layout plots flow test whole check crossed clean
 all: netlists spice rtl sim layout
 
 netlists: $(LEAVES)
@@ -81,9 +81,16 @@ build/sim/bench_%.vvp: sim/bench.v sim/drive.v sim/programs.vh build/seq/seq_gat
 	iverilog -gno-specify -s bench -Isim -DPROGRAM_$* -DWITH_SEQ -o $@ sim/bench.v sim/drive.v \
 	  build/seq/seq_gates.v $(CELL_V)/sg13g2_stdcell.v $(CELL_V)/sg13g2_udp.v
 
+# SEQUENCER FLOW
+# The kit's OpenROAD flow on rtl/seq.sv into build/flow; not part of all, and the flow bench runs
+# the same script in its own folder.
+flow:
+	tclsh flow/seq_flow.tcl
+
 test:
 	tclsh tests/run.tcl
 	tclsh tests/pfail.tcl
+	tclsh tests/flow.tcl
 
 whole: all
 	signoff sim signoff/edram.toml whole_tt --corner tt
