@@ -36,7 +36,7 @@ build/spice/edram16x16.spice: gen/edram16x16.tcl build/spice/gc_array.spice buil
 	@mkdir -p build/spice
 	tclsh $< $@
 
-build/spice/harness.spice: gen/harness.tcl build/spice/edram16x16.spice
+build/spice/harness.spice: gen/harness.tcl build/spice/edram16x16.spice Makefile
 	@mkdir -p build/spice
 	tclsh $< $@ $(foreach d,$(DRIVES),$(d):$(if $(filter whole_tt,$(d)),transistor,cosim))
 
@@ -111,6 +111,7 @@ test:
 	tclsh tests/pfail.tcl
 	tclsh tests/bank.tcl
 	tclsh tests/flow.tcl
+	tclsh tests/model.tcl
 
 whole: all
 	signoff sim signoff/edram.toml whole_tt --corner tt

@@ -1,7 +1,7 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 
 # COMPILE AND RUN
-proc icarus {name top sources args} {
+proc icarus {name top sources defines args} {
     global env root
     set dir $env(SIGNOFF_DIR)
     set cells [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell verilog]
@@ -14,7 +14,7 @@ proc icarus {name top sources args} {
         }
         lappend files $path
     }
-    if {[catch {exec iverilog -g2012 -gno-specify -s $top -o $binary {*}$files \
+    if {[catch {exec iverilog -g2012 -gno-specify {*}$defines -s $top -o $binary {*}$files \
             [file join $cells sg13g2_stdcell.v] [file join $cells sg13g2_udp.v] 2>@1} message]} {
         error "iverilog failed on $name: [lindex [split $message \n] end]"
     }
@@ -49,14 +49,14 @@ proc main {} {
     # SELF-CHECKING BENCH
     # The sequencer's RTL around the model core, on a parameter file of plain levels: the data and
     # the phase rules are judged, not the decay.
-    set output [icarus logic_bench model_bench {sim/model_bench.sv rtl/edram16x16_model.sv rtl/seq.sv} \
+    set output [icarus logic_bench model_bench {sim/model_bench.sv rtl/edram16x16_model.sv rtl/seq.sv} {} \
         +model_params=[file join $root tests cases model_params_logic.txt] +program=logic]
     lassign [counts $output logic 3] reads wrong violations
 
     # RESET
     set unknown 0
     foreach view {rtl gates} source {rtl/seq.sv build/seq/seq_gates.v} {
-        set output [icarus reset_$view reset_bench [list sim/reset_bench.sv $source]]
+        set output [icarus reset_$view reset_bench [list sim/reset_bench.sv $source] {}]
         lassign [counts $output reset 2] samples count
         if {$samples < 100} {
             error "the $view reset test sampled only $samples times"
@@ -65,11 +65,28 @@ proc main {} {
         incr unknown $count
     }
 
+    # BANK PATTERN
+    # A 64-word bank from the generator, four models behind its decode and read select.
+    global env
+    set folder [file join $env(SIGNOFF_DIR) bank]
+    file mkdir $folder
+    if {[catch {exec tclsh [file join $root gen bank.tcl] 64 $folder 2>@1} message]} {
+        error "gen/bank.tcl failed: $message"
+    }
+    set output [icarus bank_bench bank_bench [list sim/bank_bench.sv [file join $folder bank64x16.sv] \
+        rtl/edram16x16_model.sv rtl/seq.sv] {-DWORDS=64 -DBANK=bank64x16} \
+        +model_params=[file join $root tests cases model_params_logic.txt]]
+    lassign [counts $output bank 2] bank_reads bank_failures
+    if {$bank_reads != 128} {
+        error "the bank pattern checked $bank_reads reads, not 128"
+    }
+
     puts "failures = [expr {$wrong + $violations}]"
     puts "reads_checked = $reads"
     puts "bits_wrong = $wrong"
     puts "phase_violations = $violations"
     puts "unknown_outputs = $unknown"
+    puts "bank_failures = $bank_failures"
 }
 
 if {[file normalize [info script]] eq [file normalize $argv0]} {

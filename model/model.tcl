@@ -57,7 +57,7 @@ proc measure_write {supply} {
         "alter @n.xvictim.xms.nsg13_hv_pmos\[delvto\] = \$ms_list\[\$case\]" ""]
     set output [spice_run model_write [deck_text pfail_write.sp $supply {} $fill]]
     if {![regexp -line {^start 1 (\S+) (\S+)$} $output - high low]
-            || ![string is double -strict $high] || ![string is double -strict $low]} {
+            || ![finite $high] || ![finite $low]} {
         error "pfail_write printed no levels"
     }
     return [list $high $low]
@@ -78,7 +78,7 @@ proc measure_read {supply} {
         set rows {}
         foreach {- level up down vref} [regexp -all -line -inline "^read $mode (\\S+) (\\S+) (\\S+) (\\S+)\$" $output] {
             foreach value [list $level $up $down $vref] {
-                if {![string is double -strict $value]} {
+                if {![finite $value]} {
                     error "model_read, $mode mode: unreadable value '$value'"
                 }
             }
@@ -126,7 +126,7 @@ proc number_fields {line count} {
         error "'$line' has [llength $fields] values, not $count"
     }
     foreach field $fields {
-        if {![string is double -strict $field]} {
+        if {![finite $field]} {
             error "'$line' holds '$field'"
         }
     }

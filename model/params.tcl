@@ -1,10 +1,15 @@
+# Tcl's own test takes Inf and NaN as numbers.
+proc finite {value} {
+    return [expr {[string is double -strict $value] && $value == $value && abs($value) < 1e300}]
+}
+
 # PARAMETER FILE
 # One keyword a line, followed by its values: read by the model's load task with $fscanf.
 proc format_values {values} {
     set text {}
     foreach value $values {
-        if {![string is double -strict $value]} {
-            error "parameter value '$value' is not a number"
+        if {![finite $value]} {
+            error "parameter value '$value' is not a finite number"
         }
         lappend text [format %.6e $value]
     }

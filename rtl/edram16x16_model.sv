@@ -185,22 +185,75 @@ module edram16x16_core (
 
     // DECAY
     // dSN/dt = -I(SN) / C(SN), with I the duty-weighted mix of the leakage at the park and at the
-    // opposite data. Steps are held to 2 mV of SN, midpoint rule.
-    function automatic real decay(input real start, input real seconds, input real duty);
-        real level, left, rate, step, half;
+    // opposite data. Between two grid levels the rate is taken as linear in SN, so SN relaxes
+    // exponentially toward the level where it would stop, and each grid step is solved exactly.
+    function automatic real grid_rate(input int k, input real duty);
+        return -(duty * leak_data[k] + (1.0 - duty) * leak_park[k]) * grid_step / (charge[k+1] - charge[k]);
+    endfunction
+
+    // Time from level to boundary under rate = alpha + beta SN; -1 where it is never reached.
+    function automatic real step_time(input real level, input real boundary, input real alpha, input real beta);
+        real rate, settle, ratio, change;
+        rate = alpha + beta * level;
+        change = beta * (boundary - level);
+        if (change * change < 1.0e-18 * rate * rate)
+            return ((boundary - level) / rate > 0.0) ? (boundary - level) / rate : -1.0;
+        settle = -alpha / beta;
+        ratio = (boundary - settle) / (level - settle);
+        if (ratio <= 0.0 || (ratio < 1.0 && beta > 0.0) || (ratio > 1.0 && beta < 0.0)) return -1.0;
+        return $ln(ratio) / beta;
+    endfunction
+
+    // Level after a time, or with target between start and the end, the time to reach target
+    // (returned negative where it is never reached). Both walk the grid one step at a time.
+    real walk_time;
+    function automatic real walk(input real start, input real seconds, input real duty, input real target,
+                                 input bit find_time);
+        real level, left, alpha, beta, rate, boundary, low, time_needed, position;
+        int k, guard;
         level = start;
         left = seconds;
-        while (left > 0.0) begin
-            rate = -(duty * on_grid(1, level) + (1.0 - duty) * on_grid(0, level)) / capacitance(level);
+        walk_time = 0.0;
+        for (guard = 0; guard < 4 * GRID_MAX; guard++) begin
+            // The rate is continuous across grid levels, so its sign picks the step below or above.
+            position = (level - grid_low) / grid_step;
+            k = $rtoi($floor(position));
+            if (k > grid_count - 2) k = grid_count - 2;
+            if (k < 0) k = 0;
+            low = grid_low + k * grid_step;
+            beta = (grid_rate(k + 1, duty) - grid_rate(k, duty)) / grid_step;
+            alpha = grid_rate(k, duty) - beta * low;
+            rate = alpha + beta * level;
+            k = (rate < 0.0) ? $rtoi($ceil(position - 1.0e-6)) - 1 : $rtoi($floor(position + 1.0e-6));
+            if (k > grid_count - 2) k = grid_count - 2;
+            if (k < 0) k = 0;
+            low = grid_low + k * grid_step;
+            beta = (grid_rate(k + 1, duty) - grid_rate(k, duty)) / grid_step;
+            alpha = grid_rate(k, duty) - beta * low;
+            rate = alpha + beta * level;
             if (rate == 0.0) break;
-            step = 2.0e-3 / (rate < 0.0 ? -rate : rate);
-            if (step > left) step = left;
-            half = level + 0.5 * step * rate;
-            rate = -(duty * on_grid(1, half) + (1.0 - duty) * on_grid(0, half)) / capacitance(half);
-            level = level + step * rate;
-            left = left - step;
+            boundary = (rate < 0.0) ? ((k == 0) ? -1.0e9 : low) : ((k == grid_count - 2) ? 1.0e9 : low + grid_step);
+            if (find_time && rate < 0.0 && target > boundary) boundary = target;
+            time_needed = step_time(level, boundary, alpha, beta);
+            if (find_time && (time_needed < 0.0 || rate > 0.0)) begin
+                walk_time = -1.0;
+                return level;
+            end
+            if (!find_time && (time_needed < 0.0 || time_needed >= left)) begin
+                if (beta * beta * left * left < 1.0e-18) return level + rate * left;
+                return -alpha / beta + (level + alpha / beta) * $exp(beta * left);
+            end
+            walk_time = walk_time + time_needed;
+            left = left - time_needed;
+            level = boundary;
+            if (find_time && level <= target) return level;
         end
+        if (find_time) walk_time = -1.0;
         return level;
+    endfunction
+
+    function automatic real decay(input real start, input real seconds, input real duty);
+        return walk(start, seconds, duty, 0.0, 0);
     endfunction
 
     function automatic void bring_up_to_date(input int node);
@@ -249,18 +302,9 @@ module edram16x16_core (
     // Time for a high SN to fall from start to where a stored 0 no longer reads, under a fixed
     // write duty, by the same decay; -1 where the leakage never brings it there.
     function automatic real hold_time(input int mode, input real start, input real duty);
-        real level, seconds, rate, step, half;
-        level = start;
-        seconds = 0.0;
-        while (margin_low(mode, level) >= 0.0) begin
-            half = level - 0.5e-3;
-            rate = -(duty * on_grid(1, half) + (1.0 - duty) * on_grid(0, half)) / capacitance(half);
-            if (rate >= 0.0 || seconds > 10.0) return -1.0;
-            step = 1.0e-3 / -rate;
-            seconds = seconds + step;
-            level = level - 1.0e-3;
-        end
-        return seconds;
+        real level;
+        level = walk(start, 0.0, duty, fail_level(mode), 1);
+        return walk_time;
     endfunction
 
     // Level at which a stored 0 stops reading, by bisection between VSS and VDD

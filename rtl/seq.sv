@@ -34,9 +34,15 @@ module seq (
 
     // CAPTURE
     // The capture registers see a clock edge only at the start of t0 (and during reset, so
-    // that nothing leaves reset unknown). D is captured on writes only.
-    logic clk_capture, clk_data;
-    wire  capture = last | ~RST_N;
+    // that nothing leaves reset unknown). D is captured on writes only. The gates' enable comes
+    // from a flop set on the edge into the last tick: the clock tree leaves both gates early, and
+    // a decode of tick and mode_q in front of them misses setup at the slow corner.
+    logic clk_capture, clk_data, capture_next;
+    wire  capture = capture_next | ~RST_N;
+
+    always_ff @(posedge CLK)
+        if (!RST_N) capture_next <= 1'b1;
+        else        capture_next <= (next == (mode_q ? 3'd7 : 3'd3));
 
     sg13g2_lgcp_1 gate_capture (.CLK(CLK), .GATE(capture), .GCLK(clk_capture));
     sg13g2_lgcp_1 gate_data (.CLK(CLK), .GATE(capture & (WE | ~RST_N)), .GCLK(clk_data));
@@ -80,12 +86,13 @@ module seq (
 
     // SAE STRETCH
     // SAE stays high to the falling edge inside the next t0, so the latch has 1.5 ticks to set Q
-    // at the slow corner. PRE then already holds RBL low, and Q is held by the SR latch.
+    // at the slow corner. PRE then already holds RBL low, and Q is held by the SR latch. The flop
+    // has no reset of its own, because its half-tick path leaves no room for one; phase_sae is
+    // reset, so it is known from the first falling edge in reset.
     logic sae_late;
 
     always_ff @(negedge CLK)
-        if (!RST_N) sae_late <= 1'b0;
-        else        sae_late <= phase_sae;
+        sae_late <= phase_sae;
 
     // OUTPUTS
     always_comb
