@@ -9,7 +9,7 @@ DRIVES     := pattern_fast pattern_ret whole_tt access mode_switch standby power
 
 export TMPDIR := /tmp
 
-.PHONY: all netlists spice rtl sim layout plots bank flow test whole check crossed clean
+.PHONY: all netlists spice rtl sim layout plots datasheet_plots bank flow test whole check crossed clean
 all: netlists spice rtl sim layout
 
 netlists: $(LEAVES)
@@ -60,6 +60,12 @@ build/gds/gc_array.gds: gen/gc_array_layout.tcl
 PYTHON_EXE ?= python3
 plots: build/gds/gc_array.gds
 	$(PYTHON_EXE) gen/layout_png.py $< doc
+
+# The datasheet's curves from the run folders of a whole `signoff run signoff/edram.toml`; needs
+# matplotlib and is not run in CI.
+SPEC ?= build/signoff/edram/spec
+datasheet_plots:
+	python3 gen/datasheet_plots.py $(SPEC) doc
 
 # BANK
 # BANK_WORDS words of edram16x16 macros: netlist, SystemVerilog view and the drawn arrays in a row.

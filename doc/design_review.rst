@@ -4,8 +4,10 @@ Design review
 The plan was reviewed before any circuit existed, by reviewers who had only the specification and
 the plan, working from hand calculation. A second reading of the plan raised cases C1 to C4. The
 first cut of the whole macro was then read and partly rerun (L1 to L9), and the revised plan read
-again by hand (V1 to V5). Every finding is listed below with the test or run that covers it. A
-finding whose test is not built yet names the pending entry that carries it. Latch and column
+again by hand (V1 to V5). Rows M1 to M3 are faults that the runs of the routed sequencer, the
+bank generator and the power-up bench showed once the whole circuit was built. Every
+finding is listed below with the test or run that covers it. A finding whose test is not built yet
+names the pending entry that carries it. Latch and column
 figures in the L and V rows are from `signoff sim` runs of commit e97c3aa, and the others name their
 run.
 
@@ -125,7 +127,9 @@ run.
      - serious
      - The transistor decay is simulated in segments from preset SN levels to the failure level, and
        the times are added, without extrapolation.
-     - Pending with the model (``model``).
+     - model_hold (model bench at tt and 70 C, 20% or less): @MODEL_HOLD_TT@. The bench also
+       prints the straight line from the first segment's slope, which falls 19 to 26% short at
+       every corner.
    * - C4
      - The hold of a word written in retention mode and read after a switch to fast mode was
        undefined.
@@ -178,8 +182,8 @@ run.
      - minor
      - The bench and the README call them projections, and the rows are judged on 8 us and 2 us.
        The model's transistor reference is simulated in segments (C3).
-     - hold_fast, hold_ret. The segment-wise reference is pending with the model (``model``), and
-       the layout half of this finding goes with the drawn array (``array_layout``).
+     - hold_fast, hold_ret; the model's hold against its segment-wise reference (model_hold) and
+       the model's full-array hold patterns at every corner (model_array).
    * - L5
      - CI took 560 CPU minutes, 79 minutes on 8 cores.
      - serious
@@ -255,3 +259,30 @@ run.
        (216 to 272 mV, CI run of commit 57363f1, SIGNOFF PASS); the script's tie-distance check in
        every build (14.6 um) and its failing case in tests/run.tcl; ``make check`` shows that every
        run holding the array simulated the extraction (26 runs in that CI run).
+   * - M1
+     - Routed by the kit's flow, the sequencer missed setup by 0.32 ns at the slow Liberty corner
+       with a 5% derate. The clock tree delays the ungated flops to match those behind the two
+       clock gates, which leaves the gates about 0.4 ns early, and their enables were decoded from
+       tick and mode_q. The half-tick path into the SAE stretch flop, through its reset gate,
+       missed by 0.12 ns.
+     - serious
+     - The capture gates' enable comes from a flop set on the edge into the last tick, and the SAE
+       stretch flop has no reset (phase_sae, its input, is reset). A lockstep run of the old and new
+       RTL over 20,000 random ticks differed only in SAE for half a tick after a reset asserted in a
+       sense tick.
+     - flow_setup, flow_hold, flow_route (flow bench, @FLOW_FIGURES@); logic_reset on the RTL and
+       on the gate netlist.
+   * - M2
+     - In a bank, a macro that is not written still reads on every access, because the macro has no
+       enable pin, so its read word lines pulse (about 0.2 mW a macro at 200 MHz, estimated).
+     - minor
+     - None yet. Its hold is safe, since its write bit lines stay at the park. An enable that gates
+       RWL_EN and SAE in the sequencer would remove the cost.
+     - bank_pattern (a 64-word bank on four models, both modes); tests/bank.tcl.
+   * - M3
+     - The VDD ramp lifts every storage node through MS's gate capacitance by 1.0 to 1.3 V, so no
+       stored word survives power-up.
+     - minor
+     - The datasheet states that contents are undefined after power-up. The power-up bench judges
+       the word lines against MW's threshold and the storage nodes over the VPP ramp only.
+     - powerup_wwl, powerup_sn, powerup_ref at every corner.

@@ -156,6 +156,66 @@ foreach case $cases {
     }
 }
 
+# WRITE LEVEL MEASURE
+# Known edges and levels: SN high 1.15 V 1 ns after WWL passes 10% of VPP, 100 mV below its level at
+# 90%; SN low -40 mV 1 ns after WBL is back at half VDD; WBL 10 mV under VDD in t3.
+set deck [read_file tests/cases/write_level_measure.sp]
+set cases {
+    {0   1.15 1.19 {1150 -40 10 100 0.4} "known edges and levels"}
+    {0   0.95 1.10 {950 -40 100 300 0.4} "a lower SN and a lower park"}
+    {2.5 1.15 1.19 {"" -40 10 "" ""}     "a word line that never falls gives no high level"}
+    {0   1.15 0    {1150 "" "" 100 0.4}  "a bit line that never parks gives no low level"}
+}
+foreach case $cases {
+    lassign $case wwl_end sn_end wbl_end want about
+    set case_file $scratch/write_level_measure.sp
+    set channel [open $case_file w]
+    puts $channel [string map [list "{wwl_end}" $wwl_end "{sn_end}" $sn_end "{wbl_end}" $wbl_end \
+        "../../benches/" "$root/benches/"] $deck]
+    close $channel
+    lassign [run ngspice -b $case_file] status output
+    set good [expr {$status == 0}]
+    foreach name {sn_high_mv sn_low_mv wbl_park_drop_mv sn_drop_mv wwl_fall_ns} expected $want {
+        set value [figure $output $name]
+        if {$expected eq ""} {
+            if {$value ne ""} { set good 0 }
+        } elseif {$value eq "" || abs($value - $expected) > ($name eq "wwl_fall_ns" ? 0.005 : 0.5)} {
+            set good 0
+        }
+    }
+    check "write level measure: $about" $good [string range $output end-600 end]
+}
+
+# PARK SWEEP MEASURE
+# 12 grid steps of 24 mV on 4 fF between the high SN's start and failure levels, so a duty-weighted
+# leakage of 1 fA gives a hold of 1.152 s. The swept cell leaks 1 fA at half VDD and more elsewhere.
+set deck [read_file tests/cases/park_sweep_measure.sp]
+set cases {
+    {2   0    50     600 1.536e6 0.768e6 "a park that leaks twice the best level's gives up half the hold"}
+    {1   0    0      600 1.536e6 1.536e6 "the park in use at the best level's leakage gives up nothing"}
+    {0.5 0    0      600 1.536e6 3.072e6 "a park better than every swept level is not a negative loss"}
+    {2   1    42.857 600 1.152e6 0.6583e6 "the worse mode is retention, 42.9% against 33.3%"}
+    {2   -0.5 66.667 600 1.8432e6 0.8378e6 "the worse mode is fast, 66.7% against 54.5%"}
+}
+foreach case $cases {
+    lassign $case use low want_loss want_best want_best_hold want_use_hold about
+    set case_file $scratch/park_sweep_measure.sp
+    set channel [open $case_file w]
+    puts $channel [string map [list "{use_fa}" $use "{low_fa}" $low "../../benches/" "$root/benches/"] $deck]
+    close $channel
+    lassign [run ngspice -b $case_file] status output
+    set loss [figure $output park_loss_pct]
+    set best [figure $output park_best_mv]
+    set best_hold [figure $output hold_short_best_us]
+    set use_hold [figure $output hold_short_use_us]
+    set good [expr {$status == 0 && $loss ne "" && $best ne "" && $best_hold ne "" && $use_hold ne ""}]
+    if {$good} {
+        set good [expr {abs($loss - $want_loss) < 0.01 && abs($best - $want_best) < 0.5
+            && abs($best_hold / $want_best_hold - 1) < 0.002 && abs($use_hold / $want_use_hold - 1) < 0.002}]
+    }
+    check "park sweep measure: $about" $good "status $status, loss '$loss', best '$best', holds '$best_hold' '$use_hold'"
+}
+
 # SENSE BENCH FIGURES
 # The figure sections of latch.sp and column.sp run on known inputs. A wide or inverted bracket,
 # an offset out of range, a missing vector or a value that is not a number must leave no figure.

@@ -73,6 +73,43 @@ The row sense_margin (3-sigma margin past the latch offset, 20 samples, tt, ss_c
 
 Attempts 1 to 4 used the first-cut column bench, whose offset estimate and calibration were later found unreliable (its calibration printed -25600 mV at ss_cold in the CI run of commit df0b75e). Attempts 5 and 6 were run on the latch branch before it was merged (commit e97c3aa), and attempts 8 and 9 on commit 67a0f15 with only the dummy changed. The latch bench at 7.95u gives latch_decide 0.64 ns at ss_cold and latch_vref_settle 1.72 mV at ss_cold. The offset budget B stays at 30 mV, so the fallback of a frozen larger B was not needed.
 
+## Behavioural model
+
+The model bench (`model`) simulates the cell and its read path at the corner and at 70 C, writes their figures to a parameter file, and runs rtl/edram16x16_model.sv in Icarus. Figures below are from `signoff sim signoff/edram.toml model --corner C --at temp=70` on commit 8d32bdd unless they name another run.
+
+- **The transistor hold is tens of milliseconds, not a projection.** At tt and 70 C a high SN needs 15.7 ms (fast mode) and 25.4 ms (retention) to reach its failure level, in the segment-wise reference. The hold benches' projections (hundreds of us) are set by the low SN's slow rise extended as a straight line, which is far short. A straight line through the first segment's slope falls 19 to 26% short of the segment sum at every corner, the case that C3 warned of.
+- **The reference cannot run to the failure level at the clock rate.** Simulating 25 ms of traffic at 100 MHz would take hours. Each segment of at most 100 mV is therefore simulated from a preset SN at its middle for 50 (retention) or 100 (fast) accesses, and its time is its step over the slope in that window. In a trial at tt before the bench was committed, windows of 100 and 200 retention accesses gave the same slope within 0.5% at 1.15 V and at 0.55 V.
+- **The model's read needs the column's worst case, not the cell alone.** RBL at SAE moves 4 to 5 mV per mV of SN near the tap, and the other cells of the column add their leakage and the charge of X. The read tables are taken with the column's worst background for each data, and a bit that clears neither side by B reads X.
+- **An alter on a device model that a fault replaced stopped the parameter decks.** The write deck of the estimator alters MW's threshold by name, and a thin-oxide MW has another name. The model's zero-shift write leaves the alter out.
+- **The decay stalled Icarus under heavy leakage.** With 2 mV steps, a leaky cell (the thin-oxide fault at ff_hot, near 1 nA) took over 3 minutes of the array pattern. Between two grid levels the rate is now taken as linear in SN, so each step is an exponential solved exactly; the fault's array run takes 45 s and the normal one 24 s, and the tt holds moved by 0.3%.
+- **The model agrees within 5% at tt, ff_hot, sf_cold and fs_hot, but not at ss_cold.** At ss_cold and 70 C the model's hold is 22% (fast) and 16% (retention) longer than the segment sum. The window's drop is only a few uV there, but windows four times longer moved the reference by 2 to 4% and left the gap at 27% and 18% (a trial run of the bench with 400 and 200 accesses). The cause is not found. The row judges tt alone, as the specification asks, and the datasheet gives the gap.
+- **A singular matrix in one operating point of the read tables.** At one preset SN the operating point hit a singular matrix and dynamic gmin stepping then converged. The decks' check now accepts a singular matrix that gmin stepping gets past, and still stops on any other.
+
+## Routed sequencer
+
+- **Setup missed at the kit's slow corner.** The first flow run (62 CPU s on one thread) gave -0.32 ns of setup slack at the slow Liberty corner with a 5% derate, hold +0.10 ns and no route violation. The tree builder delays the ungated flops to match those behind the clock gates, which leaves the gates about 0.4 ns early, and their enables were decoded from tick and mode_q. The half-tick path into the SAE stretch flop also missed by 0.12 ns through its reset gate. The gates' enable now comes from a flop set on the edge into the last tick, and the stretch flop has no reset: setup +0.042 ns, hold +0.102 ns (`signoff sim signoff/edram.toml flow --corner tt` on the working tree before commit 8d32bdd).
+- **The flow runs on one thread.** With eight threads it spent 585 CPU s on 165 cells, and 56 s with NUM_CORES = 1.
+
+## Bank generator
+
+- **Q went wrong during writes to another macro.** Every macro of a bank that is not written reads, and Q of the macro last read changed when it read another row. During writes each idle macro now reads the row of the last read, so the selected macro latches the same word again.
+- **A select captured at t0 broke the previous read.** Each macro re-senses at every read, so the bank's select moves at the edge into the sense tick, not at t0.
+- **Arrays placed closer than 0.18 um** break Gat.b and M1.b between the next array's PRE contact and the previous array's pre-discharge row (the kit's KLayout deck, run by hand on the 64-word layout).
+
+## Power-up
+
+- **The VDD ramp destroys every stored word.** It lifts each storage node through MS's gate capacitance: a node preset at 0 V ends near 1.1 V, and one preset at VDD near twice VDD. powerup_sn therefore judges the VPP ramp only, and the datasheet says that contents are undefined after power-up.
+- **Word lines float up during the VDD ramp.** wwl_drv has no VPP then, and WWL rises to about 0.25 V. It peaks at 0.38 V early in the VPP ramp, while the shifter's inner node lags VPP behind its keeper, 98 mV below MW's threshold at ff_hot.
+
+## Budgets missed
+
+Two of the plan's budgets stay missed with the latch as it is. The sense margin, which counts both against B = 30 mV, is met at every locked corner.
+
+| Budget | First cut | After the latch resize (commit e97c3aa) | RBL dummy at 7.95u (CI run of commit f81da8e) |
+|---|---|---|---|
+| Latch offset at one sigma, 6 mV or less | about 15 mV | 7.1 to 7.3 mV at tt | 7.3 to 7.7 mV at tt |
+| Kick difference at SAE, 10 mV or less | 35 mV | 32 to 46 mV | 28.2 to 42.8 mV |
+
 ## Layout
 
 gen/gc_array_layout.tcl draws the array in Magic with the kit's device generators. Each failure below was met while drawing it, judged by `signoff run signoff/gc_array.toml --only drc,lvs` (the kit's KLayout decks and netgen).

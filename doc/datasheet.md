@@ -1,0 +1,131 @@
+# abandonrefresh: 16 x 16 refresh-free gain-cell eDRAM for IHP SG13G2
+
+abandonrefresh is a 256-bit memory macro, 16 words of 16 bits, built from mixed-oxide three-transistor gain cells. A word stays readable for its mode's hold time after it is written, while every other row is rewritten with opposite data at the clock rate, so the macro needs no refresh. It runs a random cycle of 200 MHz in fast mode and 100 MHz in retention mode from an 800 MHz bench clock. Nothing is trimmed.
+
+Every figure below names its source: the transistor netlist with the drawn array's extraction ("extracted"), transistor schematics of a few cells with the extraction's line capacitances ("schematic"), or the behavioural model on block simulations of the same corner ("model"). Figures are from the CI run of commit @CI_COMMIT@ (`bash .ci/run` on a clean clone) unless a line names another run.
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| VDD, core and logic | 1.08 | 1.20 | 1.32 | V |
+| VPP, write word lines | 2.25 | 2.50 | 2.75 | V |
+| Temperature | 0 | 27 | 70 | C |
+| CLK frequency | | 800 | 800 | MHz |
+| CLK duty cycle | | 50 | | % |
+
+The corners judged are tt (1.20 V, 2.50 V, 27 C), ss_cold (1.08 V, 2.25 V, 0 C), ff_hot (1.32 V, 2.75 V, 70 C), sf_cold (1.08 V, 2.75 V, 0 C) and fs_hot (1.08 V, 2.25 V, 70 C), with the kit's worst-case passives at the cold corners and best-case at the hot ones. Every hold figure is taken at 70 C at each corner's process and supplies.
+
+## Ports
+
+| Port | Direction | Level | Function |
+|---|---|---|---|
+| CLK | in | VDD | bench clock, 800 MHz (one tick is 1.25 ns) |
+| RST_N | in | VDD | synchronous reset, active low; turns the reference ladder off |
+| MODE | in | VDD | 0 fast (4 ticks an access), 1 retention (8 ticks); sampled at the start of each access |
+| WE | in | VDD | 1 write, 0 read |
+| A[3:0] | in | VDD | row address |
+| D[15:0] | in | VDD | write data, captured on writes only |
+| Q[15:0] | out | VDD | read data |
+| VDD | supply | | core, periphery and sequencer |
+| VPP | supply | | write word-line drivers only |
+| VSS | ground | | |
+
+## Timing
+
+Inputs are captured by the rising CLK edge that starts t0 of an access. The testbenches change them on the falling edge half a tick earlier. The next access starts on the tick after the last tick of the current one, so accesses run back to back.
+
+```
+tick        |  t0  |  t1  |  t2  |  t3  |  t0  |        fast-mode read, then any access
+CLK        _/‾‾\__/‾‾\__/‾‾\__/‾‾\__/‾‾\__
+A,WE,MODE  X======X-------------------X=====   captured at the edge into t0
+PRE        ‾‾‾‾‾‾‾\___________________/‾‾‾‾‾
+RWL_N      ‾‾‾‾‾‾‾\___________________/‾‾‾‾‾   t1 to t3
+SAE        ___________________/‾‾‾‾‾‾‾‾‾\___   t3 and half of the next t0
+Q          ==========================X======   set by the latch while SAE is high
+```
+
+| Parameter | Fast | Retention | Unit |
+|---|---|---|---|
+| Access (cycle) time | 4 ticks, 5.0 ns | 8 ticks, 10.0 ns | |
+| Word line to latched Q, read | @ACCESS_RANGE@ | | ns |
+| Q valid, from the edge that starts t0 | 5.0 (fast), 10.0 (retention), until the next read's sense tick | | ns |
+| Write word line high | t1, falling early in t2 | t1, falling early in t2 | |
+| Write bit line driven | t1 and t2 | t1 and t2 | |
+
+Q changes only in a read's sense tick and is held by the latch until the next read's sense tick; writes do not disturb it.
+
+## Operating rules
+
+- A word is valid for its mode's hold after its write: 2 us if any access since the write was in fast mode, 8 us if every access since the write was in retention mode. The holds are guaranteed at 70 C with every other row written with opposite data at the clock rate.
+- A fast-mode read is valid only within 2 us of the word's write, whichever mode wrote it. Older words must be read in retention mode.
+- After a MODE change the reference settles on the newly selected tap. A read is valid from the third access after a change into fast mode and from the second access after a change into retention mode. The accesses before it may be writes, or reads whose data is ignored.
+- Power up VDD first, then VPP, with RST_N low and CLK running until VPP has settled. Contents are undefined after power-up: the VDD ramp lifts every storage node through the storage device's gate capacitance, so words must be written before they are read.
+- Wait 16 ticks (20 ns) after RST_N rises before the first read, while the ladder reaches its taps.
+
+## Characteristics
+
+| Row | Limit | Figure | Corner | Source |
+|---|---|---|---|---|
+| Read access, word line to latched data, fast mode | 4 ns or less | @ACCESS_FIGURE@ | every corner | extracted |
+| Checkerboard and inverse, 200 MHz fast mode | 0 errors | @PATTERN_FAST@ | every corner | extracted |
+| Checkerboard and inverse, 100 MHz retention mode | 0 errors | @PATTERN_RET@ | every corner | extracted |
+| Checkerboard at 200 MHz with the sequencer as transistors | 0 errors | @FUNCTION_TT@ | tt | extracted |
+| Words read across MODE changes under the rules above | 0 errors | @MODE_SWITCH@ | every corner | extracted |
+| Retention-mode hold of one cell, 70 C | 8 us or more | @HOLD_RET@ | every corner | schematic (projection from a 10 us window) |
+| Fast-mode hold of one cell, 70 C | 2 us or more | @HOLD_FAST@ | every corner | schematic (projection from a 2.5 us window) |
+| Retention-mode hold of one cell, 70 C, from the model | 8 us or more | @MODEL_HOLD_RET@ | every corner | model |
+| Full-array hold patterns, both modes, 70 C | 0 errors | @MODEL_ARRAY@ | every corner | model |
+| Model hold against transistor segments, 70 C | 20% or less | @MODEL_HOLD@ | tt | model and schematic |
+| Cell failure probability at 8 us, retention mode, 70 C | 1e-6 or less (stretch 1e-9) | @PFAIL@ | ff_hot, 1.08 and 1.32 V | schematic |
+| Sense margin past the latch offset, 3 sigma over 20 samples | 0 mV or more | @SENSE@ | tt, ss_cold, fs_hot | schematic |
+| Active power, VDD and VPP, 200 MHz checkerboard | 1.5 mW or less | @POWER@ | tt | extracted |
+| Standby leakage a bit, 70 C, CLK stopped, RST_N low (stretch) | 20 pA or less | @STANDBY@ | every corner | extracted |
+| Area of the drawn array with its pre-discharge row | | @AREA@ | | layout |
+
+The macro's own project rows (write levels, park level, latch decision time, reference settling, the array read on its extraction, the estimator's checks) are listed with their figures in the README.
+
+### Hold
+
+The holds of the transistor benches are projections from short windows, and the low storage node, which settles below its failure level, sets most of them. The model gives the true hold of a high storage node, which fails first. At the fast corner and 70 C a stored 0 lasts @MODEL_FF_HOT@ in fast and retention mode, two decades above the specification.
+
+![SN decay at 70 C, model and transistor segments](sn_decay.png)
+
+The transistor points come from segments of at most 100 mV between the written level and the failure level. Each segment is simulated from a preset storage node under the mode's write traffic, and its time is its step over the slope over the window; the times are added. The model agrees within @MODEL_AGREEMENT@.
+
+![Failure probability against the retention hold, ff_hot](pfail_hold.png)
+
+The estimator draws threshold shifts of the three cell devices around the most probable failing point. No failing point lies within 8 sigma at 8 us, so the figure above is the 8-sigma tail, an upper bound. The curves show the weighted distribution of the sampled holds: plain Monte Carlo, and importance sampling around the relaxed-hold and 8 us search points.
+
+### Access time
+
+![Read access time across corners](access_corners.png)
+
+## Power
+
+Active power at tt is @POWER@ from VDD and VPP, with the 200 MHz checkerboard and the sequencer as transistors. Standby leakage at tt and 70 C is @STANDBY_TT@ a bit, far from the 20 pA stretch: the latches, the kit buffers between sequencer and core, and the word-line drivers leak more than the array does. A gated periphery would be needed to reach it.
+
+## Start-up and power-up
+
+The macro has no feedback amplifier and no self-biased block, so it has no loop to be stable and nothing to start. A power-up bench ramps VDD and then VPP with RST_N low and CLK running: every write word line stays below the write device's threshold (margin @PU_WWL@), the storage nodes move by at most @PU_SN@ during the VPP ramp, and after RST_N rises VREF reaches its tap within 2 mV in @PU_REF@.
+
+## Layout
+
+The array with its pre-discharge row is 60.0 by 68.6 um (cell 3.45 by 4.15 um). Word lines run on poly, bit lines on Metal2, and tie columns at both ends and at mid-array hold every diffusion within 14.6 um of a well tie. The drivers, latches, ladder and sequencer are not drawn. The sequencer is routed by the kit's OpenROAD flow as a separate block: @FLOW@.
+
+![The array](gc_array_layout.png)
+
+## Behavioural model
+
+rtl/edram16x16_model.sv holds `edram16x16`, with the macro's ports: the sequencer's RTL around a real-number core. Each storage node decays as dSN/dt = -I(SN)/C(SN), where I is the leakage at the park and at the opposite data, weighted by the write duty that the traffic gives its column, and C comes from the storage node's charge curve. A read compares each bit's RBL level at SAE in the column's worst case with the mode's tap and returns 1, 0, or X where it clears neither by the offset budget of 30 mV. Reads that break the timing or the MODE rule also return X. The core reads its parameters at time 0 from `+model_params=FILE`; the model bench writes that file from block simulations at each corner.
+
+## Banks
+
+`make bank BANK_WORDS=N` (N a multiple of 16, from 32) writes a bank of N/16 macros to build/bank/: a netlist with a write decode and a read multiplexer of kit cells, a SystemVerilog view around the model, and the drawn arrays placed in a row at a 61.13 um pitch (kit DRC clean, periphery not drawn). The bank's address is A[3+u:0] with u = log2(N/16). Each macro keeps its own sequencer and is refresh-free on its own. A macro that is not written reads, so its read word lines pulse on every access, at an estimated 0.2 mW each at 200 MHz (not simulated).
+
+## Not met and not shown
+
+- Standby leakage misses its stretch limit at every corner but ss_cold.
+- The plan's latch offset budget (6 mV at one sigma) and kick budget (10 mV) are missed, while the sense margin that counts both is met.
+- At the crossed corner ff (1.32 V, 70 C) with slow passives, which the locked corners leave out, the 3-sigma sense margin is @CROSSED@.
+- No bench writes at once after RST_N rises, and no bench holds a row being read at the clock rate.
