@@ -31,13 +31,18 @@ Xpre pre rbl 0 rbl_pre
 Xcwbl wbl 0 cparasitic c=9.8f
 Xcrbl rbl 0 cparasitic c=10.5f
 
+* The slope in a window is a few uV at ss_cold, and at the default tolerance neighbouring segments
+* scattered by a factor of two; at 1e-6 they fall in order.
+.option reltol=1e-6
+
 * PRESET
 * Only SN is preset, so the operating point puts X at its own level for that SN.
 .ic v(xvictim.sn)={sn_start} v(xcol_rest.sn)=0
 
 .control
 * Each segment starts from its preset level and runs whole accesses. SN is read at the start of
-* an access, with WBL parked, at both ends of the window; the drop is printed in uV.
+* an access, with WBL parked, at both ends of the window, from the waveform on a 10 ns grid: a
+* measure keeps only 7 digits, 0.1 uV of a 1 V level, and the drops at ss_cold are a few uV.
 set level_list = ( @LEVEL_LIST@ )
 save v(xvictim.sn)
 foreach ticks @TICKS@
@@ -47,13 +52,15 @@ foreach ticks @TICKS@
     alterparam sn_start = $level_list[$case]
     reset
     let access = $ticks * 1.25e-9
-    let t_begin = @SETTLE@ * access
     let t_end = (@SETTLE@ + @WINDOW@) * access
     tran 10n $&t_end
-    meas tran sn_begin find v(xvictim.sn) at=$&t_begin
-    meas tran sn_end find v(xvictim.sn) at=$&t_end
-    let sn_drop_uv = 1e6 * (sn_begin - sn_end)
-    let window = t_end - t_begin
+    linearize v(xvictim.sn)
+    let n_begin = floor(@SETTLE@ * access / 10e-9 + 0.5)
+    let n_end = floor(t_end / 10e-9 + 0.5)
+    let sn = v(xvictim.sn)
+    let sn_begin = sn[n_begin]
+    let sn_drop_uv = 1e6 * (sn[n_begin] - sn[n_end])
+    let window = (n_end - n_begin) * 10e-9
     echo decay $ticks $level_list[$case] $&sn_begin $&sn_drop_uv $&window
     destroy all
     let next = $case + 1

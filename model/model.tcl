@@ -10,7 +10,7 @@ set read_step 0.05
 set offset 0.03 ;# read-good budget B on RBL at SAE
 set duty {fast 0.5 retention 0.25}
 set access_ticks {fast 4 retention 8}
-set window_accesses {fast 100 retention 50}
+set window_accesses {fast 50 retention 25}
 
 proc supply_tag {} {
     global env
