@@ -60,7 +60,8 @@ run.
      - Logic budget 800 uW. D is captured on writes only. The park at VDD needs no source of its
        own (L1), so it costs no standing current.
      - whole_tt prints power_mw (power_active): 0.786 mW at tt with the park at VDD and the first-cut
-       latch, 1.153 mW with the final latch and ladder (CI run of commit 282ac3e).
+       latch, 1.153 mW with the final latch and ladder (CI run of commit 282ac3e), 1.162 mW with
+       the sequencer's registered capture enable (CI run of commit d1b7474).
    * - R7
      - No bench changed MODE, and a fast-written word read in retention mode sees twice the
        up-stress of hold_ret.
@@ -127,7 +128,7 @@ run.
      - serious
      - The transistor decay is simulated in segments from preset SN levels to the failure level, and
        the times are added, without extrapolation.
-     - model_hold (model bench at tt and 70 C, 20% or less): @MODEL_HOLD_TT@. The bench also
+     - model_hold (model bench at tt and 70 C, 20% or less): 1.98% in the CI run of commit d1b7474 (fast mode 15.83 against 16.15 ms, retention 25.42 against 25.75 ms). The bench also
        prints the straight line from the first segment's slope, which falls 19 to 26% short at
        every corner.
    * - C4
@@ -190,8 +191,8 @@ run.
      - CI must finish within 90 minutes on 8 cores, and every addition pays for itself: the column
        bench went from about 84 to about 55 CPU s a sample and the hold benches from 2456 to 2138
        CPU s over their corners. The 30-minute aim stays unmet.
-     - The CPU table of the CI run of commit 282ac3e in the README: 55 minutes on 8 cores, about
-       396 CPU minutes of benches.
+     - The CPU table of the CI run of commit d1b7474 in the README: 89 minutes on 8
+       cores, about 647 CPU minutes of benches.
    * - L7
      - The hold slices load RBL with 5 fF in place of the latch, so their failure search sees no
        kick.
@@ -270,7 +271,7 @@ run.
        stretch flop has no reset (phase_sae, its input, is reset). A lockstep run of the old and new
        RTL over 20,000 random ticks differed only in SAE for half a tick after a reset asserted in a
        sense tick.
-     - flow_setup, flow_hold, flow_route (flow bench, @FLOW_FIGURES@); logic_reset on the RTL and
+     - flow_setup, flow_hold, flow_route (flow bench, setup +0.042 ns, hold +0.102 ns, no violation, in the CI run of commit d97eda2); logic_reset on the RTL and
        on the gate netlist.
    * - M2
      - In a bank, a macro that is not written still reads on every access, because the macro has no

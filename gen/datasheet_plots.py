@@ -54,10 +54,11 @@ for path in paths:
 for axis, mode in zip(axes, ["fast mode", "retention mode"]):
     axis.set_xscale("log")
     axis.set_xlabel("time after the write (ms)")
-    axis.set_title(f"high SN at 70 C, {mode}: model (lines), transistors (dots)", fontsize=9)
+    axis.set_title(f"high SN at 70 C, {mode}", fontsize=10)
     axis.grid(True, which="both", alpha=0.3)
 axes[0].set_ylabel("SN (V)")
 axes[0].legend(fontsize=8)
+figure.suptitle("lines: model, dots: transistor segments", fontsize=9)
 save(figure, "sn_decay.png")
 
 # FAILURE PROBABILITY AGAINST HOLD

@@ -33,12 +33,12 @@ The cell is a mixed-oxide three-transistor gain cell: an sg13_hv NMOS write devi
 
 ## Results
 
-The array with its pre-discharge row is drawn, and every bench that holds it simulates its extraction (capacitance only); the drivers, latches, ladder and sequencer are schematics. Figures come from the CI run of commit 57363f1 (`bash .ci/run` on a clean clone, 2026-12-21), in which `signoff run signoff/edram.toml` ended SIGNOFF OPEN, with only the unbuilt rows below failing, and `signoff run signoff/gc_array.toml` ended SIGNOFF PASS. The corners are those of the locked table: tt; ss_cold (1.08 V, VPP 2.25 V, 0 C); ff_hot (1.32 V, 2.75 V, 70 C); sf_cold (1.08 V, 2.75 V, 0 C); fs_hot (1.08 V, 2.25 V, 70 C). Holds are projections from a window of 1.25 times the limit, and the rows are judged on that window. In the Netlist column, "extracted array" is the whole macro with the array's extraction, "slice" a few cells with the extraction's line capacitances as capacitors.
+The array with its pre-discharge row is drawn, and every bench that holds it simulates its extraction (capacitance only); the drivers, latches, ladder and sequencer are schematics. Figures come from the CI run of commit d1b7474 (`bash .ci/run` on a clean clone, 2026-12-21), in which `signoff run signoff/edram.toml` ended SIGNOFF PASS and `signoff run signoff/gc_array.toml` ended SIGNOFF PASS. The corners are those of the locked table: tt; ss_cold (1.08 V, VPP 2.25 V, 0 C); ff_hot (1.32 V, 2.75 V, 70 C); sf_cold (1.08 V, 2.75 V, 0 C); fs_hot (1.08 V, 2.25 V, 70 C). The transistor holds are projections from a window of 1.25 times the limit, and the rows are judged on that window; the model gives the holds in full. In the Netlist column, "extracted array" is the whole macro with the array's extraction, "slice" a few cells with the extraction's line capacitances as capacitors, and "model" the behavioural model on block simulations of the same corner. doc/datasheet.md gives the same figures for a user of the macro.
 
 | Row | Limit | Figure | Where | Netlist |
 |---|---|---|---|---|
 | function_tt: checkerboard at 200 MHz, sequencer as transistors | 0 errors | 0 errors | tt | extracted array |
-| power_active: VDD and VPP, 200 MHz checkerboard | 1.5 mW or less | 1.141 mW | tt | extracted array |
+| power_active: VDD and VPP, 200 MHz checkerboard | 1.5 mW or less | 1.162 mW (the registered capture enable added 21 uW to 1.141 mW) | tt | extracted array |
 | pattern_fast: checkerboard and inverse at 200 MHz | 0 errors | 0 errors | every corner | extracted array |
 | pattern_ret: checkerboard and inverse at 100 MHz | 0 errors | 0 errors | every corner | extracted array |
 | access_fast: word line to latched data, fast mode | 4 ns or less | 2.86 ns at tt, 3.11 at ss_cold, 2.76 at ff_hot, 2.94 at sf_cold, 2.99 at fs_hot | every corner | extracted array |
@@ -60,8 +60,19 @@ The array with its pre-discharge row is drawn, and every bench that holds it sim
 | latch_vref_settle: VREF error at the first read allowed after a MODE change | 2 mV or less | 0.79 to 0.82 mV at tt, 1.69 to 1.72 mV at ss_cold | project row | 16 latches, extracted RBL loads |
 | pfail_mc: importance sampling against plain Monte Carlo near 1e-2 | 0.5 to 2 | 0.961 | ff_hot, project row | slice |
 | pfail_slope: estimator's SN slope against a transient of the same cell | 20% or less | 15.5% | ff_hot, project row | slice |
+| model_hold: the model's hold against a segment-wise transistor reference, 70 C | 20% or less | 1.98% (model 15.83 ms against 16.15 ms in fast mode; 25.42 against 25.75 ms in retention, 1.28%) | tt | model and slice |
+| model_array: full-array hold patterns, both modes, 70 C | 0 errors | 0 errors at every corner; worst margin past B at the read 231 mV (fast) and 319 mV (retention) | every corner, project row | model |
+| model_hold_ret: the model's retention hold of one cell, 70 C | 8 us or more | 2854 us at ff_hot; 25.4 ms at tt, 212 ms at ss_cold, 66.6 ms at sf_cold, 10.7 ms at fs_hot | ff_hot, project row | model |
+| logic_bench: the sequencer's self-checking bench around the model | 0 failures | 0 failures, 1493 reads checked | tt (no corner) | RTL and model |
+| logic_reset: sequencer outputs unknown after reset | 0 | 0 unknown bits on the RTL and on the gate netlist | tt (no corner) | RTL and gate netlist |
+| bank_pattern: a 64-word bank from gen/bank.tcl, every word written and read | 0 failures | 0 of 128 reads wrong | tt (no corner), project row | model |
+| flow_setup, flow_hold: worst slack of the routed sequencer, slow and fast Liberty corners, 5% derate | 0 ns or more | setup +0.042 ns, hold +0.102 ns | the flow's own corners | routed gates |
+| flow_route: routing and DRC violations | 0 | 0 (282 cells, 3915.5 um2) | | routed gates |
+| powerup_wwl: MW's threshold less the worst WWL peak while VDD and then VPP ramp | 0 mV or more | 207.9 mV at tt, worst 98.1 mV at ff_hot | every corner, project row | extracted array |
+| powerup_sn: storage-node change over the VPP ramp | 50 mV or less | 4.9 mV at tt, worst 4.9 mV at ff_hot | every corner, project row | extracted array |
+| powerup_ref: RST_N rising to VREF within 2 mV of its level | 20 ns or less | 11.6 ns at tt, worst 13.0 ns at sf_cold | every corner, project row | extracted array |
 
-Rows not built yet stand in `signoff/pending` with their reasons: the behavioural model (model_hold), and the sequencer's RTL bench, reset test and OpenROAD flow (logic_bench, logic_reset, flow_setup, flow_hold, flow_route). The pending list also names two of the plan's budgets that the latch misses (offset 7.3 to 7.7 mV at one sigma at tt against 6 mV, kick difference 28 to 43 mV against 10 mV) while sense_margin is met, and a sense-margin miss at one crossed corner outside CI (doc/notes.md), found before the array was drawn.
+What is not met stands in `signoff/pending` with its best figure: the standby stretch row, two of the plan's budgets that the latch misses (offset 7.3 to 7.7 mV at one sigma at tt against 6 mV, kick difference 28 to 43 mV against 10 mV) while sense_margin is met, and a sense-margin miss of -4.5 mV at the crossed corner ff_slowrc, outside CI (doc/notes.md).
 
 ## Design
 
@@ -69,8 +80,10 @@ Rows not built yet stand in `signoff/pending` with their reasons: the behavioura
 - **Write.** wwl_drv shifts EN to VPP with an sg13_hv cross-coupled stage and feedback-gated pull-ups, and falls in 0.36 to 0.46 ns early in t2 while WBL is still driven. wbl_drv is a NAND of DL and WDRV. WBL parks at VDD whenever WDRV is low and is pulled low only while WDRV and DL are both high, so a column whose last word was a 1 does not fight the park through reads. A stored 1 is a low SN.
 - **Read.** rwl_drv pulls RWL_N low from t1 to the sense tick. RBL is pre-discharged to VSS and a low SN pulls it up through MS and MR. A PMOS-input StrongARM latch per column compares RBL with VREF at SAE, and an SR latch holds Q. The input pair is 12/0.2 um at low overdrive, so its gain divides the offset of the cross-coupled devices. Dummy input devices on RBL (7.95/0.2 um) and VREF (8.4/0.2 um) cancel most of the kickback. One latch puts about 34 fF on its RBL and the 16 latches about 0.54 pF on VREF.
 - **Reference.** ref_ladder is a 12.6 kOhm rppd string with a fast tap at 0.24 VDD and a retention tap at 0.32 VDD, each on cap_cmim, and a transmission gate per tap onto VREF. The low string resistance lets VREF settle within 2 mV by the first read that the mode rule allows. REF_EN turns the string off in reset.
-- **Sequencer.** rtl/seq.sv runs a tick counter and five phase flops on the 800 MHz clock, and one flop on its falling edge that holds SAE into the next t0. A, WE and MODE are captured through a kit clock gate at t0, D on writes only. Word-line enables are the decoded address ANDed with a phase flop, so they cannot glitch while the address changes. Yosys maps it onto 139 sg13g2_stdcell cells.
-- **Layout.** gen/gc_array_layout.tcl draws the array with its pre-discharge row in Magic, with the kit's own device generators for the four devices. The cell is 3.45 by 4.15 um (14.3 um2): MW at the bottom on the WBL edge, MS turned so that its gates run along the row, MR beside MS on the X line, and rows mirrored about the WBL and VDD edges that they share. WWL and RWL_N are poly lines, WBL and RBL run down each column on Metal2, and VDD runs along each pair of rows on Metal1. Tie columns at both ends and at mid-array (1.6 um wide) tie the NWell to VDD and the substrate to VSS, so no diffusion lies more than 14.6 um from a tie of its well. The array is 60.0 by 68.6 um, and signoff gives its area as 4200.7 um2 (gc_array.area_um2); the area, the tie distance and the line capacitances are from the CI run of commit 57363f1 and the layout script's own output. The build writes the GDS; doc/gc_array_layout.png and doc/gc3t_layout.png are rendered from it by gen/layout_png.py (`make plots`).
+- **Sequencer.** rtl/seq.sv runs a tick counter, five phase flops and the capture gates' enable flop on the 800 MHz clock, and one flop on its falling edge that holds SAE into the next t0. A, WE and MODE are captured through a kit clock gate at t0, D on writes only; the gates' enable is registered on the edge into the last tick, because the clock tree leaves the gates early. Word-line enables are the decoded address ANDed with a phase flop, so they cannot glitch while the address changes. Yosys maps it onto 138 sg13g2_stdcell cells for the benches. flow/seq_flow.tcl routes it with the kit's stock OpenROAD flow (flow/config.mk, flow/seq.sdc) on one thread in about a minute, at the slow and fast Liberty corners with a 5% derate.
+- **Behavioural model.** rtl/edram16x16_model.sv is `edram16x16` with the macro's ports: the sequencer's RTL around a real-number core. Each storage node decays as dSN/dt = -I(SN)/C(SN), where I mixes the leakage at the park and at the opposite data by the write duty that the traffic gives its column, and C comes from the storage node's charge curve. Between grid levels the rate is linear in SN, so each step is an exact exponential. A read compares each bit's RBL level at SAE, in the column's worst case, with the tap of the mode, and gives X where it clears neither side by B or where the timing or the MODE rule is broken. The model bench (model/model.tcl) simulates the cell's leakage at both bit-line levels, its charge curve, its written levels and the read path's RBL and VREF at SAE in both modes, at the corner and 70 C, writes them to a parameter file in its run folder, and runs the model in Icarus.
+- **Banks.** gen/bank.tcl tiles the macro into banks of N words (N a multiple of 16, from 32): a SPICE netlist with a write decode and a read multiplexer of kit cells, a SystemVerilog view around the model, and a Magic script that places the drawn arrays in a row at a 61.13 um pitch (`make bank BANK_WORDS=64`). Each macro keeps its own sequencer, so each is refresh-free on its own. A macro that is not written reads the addressed row, or during writes the row of the last read, so its read word lines pulse on every access.
+- **Layout.** gen/gc_array_layout.tcl draws the array with its pre-discharge row in Magic, with the kit's own device generators for the four devices. The cell is 3.45 by 4.15 um (14.3 um2): MW at the bottom on the WBL edge, MS turned so that its gates run along the row, MR beside MS on the X line, and rows mirrored about the WBL and VDD edges that they share. WWL and RWL_N are poly lines, WBL and RBL run down each column on Metal2, and VDD runs along each pair of rows on Metal1. Tie columns at both ends and at mid-array (1.6 um wide) tie the NWell to VDD and the substrate to VSS, so no diffusion lies more than 14.6 um from a tie of its well. The cells span 60.0 by 68.6 um, and with the word-line and PRE contacts at the left edge and the via pads at the top the array's box is 60.95 by 68.88 um; signoff gives its area as 4200.7 um2 (gc_array.area_um2). The area, the tie distance and the line capacitances are from the CI run of commit 57363f1 and the layout script's own output. The build writes the GDS; doc/gc_array_layout.png and doc/gc3t_layout.png are rendered from it by gen/layout_png.py (`make plots`).
 
 ![The array](doc/gc_array_layout.png) ![Two rows of two cells, with a tie column and the pre-discharge row](doc/gc3t_layout.png)
 
@@ -92,31 +105,41 @@ Rows not built yet stand in `signoff/pending` with their reasons: the behavioura
 | park_sweep | one cell and its write driver, idle WBL swept | park_loss_pct, holds against the park level | park_level |
 | array_read | the extracted array alone (signoff/gc_array.toml), ideal drivers: row 15 read in two columns, a stored 1 among fifteen 0s and a stored 0 among fifteen 1s | margin_mv past the fast tap and B, 2.0 ns after RWL_N falls | array_read |
 | pfail | command: importance sampling of the cell's operating points at VDD 1.08 and 1.32 V | p_fail, worst_vdd, mc_ratio, slope_error_pct | pfail_8us, pfail_8us_stretch, pfail_mc, pfail_slope |
+| model | command: block benches of the cell and read path at the corner and 70 C, the segment-wise transistor reference, then the model in Icarus (its hold in both modes and the full-array hold patterns) | hold_error_pct, hold_model_ret_us, array_errors | model_hold, model_hold_ret, model_array |
+| logic | command, no corner: the sequencer's RTL around the model under 3,000 random accesses with phase checks, the reset test on the RTL and the gate netlist, and a 64-word bank pattern | failures, unknown_outputs, bank_failures | logic_bench, logic_reset, bank_pattern |
+| flow | command, no corner: the kit's OpenROAD flow on rtl/seq.sv, then OpenSTA on the routed block with its parasitics | setup_slack_ns, hold_slack_ns, route_violations | flow_setup, flow_hold, flow_route |
+| powerup | whole macro, VDD then VPP ramped with RST_N low and CLK running, then RST_N released | wwl_margin_mv, sn_change_mv, vref_settle_ns | powerup_wwl, powerup_sn, powerup_ref |
 
 In every whole-macro bench the testbench driver and read checker run in Icarus through ngspice's d_cosim (sim/drive.v), behind kit buffers on their own supply. The checker counts wrong bits and every bit it never got to check, so a run cut short reports errors. Every whole-macro bench except whole_tt co-simulates the sequencer's gate netlist, whose outputs enter the core through kit buffers. The slice benches (hold, column, write_level) drive the enables from sources through kit buffers on the timing above. Every bench that holds the array (whole_tt, pattern_fast, pattern_ret, access, mode_switch, standby) simulates its extraction, capacitance only: the array is a listed cell with its layout in signoff/edram.toml, so signoff extracts it and gives the extraction to the decks in place of the schematic. signoff does not say which netlist a deck got, so `make check` ends by looking in the cells that every such run was given and fails on any run that did not get the extraction; the CI log lists each one. The slice benches, which hold single cells, carry the extraction's line capacitances as capacitors (RBL 10.5, WBL 9.8, WWL 8.5 and RWL_N 10.1 fF, the worst column or row), and the global lines 12 fF for the array's 60 um. The drivers, latches, ladder and sequencer are not drawn and are simulated as schematics.
 
-Three planted faults run in copies of the project: a word-line driver whose output stage is sourced from VDD (caught by write_level_slow), a WDRV pulse one tick short (caught by access_errors), and in the layout an RBL jog that runs on onto the next column's WBL track (caught by LVS in signoff/gc_array.toml, which finds the ports shorted).
+The model's hold is compared with transistors that are simulated in segments: the way of a high SN from its written level to its failure level is cut into steps of at most 100 mV, each step is simulated from a preset SN at its middle under the mode's write traffic (model_decay.sp), and its time is its step over the slope in that window. The times are added; no straight line is drawn through the whole hold. The segments cannot be simulated to their ends at the clock rate, because the holds are tens of milliseconds.
 
-CI runs every bench at every corner of its rows in one `signoff run` for the macro and one for the drawn array. The run of commit 57363f1 took 60 minutes on 8 cores, within the 90 minutes that CI must hold and far over the 30-minute aim, which stays unmet while five corners of the two whole-macro pattern rows run in CI. Against the run of commit 282ac3e, on the schematic with estimated wire loads, the array's extraction made whole_tt, pattern_ret, pattern_fast and access 13 to 38% slower; mode_switch took 14% less. CPU minutes of each bench, summed over its corners and samples, are ngspice's elapsed time where it prints one and the span of the run folder's files otherwise (hold, column, latch, write_level, park_sweep, pfail):
+Four planted faults run in copies of the project: a word-line driver whose output stage is sourced from VDD (caught by write_level_slow), MW drawn in thin oxide (caught by model_hold_ret: the model's retention hold at ff_hot falls to about 2.4 us), a WDRV pulse one tick short (caught by access_errors), and in the layout an RBL jog that runs on onto the next column's WBL track (caught by LVS in signoff/gc_array.toml, which finds the ports shorted).
 
-| Bench | Runs | CPU minutes |
-|---|---|---|
-| pattern_ret | 5 | 155.9 |
-| pattern_fast | 5 | 109.2 |
-| column | 60 | 53.4 |
-| mode_switch | 5 | 27.8 |
-| hold_ret | 5 | 27.2 |
-| whole_tt | 1 | 21.4 |
-| access | 5 | 13.4 |
-| hold_fast | 5 | 12.9 |
-| standby | 5 | 6.2 |
-| pfail | 1 | 4.5 |
-| latch | 4 | 3.3 |
-| array_read (signoff/gc_array.toml) | 5 | 1.1 |
-| write_level | 3 | 0.6 |
-| park_sweep | 2 | 0.2 |
+CI runs every bench at every corner of its rows in one `signoff run` for the macro and one for the drawn array. The run of commit d1b7474 took 89.4 minutes on 8 cores, just within the 90 minutes that CI must hold and far over the 30-minute aim, which stays unmet while five corners of the two whole-macro pattern rows run in CI. That run was slow because the machine was: the same decks took 1.5 times the CPU of the run of commit d97eda2 an hour earlier (pattern_ret 214 against 140 CPU minutes), which finished in 62 minutes, and which differs only in the model's reference. CPU minutes of each bench, summed over its corners and samples, are ngspice's elapsed time where it prints one and the span of the run folder's files otherwise (hold, column, latch, write_level, park_sweep, pfail, model, logic, flow, powerup):
 
-That is about 437 CPU minutes. The macro's spec group took 57 minutes of wall time and its planted faults 3 more, rerunning access at every corner and write_level at ss_cold in copies of the project. signoff/gc_array.toml took under a minute: DRC 8 s, LVS and extraction 2 s each, array_read 16 s, and its layout fault 2 s.
+| Bench | Runs | CPU minutes, run of d97eda2 | CPU minutes, run of d1b7474 |
+|---|---|---|---|
+| pattern_ret | 5 | 140.4 | 214.0 |
+| pattern_fast | 5 | 82.0 | 119.9 |
+| column | 60 | 44.1 | 90.6 |
+| mode_switch | 5 | 37.0 | 49.9 |
+| hold_ret | 5 | 34.6 | 35.8 |
+| model | 5 | 15.1 | 30.8 |
+| whole_tt | 1 | 16.9 | 23.7 |
+| hold_fast | 5 | 16.5 | 20.9 |
+| access | 5 | 11.7 | 18.5 |
+| powerup | 5 | 16.0 | 17.3 |
+| standby | 5 | 5.2 | 9.1 |
+| pfail | 1 | 3.6 | 7.1 |
+| latch | 4 | 3.4 | 5.7 |
+| flow | 1 | 1.1 | 2.1 |
+| array_read (signoff/gc_array.toml) | 5 | 1.3 | 1.3 |
+| write_level | 3 | 0.5 | 1.1 |
+| park_sweep | 2 | 0.2 | 0.3 |
+| logic | 1 | 0.1 | 0.1 |
+
+That is about 430 and 648 CPU minutes. In the run of commit d1b7474 the macro's spec group took 82 minutes of wall time and its three planted faults 7 more, rerunning access at every corner, write_level at ss_cold and the model at ff_hot in copies of the project. signoff/gc_array.toml took under a minute.
 
 ## Ports
 
@@ -151,17 +174,20 @@ Ticks are 1.25 ns. Inputs are captured at the rising edge that starts t0 of each
 - A word keeps the hold of the mode in which the traffic runs while it ages: 8 us only if every access since its write was in retention mode, 2 us otherwise.
 - A read in fast mode is valid only within 2 us of the word's write, whichever mode wrote it. Older words must be read in retention mode.
 - After a MODE change, VREF settles on the newly selected tap. A read is valid from the third access after a change into fast mode and from the second access after a change into retention mode. The accesses before it may be writes or reads whose data is ignored.
-- After RST_N rises, the ladder and its decoupling charge from VSS. The benches read no earlier than the third access after RST_N rises.
-- VDD must come up before or with VPP.
+- After RST_N rises, the ladder and its decoupling charge from VSS. Wait 16 ticks (20 ns) before the first read: the power-up bench gives 11.6 ns at tt, worst 13.0 ns at sf_cold to within 2 mV.
+- Power up VDD first, then VPP, with RST_N low and CLK running until VPP has settled. Contents are undefined after power-up, because the VDD ramp lifts every storage node through MS's gate capacitance.
 
 ## Running it
 
-The project needs the tools of this machine image: ngspice 45 with d_cosim and Icarus support, Icarus Verilog, Yosys with read_slang, xschem, Magic, KLayout with its Python module, netgen, Tcl and GNU make, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command that judges every figure. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+The project needs the tools of this machine image: ngspice 45 with d_cosim and Icarus support, Icarus Verilog, Yosys with read_slang, xschem, Magic, KLayout with its Python module, netgen, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Tcl and GNU make, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command that judges every figure. `make datasheet_plots` also needs matplotlib, and is not run in CI. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 ```
 make whole     # builds everything, then runs whole_tt at tt and prints its figures
 make check     # builds everything, runs the project's own tests, then signoff run on each configuration
 make crossed   # each block's shortest bench at the crossed corners, outside CI (about 15 minutes on 8 cores)
+make flow      # the sequencer through the kit's OpenROAD flow, into build/flow
+make bank      # a bank of BANK_WORDS words (default 64) into build/bank, with its layout
+make datasheet_plots SPEC=build/signoff/edram/spec   # the datasheet's curves from a whole run
 ```
 
 `bash .ci/run` installs what is missing and runs `make check`; CI calls it on every landing. While designing, one bench runs at one corner with `signoff sim signoff/edram.toml BENCH --corner tt`.
@@ -171,10 +197,12 @@ make crossed   # each block's shortest bench at the crossed corners, outside CI 
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf cells as xschem schematics: gc3t, rbl_pre, wwl_drv, rwl_drv, wbl_drv, sa_latch, ref_ladder |
-| gen/ | Tcl generators: the array's schematic and its Magic layout script, the core and top level, the sequencer's transistor netlist, the testbench harness; the layout's PNG renderer |
-| rtl/ | the access sequencer in SystemVerilog |
-| sim/ | the testbench driver and checker, and the co-simulation top |
+| gen/ | Tcl generators: the array's schematic and its Magic layout script, the core and top level, the sequencer's transistor netlist, the testbench harness, the bank generator; the layout's and the datasheet's PNG renderers |
+| rtl/ | the access sequencer in SystemVerilog, and the macro's behavioural model |
+| sim/ | the testbench driver and checker and the co-simulation top; the model's, the reset and the bank testbenches |
+| model/ | the model bench and the sequencer's Icarus bench, as commands |
+| flow/ | the sequencer's OpenROAD flow: script, configuration, SDC |
 | benches/ | ngspice decks, one per bench |
 | signoff/ | the configurations (edram.toml for the macro, gc_array.toml for the drawn array), the locked limits and the pending list |
 | tests/ | the project's own tests, their cases and the planted faults |
-| doc/ | design review, design notes and the layout's PNGs |
+| doc/ | datasheet, design review, design notes and their PNGs |

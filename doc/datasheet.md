@@ -2,7 +2,25 @@
 
 abandonrefresh is a 256-bit memory macro, 16 words of 16 bits, built from mixed-oxide three-transistor gain cells. A word stays readable for its mode's hold time after it is written, while every other row is rewritten with opposite data at the clock rate, so the macro needs no refresh. It runs a random cycle of 200 MHz in fast mode and 100 MHz in retention mode from an 800 MHz bench clock. Nothing is trimmed.
 
-Every figure below names its source: the transistor netlist with the drawn array's extraction ("extracted"), transistor schematics of a few cells with the extraction's line capacitances ("schematic"), or the behavioural model on block simulations of the same corner ("model"). Figures are from the CI run of commit @CI_COMMIT@ (`bash .ci/run` on a clean clone) unless a line names another run.
+Every figure below names its source: the transistor netlist with the drawn array's extraction ("extracted"), transistor schematics of a few cells with the extraction's line capacitances ("schematic"), or the behavioural model on block simulations of the same corner ("model"). Figures are from the CI run of commit d1b7474 (`bash .ci/run` on a clean clone) unless a line names another run.
+
+| Name | Size | Ports | Cycle | Array area |
+|---|---|---|---|---|
+| edram16x16 | 16 words x 16 bits | 1, a read or a write each access | 5.0 ns fast, 10.0 ns retention | 4200.7 um2 with its pre-discharge row; periphery not drawn |
+
+```
+              ______________________
+             |                      |
+          ---| CLK                  |
+          ---| RST_N                |
+          ---| MODE                 |
+          ---| WE                   |
+          ---| A[3:0]      Q[15:0]  |---
+          ---| D[15:0]              |
+             |                      |
+             | VDD   VPP   VSS      |
+             |______________________|
+```
 
 ## Operating conditions
 
@@ -33,25 +51,27 @@ The corners judged are tt (1.20 V, 2.50 V, 27 C), ss_cold (1.08 V, 2.25 V, 0 C),
 
 ## Timing
 
-Inputs are captured by the rising CLK edge that starts t0 of an access. The testbenches change them on the falling edge half a tick earlier. The next access starts on the tick after the last tick of the current one, so accesses run back to back.
+Inputs are captured by the rising CLK edge that starts t0 of an access. The testbenches change them on the falling edge half a tick earlier, as drawn below for a fast-mode read followed by the next access. The next access starts on the tick after the last tick of the current one, so accesses run back to back.
 
 ```
-tick        |  t0  |  t1  |  t2  |  t3  |  t0  |        fast-mode read, then any access
-CLK        _/‾‾\__/‾‾\__/‾‾\__/‾‾\__/‾‾\__
-A,WE,MODE  X======X-------------------X=====   captured at the edge into t0
-PRE        ‾‾‾‾‾‾‾\___________________/‾‾‾‾‾
-RWL_N      ‾‾‾‾‾‾‾\___________________/‾‾‾‾‾   t1 to t3
-SAE        ___________________/‾‾‾‾‾‾‾‾‾\___   t3 and half of the next t0
-Q          ==========================X======   set by the latch while SAE is high
+tick         t0      t1      t2      t3      t0
+CLK          /‾‾‾\___/‾‾‾\___/‾‾‾\___/‾‾‾\___/‾‾‾\___
+A, WE, MODE  ============================X=============   captured at the edge into t0
+PRE          ‾‾‾‾‾‾‾‾\_______________________/‾‾‾‾‾‾‾‾
+RWL_N        ‾‾‾‾‾‾‾‾\_______________________/‾‾‾‾‾‾‾‾
+SAE          ________________________/‾‾‾‾‾‾‾‾‾‾‾\____
+Q            =============================X============   set by the latch while SAE is high
 ```
 
-| Parameter | Fast | Retention | Unit |
-|---|---|---|---|
-| Access (cycle) time | 4 ticks, 5.0 ns | 8 ticks, 10.0 ns | |
-| Word line to latched Q, read | @ACCESS_RANGE@ | | ns |
-| Q valid, from the edge that starts t0 | 5.0 (fast), 10.0 (retention), until the next read's sense tick | | ns |
-| Write word line high | t1, falling early in t2 | t1, falling early in t2 | |
-| Write bit line driven | t1 and t2 | t1 and t2 | |
+| Parameter | Fast | Retention |
+|---|---|---|
+| Access (cycle) time | 4 ticks, 5.0 ns | 8 ticks, 10.0 ns |
+| Read word line (RWL_N) low | t1 to t3 | t1 to t6 |
+| Sense enable | t3 and the first half of the next t0 | t6 and the first half of the next t0 |
+| Word line to latched Q, read | 2.76 to 3.11 ns over the corners | not measured separately |
+| Write word line high | t1, falling early in t2 | t1, falling early in t2 |
+| Write bit line driven | t1 and t2 | t1 and t2 |
+| Inputs stable | from the falling CLK edge before t0 to the edge that starts t0 | same |
 
 Q changes only in a read's sense tick and is held by the latch until the next read's sense tick; writes do not disturb it.
 
@@ -67,31 +87,31 @@ Q changes only in a read's sense tick and is held by the latch until the next re
 
 | Row | Limit | Figure | Corner | Source |
 |---|---|---|---|---|
-| Read access, word line to latched data, fast mode | 4 ns or less | @ACCESS_FIGURE@ | every corner | extracted |
-| Checkerboard and inverse, 200 MHz fast mode | 0 errors | @PATTERN_FAST@ | every corner | extracted |
-| Checkerboard and inverse, 100 MHz retention mode | 0 errors | @PATTERN_RET@ | every corner | extracted |
-| Checkerboard at 200 MHz with the sequencer as transistors | 0 errors | @FUNCTION_TT@ | tt | extracted |
-| Words read across MODE changes under the rules above | 0 errors | @MODE_SWITCH@ | every corner | extracted |
-| Retention-mode hold of one cell, 70 C | 8 us or more | @HOLD_RET@ | every corner | schematic (projection from a 10 us window) |
-| Fast-mode hold of one cell, 70 C | 2 us or more | @HOLD_FAST@ | every corner | schematic (projection from a 2.5 us window) |
-| Retention-mode hold of one cell, 70 C, from the model | 8 us or more | @MODEL_HOLD_RET@ | every corner | model |
-| Full-array hold patterns, both modes, 70 C | 0 errors | @MODEL_ARRAY@ | every corner | model |
-| Model hold against transistor segments, 70 C | 20% or less | @MODEL_HOLD@ | tt | model and schematic |
-| Cell failure probability at 8 us, retention mode, 70 C | 1e-6 or less (stretch 1e-9) | @PFAIL@ | ff_hot, 1.08 and 1.32 V | schematic |
-| Sense margin past the latch offset, 3 sigma over 20 samples | 0 mV or more | @SENSE@ | tt, ss_cold, fs_hot | schematic |
-| Active power, VDD and VPP, 200 MHz checkerboard | 1.5 mW or less | @POWER@ | tt | extracted |
-| Standby leakage a bit, 70 C, CLK stopped, RST_N low (stretch) | 20 pA or less | @STANDBY@ | every corner | extracted |
-| Area of the drawn array with its pre-discharge row | | @AREA@ | | layout |
+| Read access, word line to latched data, fast mode | 4 ns or less | 2.86 at tt, 3.11 at ss_cold, 2.76 at ff_hot, 2.94 at sf_cold, 2.99 at fs_hot ns | every corner | extracted |
+| Checkerboard and inverse, 200 MHz fast mode | 0 errors | 0 errors | every corner | extracted |
+| Checkerboard and inverse, 100 MHz retention mode | 0 errors | 0 errors | every corner | extracted |
+| Checkerboard at 200 MHz with the sequencer as transistors | 0 errors | 0 errors | tt | extracted |
+| Words read across MODE changes under the rules above | 0 errors | 0 errors | every corner | extracted |
+| Retention-mode hold of one cell, 70 C | 8 us or more | 2841 us at tt, worst 741 us at ff_hot | every corner | schematic (projection from a 10 us window) |
+| Fast-mode hold of one cell, 70 C | 2 us or more | 896 us at tt, worst 414 us at ss_cold | every corner | schematic (projection from a 2.5 us window) |
+| Retention-mode hold of one cell, 70 C, from the model | 8 us or more | 2854 us at ff_hot; 25.4 ms at tt, 212 ms at ss_cold, 66.6 ms at sf_cold, 10.7 ms at fs_hot | every corner | model |
+| Full-array hold patterns, both modes, 70 C | 0 errors | 0 errors at every corner; worst margin past B at the read 231 mV (fast) and 319 mV (retention) | every corner | model |
+| Model hold against transistor segments, 70 C | 20% or less | 1.98% (model 15.83 ms against 16.15 ms in fast mode; 25.42 against 25.75 ms in retention, 1.28%) | tt | model and schematic |
+| Cell failure probability at 8 us, retention mode, 70 C | 1e-6 or less (stretch 1e-9) | below 6.2e-16, the 8-sigma tail | ff_hot, 1.08 and 1.32 V | schematic |
+| Sense margin past the latch offset, 3 sigma over 20 samples | 0 mV or more | 5.0 mV at tt, 6.5 mV at ss_cold, 8.1 mV at fs_hot | tt, ss_cold, fs_hot | schematic |
+| Active power, VDD and VPP, 200 MHz checkerboard | 1.5 mW or less | 1.162 mW | tt | extracted |
+| Standby leakage a bit, 70 C, CLK stopped, RST_N low (stretch) | 20 pA or less | 501 pA at tt, 62 at ss_cold, 3612 at ff_hot (unmet) | every corner | extracted |
+| Area of the drawn array with its pre-discharge row | | 4200.7 um2 (60.95 by 68.88 um) | | layout |
 
 The macro's own project rows (write levels, park level, latch decision time, reference settling, the array read on its extraction, the estimator's checks) are listed with their figures in the README.
 
 ### Hold
 
-The holds of the transistor benches are projections from short windows, and the low storage node, which settles below its failure level, sets most of them. The model gives the true hold of a high storage node, which fails first. At the fast corner and 70 C a stored 0 lasts @MODEL_FF_HOT@ in fast and retention mode, two decades above the specification.
+The holds of the transistor benches are projections from short windows, and the low storage node, which settles below its failure level, sets most of them. The model gives the true hold of a high storage node, which fails first. At the fast corner and 70 C a stored 0 lasts 1.83 ms and 2.85 ms in fast and retention mode, about three decades above the 2 us and 8 us of the specification.
 
 ![SN decay at 70 C, model and transistor segments](sn_decay.png)
 
-The transistor points come from segments of at most 100 mV between the written level and the failure level. Each segment is simulated from a preset storage node under the mode's write traffic, and its time is its step over the slope over the window; the times are added. The model agrees within @MODEL_AGREEMENT@.
+The transistor points come from segments of at most 100 mV between the written level and the failure level. Each segment is simulated from a preset storage node under the mode's write traffic, and its time is its step over the slope over the window; the times are added. The model agrees within 2.0% at tt, within 5% at ff_hot, sf_cold and fs_hot, and within 1% (fast) and 9.6% (retention) at ss_cold, where a window moves SN by only about 1 uV.
 
 ![Failure probability against the retention hold, ff_hot](pfail_hold.png)
 
@@ -103,15 +123,15 @@ The estimator draws threshold shifts of the three cell devices around the most p
 
 ## Power
 
-Active power at tt is @POWER@ from VDD and VPP, with the 200 MHz checkerboard and the sequencer as transistors. Standby leakage at tt and 70 C is @STANDBY_TT@ a bit, far from the 20 pA stretch: the latches, the kit buffers between sequencer and core, and the word-line drivers leak more than the array does. A gated periphery would be needed to reach it.
+Active power at tt is 1.162 mW from VDD and VPP, with the 200 MHz checkerboard and the sequencer as transistors. Standby leakage at tt and 70 C is 501 pA a bit, far from the 20 pA stretch: the latches, the kit buffers between sequencer and core, and the word-line drivers leak more than the array does. A gated periphery would be needed to reach it.
 
 ## Start-up and power-up
 
-The macro has no feedback amplifier and no self-biased block, so it has no loop to be stable and nothing to start. A power-up bench ramps VDD and then VPP with RST_N low and CLK running: every write word line stays below the write device's threshold (margin @PU_WWL@), the storage nodes move by at most @PU_SN@ during the VPP ramp, and after RST_N rises VREF reaches its tap within 2 mV in @PU_REF@.
+The macro has no feedback amplifier and no self-biased block, so it has no loop to be stable and nothing to start. A power-up bench ramps VDD and then VPP with RST_N low and CLK running: every write word line stays below the write device's threshold (margin 207.9 mV at tt, worst 98.1 mV at ff_hot), the storage nodes move by at most 4.9 mV during the VPP ramp, and after RST_N rises VREF reaches its tap within 2 mV in 11.6 ns at tt, worst 13.0 ns at sf_cold.
 
 ## Layout
 
-The array with its pre-discharge row is 60.0 by 68.6 um (cell 3.45 by 4.15 um). Word lines run on poly, bit lines on Metal2, and tie columns at both ends and at mid-array hold every diffusion within 14.6 um of a well tie. The drivers, latches, ladder and sequencer are not drawn. The sequencer is routed by the kit's OpenROAD flow as a separate block: @FLOW@.
+The array with its pre-discharge row spans 60.95 by 68.88 um, on a cell pitch of 3.45 by 4.15 um. Word lines run on poly, bit lines on Metal2, and tie columns at both ends and at mid-array hold every diffusion within 14.6 um of a well tie. The drivers, latches, ladder and sequencer are not drawn. The sequencer is routed by the kit's OpenROAD flow as a separate block: 282 cells on 3915.5 um2, no route violation, setup slack +0.042 ns and hold slack +0.102 ns at the kit's slow and fast Liberty corners with a 5% derate.
 
 ![The array](gc_array_layout.png)
 
@@ -121,11 +141,11 @@ rtl/edram16x16_model.sv holds `edram16x16`, with the macro's ports: the sequence
 
 ## Banks
 
-`make bank BANK_WORDS=N` (N a multiple of 16, from 32) writes a bank of N/16 macros to build/bank/: a netlist with a write decode and a read multiplexer of kit cells, a SystemVerilog view around the model, and the drawn arrays placed in a row at a 61.13 um pitch (kit DRC clean, periphery not drawn). The bank's address is A[3+u:0] with u = log2(N/16). Each macro keeps its own sequencer and is refresh-free on its own. A macro that is not written reads, so its read word lines pulse on every access, at an estimated 0.2 mW each at 200 MHz (not simulated).
+`make bank BANK_WORDS=N` (N a multiple of 16, from 32) writes a bank of N/16 macros to build/bank/: a netlist with a write decode and a read multiplexer of kit cells, a SystemVerilog view around the model, and the drawn arrays placed in a row at a 61.13 um pitch (the kit's DRC found no error in a run by hand, not in CI; the periphery is not drawn). The bank's address is A[3+u:0] with u = log2(N/16). Each macro keeps its own sequencer and is refresh-free on its own. A macro that is not written reads, so its read word lines pulse on every access, at an estimated 0.2 mW each at 200 MHz (not simulated).
 
 ## Not met and not shown
 
-- Standby leakage misses its stretch limit at every corner but ss_cold.
+- Standby leakage misses its stretch limit at every corner, from 62 pA a bit at ss_cold to 3612 pA at ff_hot.
 - The plan's latch offset budget (6 mV at one sigma) and kick budget (10 mV) are missed, while the sense margin that counts both is met.
-- At the crossed corner ff (1.32 V, 70 C) with slow passives, which the locked corners leave out, the 3-sigma sense margin is @CROSSED@.
+- At the crossed corner ff (1.32 V, 70 C) with slow passives, which the locked corners leave out, the 3-sigma sense margin is -4.5 mV over 20 samples, outside CI.
 - No bench writes at once after RST_N rises, and no bench holds a row being read at the clock rate.

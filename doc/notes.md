@@ -75,14 +75,14 @@ Attempts 1 to 4 used the first-cut column bench, whose offset estimate and calib
 
 ## Behavioural model
 
-The model bench (`model`) simulates the cell and its read path at the corner and at 70 C, writes their figures to a parameter file, and runs rtl/edram16x16_model.sv in Icarus. Figures below are from `signoff sim signoff/edram.toml model --corner C --at temp=70` on commit 8d32bdd unless they name another run.
+The model bench (`model`) simulates the cell and its read path at the corner and at 70 C, writes their figures to a parameter file, and runs rtl/edram16x16_model.sv in Icarus. Figures below are from the CI run of commit d1b7474 unless they name another run.
 
-- **The transistor hold is tens of milliseconds, not a projection.** At tt and 70 C a high SN needs 15.7 ms (fast mode) and 25.4 ms (retention) to reach its failure level, in the segment-wise reference. The hold benches' projections (hundreds of us) are set by the low SN's slow rise extended as a straight line, which is far short. A straight line through the first segment's slope falls 19 to 26% short of the segment sum at every corner, the case that C3 warned of.
-- **The reference cannot run to the failure level at the clock rate.** Simulating 25 ms of traffic at 100 MHz would take hours. Each segment of at most 100 mV is therefore simulated from a preset SN at its middle for 50 (retention) or 100 (fast) accesses, and its time is its step over the slope in that window. In a trial at tt before the bench was committed, windows of 100 and 200 retention accesses gave the same slope within 0.5% at 1.15 V and at 0.55 V.
+- **The transistor hold is tens of milliseconds, not a projection.** At tt and 70 C a high SN needs 16.2 ms (fast mode) and 25.8 ms (retention) to reach its failure level, in the segment-wise reference. The hold benches' projections (hundreds of us) are set by the low SN's slow rise extended as a straight line, which is far short. A straight line through the first segment's slope falls 17 to 31% short of the segment sum across the corners and modes, the case that C3 warned of.
+- **The reference cannot run to the failure level at the clock rate.** Simulating 25 ms of traffic at 100 MHz would take hours. Each segment of at most 100 mV is therefore simulated from a preset SN at its middle for 25 (retention) or 50 (fast) accesses, and its time is its step over the slope in that window. In a trial at tt before the bench was committed, windows of 100 and 200 retention accesses gave the same slope within 0.5% at 1.15 V and at 0.55 V.
 - **The model's read needs the column's worst case, not the cell alone.** RBL at SAE moves 4 to 5 mV per mV of SN near the tap, and the other cells of the column add their leakage and the charge of X. The read tables are taken with the column's worst background for each data, and a bit that clears neither side by B reads X.
 - **An alter on a device model that a fault replaced stopped the parameter decks.** The write deck of the estimator alters MW's threshold by name, and a thin-oxide MW has another name. The model's zero-shift write leaves the alter out.
 - **The decay stalled Icarus under heavy leakage.** With 2 mV steps, a leaky cell (the thin-oxide fault at ff_hot, near 1 nA) took over 3 minutes of the array pattern. Between two grid levels the rate is now taken as linear in SN, so each step is an exponential solved exactly; the fault's array run takes 45 s and the normal one 24 s, and the tt holds moved by 0.3%.
-- **The model agrees within 5% at tt, ff_hot, sf_cold and fs_hot, but not at ss_cold.** At ss_cold and 70 C the model's hold is 22% (fast) and 16% (retention) longer than the segment sum. The window's drop is only a few uV there, but windows four times longer moved the reference by 2 to 4% and left the gap at 27% and 18% (a trial run of the bench with 400 and 200 accesses). The cause is not found. The row judges tt alone, as the specification asks, and the datasheet gives the gap.
+- **The reference scattered at ss_cold.** On commit 8d32bdd the model agreed within 5% at tt, ff_hot, sf_cold and fs_hot, but its hold was 22% (fast) and 16% (retention) longer than the segment sum at ss_cold. There a window's drop is only 2 to 6 uV, and neighbouring segments scattered by a factor of two (5.6 uV at 0.50 V between 2.7 and 5.2 uV). Windows four times longer left the gap at 27% and 18%. The transients with WBL held at VSS and at VDD matched the model's leakage over capacitance within 1.3% at 0.85 and 0.6 V, so the switching runs were at fault, not the model. At reltol 1e-5 the scatter shrank, and at 1e-6 the slopes fell in order and met the model's (3.9, 3.7, 3.5, 3.3 and 3.0 uV a 0.5 us window from 0.94 to 0.59 V), at 4.5 times the CPU time (trial runs of the fast-mode segments at ss_cold). The decay deck now runs at reltol 1e-6 with windows of half the length, and reads SN from the waveform, because a measure keeps only 7 digits (0.1 uV of a 1 V level). In the CI run of commit d1b7474 the model then agrees within 2.0% at tt, 5% at ff_hot, sf_cold and fs_hot, and 0.9% (fast) and 9.6% (retention) at ss_cold; the retention segment at 0.49 V still sits 20% above its neighbours' trend. The model bench took 30.8 CPU minutes over the five corners in that run, against 15.1 in the run of commit d97eda2.
 - **A singular matrix in one operating point of the read tables.** At one preset SN the operating point hit a singular matrix and dynamic gmin stepping then converged. The decks' check now accepts a singular matrix that gmin stepping gets past, and still stops on any other.
 
 ## Routed sequencer
@@ -105,7 +105,7 @@ The model bench (`model`) simulates the cell and its read path at the corner and
 
 Two of the plan's budgets stay missed with the latch as it is. The sense margin, which counts both against B = 30 mV, is met at every locked corner.
 
-| Budget | First cut | After the latch resize (commit e97c3aa) | RBL dummy at 7.95u (CI run of commit f81da8e) |
+| Budget | First cut | After the latch resize (commit e97c3aa) | RBL dummy at 7.95u (CI run of commit d1b7474) |
 |---|---|---|---|
 | Latch offset at one sigma, 6 mV or less | about 15 mV | 7.1 to 7.3 mV at tt | 7.3 to 7.7 mV at tt |
 | Kick difference at SAE, 10 mV or less | 35 mV | 32 to 46 mV | 28.2 to 42.8 mV |
