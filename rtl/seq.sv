@@ -87,8 +87,8 @@ module seq (
     // SAE STRETCH
     // SAE stays high to the falling edge inside the next t0, so the latch has 1.5 ticks to set Q
     // at the slow corner. PRE then already holds RBL low, and Q is held by the SR latch. The flop
-    // has no reset of its own, because its half-tick path leaves no room for one; phase_sae is
-    // reset, so it is known from the first falling edge in reset.
+    // has no reset of its own, because its half-tick path leaves no room for one; it follows
+    // phase_sae, which is reset, from the first falling edge after the first rising edge in reset.
     logic sae_late;
 
     always_ff @(negedge CLK)
