@@ -14,7 +14,7 @@ all: netlists spice rtl sim layout
 
 netlists: $(LEAVES)
 
-spice: build/spice/gc_array.spice build/spice/edram16x16.spice build/spice/seq.spice build/spice/harness.spice
+spice: build/spice/gc_array.spice build/spice/sa_latch_array.spice build/spice/edram16x16.spice build/spice/seq.spice build/spice/harness.spice
 
 rtl: build/seq/seq_gates.v
 
@@ -32,7 +32,11 @@ build/spice/gc_array.spice: gen/gc_array.tcl
 	@mkdir -p build/spice
 	tclsh $< $@
 
-build/spice/edram16x16.spice: gen/edram16x16.tcl build/spice/gc_array.spice build/spice/seq.spice
+build/spice/sa_latch_array.spice: gen/sa_latch_array.tcl
+	@mkdir -p build/spice
+	tclsh $< $@
+
+build/spice/edram16x16.spice: gen/edram16x16.tcl build/spice/gc_array.spice build/spice/sa_latch_array.spice build/spice/seq.spice
 	@mkdir -p build/spice
 	tclsh $< $@
 

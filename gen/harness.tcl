@@ -21,9 +21,9 @@ proc digital {nets {suffix _d}} {
 }
 
 set pins [concat RST_N MODE WE [vector A 4] [vector D 16]]
-set enables [concat [vector WWL_EN 16] [vector RWL_EN 16] PRE WDRV SAE REFSEL REF_EN [vector DL 16]]
+set enables [concat [vector WWL_EN 16] [vector RWL_EN 16] PRE WDRV SAE REFSEL REF_EN SMP [vector DL 16]]
 set flags [concat [vector ERR 16] DONE]
-set core_enables [concat [bus WWL_EN 16] [bus RWL_EN 16] PRE WDRV SAE REFSEL REF_EN [bus DL 16]]
+set core_enables [concat [bus WWL_EN 16] [bus RWL_EN 16] PRE WDRV SAE REFSEL REF_EN SMP [bus DL 16]]
 set top_pins [concat CLK RST_N MODE WE [bus A 4] [bus D 16]]
 
 set out [open [lindex $argv 0] w]

@@ -37,7 +37,7 @@ foreach {name width} {A 4 D 16} {
 foreach name {WWL_EN RWL_EN} {
     for {set i 0} {$i < 16} {incr i} { lappend ports "$name$i" }
 }
-lappend ports PRE WDRV SAE REFSEL REF_EN
+lappend ports PRE WDRV SAE REFSEL REF_EN SMP
 for {set i 0} {$i < 16} {incr i} { lappend ports "DL$i" }
 
 set text [read_text $gates_file]

@@ -13,6 +13,7 @@ module seq (
     output logic        SAE,
     output logic        REFSEL,
     output logic        REF_EN,
+    output logic        SMP,      // latches sample VREF
     output logic [15:0] DL
 );
 
@@ -21,6 +22,7 @@ module seq (
     logic       mode_q;
     logic       we_q;
     logic [3:0] addr_q;
+    logic [2:0] settle;               // accesses left whose reads the MODE rule discards
 
     wire last  = mode_q ? (tick == 3'd7) : (tick == 3'd3);
     wire [2:0] next = last ? 3'd0 : tick + 3'd1;
@@ -47,15 +49,22 @@ module seq (
     sg13g2_lgcp_1 gate_capture (.CLK(CLK), .GATE(capture), .GCLK(clk_capture));
     sg13g2_lgcp_1 gate_data (.CLK(CLK), .GATE(capture & (WE | ~RST_N)), .GCLK(clk_data));
 
+    // A MODE change discards the reads of the first two accesses into fast mode and of the
+    // first into retention mode; reset discards three, while the ladder starts.
+    wire [2:0] settle_down = (settle != 0) ? settle - 3'd1 : 3'd0;
+    wire [2:0] settle_mode = MODE ? 3'd1 : 3'd2;
+
     always_ff @(posedge clk_capture)
         if (!RST_N) begin
             mode_q <= 1'b1;
             we_q   <= 1'b0;
             addr_q <= 4'd0;
+            settle <= 3'd4;
         end else begin
             mode_q <= MODE;
             we_q   <= WE;
             addr_q <= A;
+            settle <= (MODE != mode_q && settle_down < settle_mode) ? settle_mode : settle_down;
         end
 
     always_ff @(posedge clk_data)
@@ -65,9 +74,10 @@ module seq (
     // PHASE FLOPS
     // Each flop takes the value of the tick that the edge starts. At the edge that starts t0
     // the capture registers still hold the previous access, but t0 has only PRE.
-    logic phase_pre, phase_rwl, phase_sae, phase_wwl, phase_wdrv;
+    logic phase_pre, phase_rwl, phase_sae, phase_wwl, phase_wdrv, phase_smp;
     wire  start = (next == 3'd0);
     wire  read_window = (next != 3'd0) && (next <= sense);
+    wire  discard = (settle != 0);
 
     always_ff @(posedge CLK)
         if (!RST_N) begin
@@ -76,12 +86,14 @@ module seq (
             phase_sae  <= 1'b0;
             phase_wwl  <= 1'b0;
             phase_wdrv <= 1'b0;
+            phase_smp  <= 1'b1;
         end else begin
             phase_pre  <= start | we_q | ~read_window;
             phase_rwl  <= ~start & ~we_q & read_window;
             phase_sae  <= ~start & ~we_q & (next == sense);
             phase_wwl  <= ~start & we_q & (next == 3'd1);
             phase_wdrv <= ~start & we_q & ((next == 3'd1) | (next == 3'd2));
+            phase_smp  <= start | we_q | ~read_window | (discard & (next < sense - 3'd1));
         end
 
     // SAE STRETCH
@@ -106,5 +118,10 @@ module seq (
     assign SAE    = phase_sae | sae_late;
     assign REFSEL = mode_q;
     assign REF_EN = RST_N;
+
+    // Sampling stops from the word line of a read to the end of its stretched SAE, so each
+    // latch holds its own reference through the decision. A discarded read opens its sampling
+    // switches one tick before SAE, and so keeps the ladder settling through the word line.
+    assign SMP = phase_smp & ~sae_late;
 
 endmodule

@@ -16,6 +16,7 @@ module bench (
     output wire        SAE,
     output wire        REFSEL,
     output wire        REF_EN,
+    output wire        SMP,
     output wire [15:0] DL,
 `endif
     output wire        RST_N,
@@ -33,6 +34,6 @@ module bench (
 `ifdef WITH_SEQ
     seq sequencer (.CLK(CLK), .RST_N(RST_N_PIN), .MODE(MODE_PIN), .WE(WE_PIN), .A(A_PIN), .D(D_PIN),
                    .WWL_EN(WWL_EN), .RWL_EN(RWL_EN), .PRE(PRE), .WDRV(WDRV), .SAE(SAE),
-                   .REFSEL(REFSEL), .REF_EN(REF_EN), .DL(DL));
+                   .REFSEL(REFSEL), .REF_EN(REF_EN), .SMP(SMP), .DL(DL));
 `endif
 endmodule

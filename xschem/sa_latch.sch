@@ -30,7 +30,7 @@ C {lab_pin.sym} 600 -90 0 0 {name=l15 lab=TAIL}
 C {lab_pin.sym} 600 -30 0 0 {name=l16 lab=P1}
 T {input pair: matches MIR} -260 -430 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -200 -320 0 0 {name=MIV l=0.2u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -220 -320 0 0 {name=l17 lab=VREF}
+C {lab_pin.sym} -220 -320 0 0 {name=l17 lab=VREFC}
 C {lab_pin.sym} -180 -320 0 0 {name=l18 lab=VDD}
 C {lab_pin.sym} -180 -350 0 0 {name=l19 lab=TAIL}
 C {lab_pin.sym} -180 -290 0 0 {name=l20 lab=P2}
@@ -42,7 +42,7 @@ C {lab_pin.sym} 80 -350 0 0 {name=l23 lab=SAE_N}
 C {lab_pin.sym} 80 -290 0 0 {name=l24 lab=SAE_N}
 T {dummy: the same on VREF, 0.7 of the pair's width, so the net kick is small on both lines} 260 -430 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 320 -320 0 0 {name=MDV l=0.2u w=8.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 300 -320 0 0 {name=l25 lab=VREF}
+C {lab_pin.sym} 300 -320 0 0 {name=l25 lab=VREFC}
 C {lab_pin.sym} 340 -320 0 0 {name=l26 lab=VDD}
 C {lab_pin.sym} 340 -350 0 0 {name=l27 lab=SAE_N}
 C {lab_pin.sym} 340 -290 0 0 {name=l28 lab=SAE_N}
@@ -142,9 +142,26 @@ C {lab_pin.sym} 300 -1360 0 0 {name=l89 lab=Q}
 C {lab_pin.sym} 340 -1360 0 0 {name=l90 lab=VSS}
 C {lab_pin.sym} 340 -1390 0 0 {name=l91 lab=QB}
 C {lab_pin.sym} 340 -1330 0 0 {name=l92 lab=VSS}
+T {sampling switch: VREF is at most 0.42 V, so an nmos alone passes it at 1.08 V and 0 C} 0 -1730 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 60 -1620 0 0 {name=MSMP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 40 -1620 0 0 {name=l93 lab=SMP}
+C {lab_pin.sym} 80 -1650 0 0 {name=l94 lab=VREF}
+C {lab_pin.sym} 80 -1590 0 0 {name=l95 lab=VREFC}
+C {lab_pin.sym} 80 -1620 0 0 {name=l96 lab=VSS}
+T {held reference: with the pair's VREFC side it matches the load on RBL, so the kick lands on both inputs alike} 260 -1730 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 320 -1620 0 0 {name=CREF model=cap_cmim w=3u l=3u m=1 spiceprefix=X}
+C {lab_pin.sym} 320 -1650 0 0 {name=l97 lab=VREFC}
+C {lab_pin.sym} 320 -1590 0 0 {name=l98 lab=VSS}
+T {tail reset: TAIL floating between senses would couple RBL into VREFC} 520 -1730 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 580 -1620 0 0 {name=MTR l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 560 -1620 0 0 {name=l99 lab=SAE_N}
+C {lab_pin.sym} 600 -1650 0 0 {name=l100 lab=TAIL}
+C {lab_pin.sym} 600 -1590 0 0 {name=l101 lab=VSS}
+C {lab_pin.sym} 600 -1620 0 0 {name=l102 lab=VSS}
 C {ipin.sym} -400 100 0 0 {name=p1 lab=SAE}
 C {ipin.sym} -400 120 0 0 {name=p2 lab=RBL}
 C {ipin.sym} -400 140 0 0 {name=p3 lab=VREF}
+C {ipin.sym} -400 220 0 0 {name=p7 lab=SMP}
 C {opin.sym} -400 160 0 0 {name=p4 lab=Q}
 C {iopin.sym} -400 180 0 0 {name=p5 lab=VDD}
 C {iopin.sym} -400 200 0 0 {name=p6 lab=VSS}
