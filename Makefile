@@ -6,6 +6,7 @@ CELL_V     := $(KIT)/libs.ref/sg13g2_stdcell/verilog
 CELLS      := gc3t rbl_pre wwl_drv rwl_drv wbl_drv sa_latch ref_ladder
 LEAVES     := $(foreach c,$(CELLS),$(if $(wildcard xschem/$(c).sch),build/xschem/$(c).spice))
 DRIVES     := pattern_fast pattern_ret whole_tt access mode_switch standby powerup
+SENSE      := latch_mode latch_reads
 
 export TMPDIR := /tmp
 
@@ -18,7 +19,7 @@ spice: build/spice/gc_array.spice build/spice/sa_latch_array.spice build/spice/e
 
 rtl: build/seq/seq_gates.v
 
-sim: $(foreach d,$(DRIVES),build/sim/bench_$(d).vvp)
+sim: $(foreach d,$(DRIVES),build/sim/bench_$(d).vvp) $(foreach d,$(SENSE),build/sim/sense_$(d).vvp)
 
 # LEAF CELLS
 # xschem comments out the top cell's .subckt lines; restore them so decks can include the file
@@ -108,6 +109,12 @@ build/sim/bench_whole_tt.vvp: sim/bench.v sim/drive.v sim/programs.vh
 build/sim/bench_%.vvp: sim/bench.v sim/drive.v sim/programs.vh build/seq/seq_gates.v
 	@mkdir -p build/sim
 	iverilog -gno-specify -s bench -Isim -DPROGRAM_$* -DWITH_SEQ -o $@ sim/bench.v sim/drive.v \
+	  build/seq/seq_gates.v $(CELL_V)/sg13g2_stdcell.v $(CELL_V)/sg13g2_udp.v
+
+# The sense row's benches run the driver and the sequencer's gate netlist on their own slice.
+build/sim/sense_%.vvp: sim/sense_bench.v sim/drive.v sim/programs.vh build/seq/seq_gates.v
+	@mkdir -p build/sim
+	iverilog -gno-specify -s sense_bench -Isim -DPROGRAM_$* -o $@ sim/sense_bench.v sim/drive.v \
 	  build/seq/seq_gates.v $(CELL_V)/sg13g2_stdcell.v $(CELL_V)/sg13g2_udp.v
 
 # SEQUENCER FLOW

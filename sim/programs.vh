@@ -40,6 +40,38 @@
     access(FAST, 1, 0, 16'h0000);
     access(FAST, 1, 0, 16'h0000);
     access(FAST, 1, 0, 16'h0000);
+`elsif PROGRAM_latch_mode
+    // The slice presets row 0 to 0000 and row 1 to 5555 and has no write path, so the writes only
+    // pass time while the ladder and the references settle. Each MODE change discards its reads,
+    // on the uniform word the first time round and on the alternating word the second.
+    memory[1] = 16'h5555;
+    repeat (4) access(RETENTION, 1, 15, 0);
+    for (pass = 0; pass < 2; pass = pass + 1) begin
+        repeat (2) begin
+            access(FAST, 0, pass, 0);
+            pending = 0;
+        end
+        for (row = 0; row < 5; row = row + 1) begin
+            access(FAST, 0, (row + pass + 1) % 2, 0);
+            bits_planned = bits_planned + 16;
+        end
+        access(RETENTION, 0, 1 - pass, 0);
+        pending = 0;
+        for (row = 0; row < 5; row = row + 1) begin
+            access(RETENTION, 0, (row + pass) % 2, 0);
+            bits_planned = bits_planned + 16;
+        end
+    end
+`elsif PROGRAM_latch_reads
+    // Sixteen back-to-back reads of row 0 (0000), sixteen of row 1 (FFFF) and one more of row 0,
+    // after the ladder has settled and the MODE rule's two accesses into fast mode.
+    memory[1] = 16'hFFFF;
+    repeat (2) access(RETENTION, 1, 15, 0);
+    repeat (2) access(FAST, 1, 15, 0);
+    for (row = 0; row < 33; row = row + 1) begin
+        access(FAST, 0, (row >= 16 && row < 32) ? 1 : 0, 0);
+        bits_planned = bits_planned + 16;
+    end
 `else
     $fatal(1, "no PROGRAM_ defined");
 `endif

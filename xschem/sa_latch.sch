@@ -10,7 +10,7 @@ C {lab_pin.sym} -220 -60 0 0 {name=l1 lab=SAE}
 C {lab_pin.sym} -180 -60 0 0 {name=l2 lab=VDD}
 C {lab_pin.sym} -180 -90 0 0 {name=l3 lab=VDD}
 C {lab_pin.sym} -180 -30 0 0 {name=l4 lab=SAE_N}
-T {clock inverter: 2u, because its threshold mismatch sets when each latch kicks RBL against the shared VREF} 0 -170 0 0 0.2 0.2 {}
+T {clock inverter: 2u, because its threshold mismatch sets when each latch kicks its inputs} 0 -170 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 60 -60 0 0 {name=MCN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 40 -60 0 0 {name=l5 lab=SAE}
 C {lab_pin.sym} 80 -60 0 0 {name=l6 lab=VSS}
@@ -34,18 +34,18 @@ C {lab_pin.sym} -220 -320 0 0 {name=l17 lab=VREFC}
 C {lab_pin.sym} -180 -320 0 0 {name=l18 lab=VDD}
 C {lab_pin.sym} -180 -350 0 0 {name=l19 lab=TAIL}
 C {lab_pin.sym} -180 -290 0 0 {name=l20 lab=P2}
-T {dummy: its channel collapses as SAE_N falls, cancelling most of the tail kick on RBL; 7.95u centres the trip points over the three sense corners on the extracted bit-line loads, about 30 mV per um} 0 -430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 60 -320 0 0 {name=MDR l=0.2u w=7.95u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {dummy: its channel collapses as SAE_DN falls, cancelling most of the pair's kick on RBL; the trip point moves about 29 mV per um, and 9.1u centres the two modes' trip points, which the RBL slope at SAE sets about 8 mV apart} 0 -430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 60 -320 0 0 {name=MDR l=0.2u w=9.1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 40 -320 0 0 {name=l21 lab=RBL}
 C {lab_pin.sym} 80 -320 0 0 {name=l22 lab=VDD}
-C {lab_pin.sym} 80 -350 0 0 {name=l23 lab=SAE_N}
-C {lab_pin.sym} 80 -290 0 0 {name=l24 lab=SAE_N}
-T {dummy: the same on VREF, 0.7 of the pair's width, so the net kick is small on both lines} 260 -430 0 0 0.2 0.2 {}
+C {lab_pin.sym} 80 -350 0 0 {name=l23 lab=SAE_DN}
+C {lab_pin.sym} 80 -290 0 0 {name=l24 lab=SAE_DN}
+T {dummy: the same on VREFC, 0.7 of the pair's width} 260 -430 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 320 -320 0 0 {name=MDV l=0.2u w=8.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 300 -320 0 0 {name=l25 lab=VREFC}
 C {lab_pin.sym} 340 -320 0 0 {name=l26 lab=VDD}
-C {lab_pin.sym} 340 -350 0 0 {name=l27 lab=SAE_N}
-C {lab_pin.sym} 340 -290 0 0 {name=l28 lab=SAE_N}
+C {lab_pin.sym} 340 -350 0 0 {name=l27 lab=SAE_DN}
+C {lab_pin.sym} 340 -290 0 0 {name=l28 lab=SAE_DN}
 T {cross-coupled pmos: 0.8 um2, the largest share of the offset after the pair's gain} 520 -430 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 580 -320 0 0 {name=MLA l=0.2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 560 -320 0 0 {name=l29 lab=OUTB}
@@ -158,6 +158,43 @@ C {lab_pin.sym} 560 -1620 0 0 {name=l99 lab=SAE_N}
 C {lab_pin.sym} 600 -1650 0 0 {name=l100 lab=TAIL}
 C {lab_pin.sym} 600 -1590 0 0 {name=l101 lab=VSS}
 C {lab_pin.sym} 600 -1620 0 0 {name=l102 lab=VSS}
+T {dummy drive: two inverters hold the dummies' edge back until the pair's channels form, so RBL is not pulled below VSS while the tail is still off} -260 -1990 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -200 -1880 0 0 {name=MDP1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -220 -1880 0 0 {name=l103 lab=SAE_N}
+C {lab_pin.sym} -180 -1880 0 0 {name=l104 lab=VDD}
+C {lab_pin.sym} -180 -1910 0 0 {name=l105 lab=VDD}
+C {lab_pin.sym} -180 -1850 0 0 {name=l106 lab=SAE_D}
+C {sg13g2_pr/sg13_lv_nmos.sym} 60 -1880 0 0 {name=MDN1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 40 -1880 0 0 {name=l107 lab=SAE_N}
+C {lab_pin.sym} 80 -1880 0 0 {name=l108 lab=VSS}
+C {lab_pin.sym} 80 -1910 0 0 {name=l109 lab=SAE_D}
+C {lab_pin.sym} 80 -1850 0 0 {name=l110 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 -1880 0 0 {name=MDP2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 300 -1880 0 0 {name=l111 lab=SAE_D}
+C {lab_pin.sym} 340 -1880 0 0 {name=l112 lab=VDD}
+C {lab_pin.sym} 340 -1910 0 0 {name=l113 lab=VDD}
+C {lab_pin.sym} 340 -1850 0 0 {name=l114 lab=SAE_DN}
+C {sg13g2_pr/sg13_lv_nmos.sym} 580 -1880 0 0 {name=MDN2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 560 -1880 0 0 {name=l115 lab=SAE_D}
+C {lab_pin.sym} 600 -1880 0 0 {name=l116 lab=VSS}
+C {lab_pin.sym} 600 -1910 0 0 {name=l117 lab=SAE_DN}
+C {lab_pin.sym} 600 -1850 0 0 {name=l118 lab=VSS}
+T {switch dummy: half the switch, on SMP_N, takes back the channel charge that the switch leaves on VREFC as it opens} -260 -2250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -200 -2140 0 0 {name=MSIP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -220 -2140 0 0 {name=l119 lab=SMP}
+C {lab_pin.sym} -180 -2140 0 0 {name=l120 lab=VDD}
+C {lab_pin.sym} -180 -2170 0 0 {name=l121 lab=VDD}
+C {lab_pin.sym} -180 -2110 0 0 {name=l122 lab=SMP_N}
+C {sg13g2_pr/sg13_lv_nmos.sym} 60 -2140 0 0 {name=MSIN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 40 -2140 0 0 {name=l123 lab=SMP}
+C {lab_pin.sym} 80 -2140 0 0 {name=l124 lab=VSS}
+C {lab_pin.sym} 80 -2170 0 0 {name=l125 lab=SMP_N}
+C {lab_pin.sym} 80 -2110 0 0 {name=l126 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 -2140 0 0 {name=MSMD l=0.13u w=0.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 300 -2140 0 0 {name=l127 lab=SMP_N}
+C {lab_pin.sym} 340 -2140 0 0 {name=l128 lab=VSS}
+C {lab_pin.sym} 340 -2170 0 0 {name=l129 lab=VREFC}
+C {lab_pin.sym} 340 -2110 0 0 {name=l130 lab=VREFC}
 C {ipin.sym} -400 100 0 0 {name=p1 lab=SAE}
 C {ipin.sym} -400 120 0 0 {name=p2 lab=RBL}
 C {ipin.sym} -400 140 0 0 {name=p3 lab=VREF}

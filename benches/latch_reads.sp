@@ -1,0 +1,116 @@
+latch_reads: sense row on real read cells through 33 back-to-back reads in fast mode
+
+.option reltol=1e-3
+.include benches/lines.inc
+.include build/spice/sa_latch_array.spice
+.include benches/sense_slice.inc
+.include benches/sense_cosim.inc
+.model sense_program d_cosim delay=1p simulation="ivlng" sim_args=["$ROOT/build/sim/sense_latch_reads.vvp"]
+
+VDD VDD 0 {vdd}
+VSS VSS 0 0
+
+* STORED WORDS
+* Row A (row 0) holds 0000, a high SN in every cell, and row B (row 1) holds FFFF. X of each read
+* cell starts at VDD.
+.param bghigh={vdd-0.2}
+.ic v(xcol0.xa.sn)={vdd-0.1} v(xcol1.xa.sn)={vdd-0.1} v(xcol2.xa.sn)={vdd-0.1} v(xcol3.xa.sn)={vdd-0.1}
+.ic v(xcol4.xa.sn)={vdd-0.1} v(xcol5.xa.sn)={vdd-0.1} v(xcol6.xa.sn)={vdd-0.1} v(xcol7.xa.sn)={vdd-0.1}
+.ic v(xcol8.xa.sn)={vdd-0.1} v(xcol9.xa.sn)={vdd-0.1} v(xcol10.xa.sn)={vdd-0.1} v(xcol11.xa.sn)={vdd-0.1}
+.ic v(xcol12.xa.sn)={vdd-0.1} v(xcol13.xa.sn)={vdd-0.1} v(xcol14.xa.sn)={vdd-0.1} v(xcol15.xa.sn)={vdd-0.1}
+.ic v(xcol0.xb.sn)=0 v(xcol1.xb.sn)=0 v(xcol2.xb.sn)=0 v(xcol3.xb.sn)=0
+.ic v(xcol4.xb.sn)=0 v(xcol5.xb.sn)=0 v(xcol6.xb.sn)=0 v(xcol7.xb.sn)=0
+.ic v(xcol8.xb.sn)=0 v(xcol9.xb.sn)=0 v(xcol10.xb.sn)=0 v(xcol11.xb.sn)=0
+.ic v(xcol12.xb.sn)=0 v(xcol13.xb.sn)=0 v(xcol14.xb.sn)=0 v(xcol15.xb.sn)=0
+.ic v(xcol0.xa.x)={vdd} v(xcol1.xa.x)={vdd} v(xcol2.xa.x)={vdd} v(xcol3.xa.x)={vdd}
+.ic v(xcol4.xa.x)={vdd} v(xcol5.xa.x)={vdd} v(xcol6.xa.x)={vdd} v(xcol7.xa.x)={vdd}
+.ic v(xcol8.xa.x)={vdd} v(xcol9.xa.x)={vdd} v(xcol10.xa.x)={vdd} v(xcol11.xa.x)={vdd}
+.ic v(xcol12.xa.x)={vdd} v(xcol13.xa.x)={vdd} v(xcol14.xa.x)={vdd} v(xcol15.xa.x)={vdd}
+.ic v(xcol0.xb.x)={vdd} v(xcol1.xb.x)={vdd} v(xcol2.xb.x)={vdd} v(xcol3.xb.x)={vdd}
+.ic v(xcol4.xb.x)={vdd} v(xcol5.xb.x)={vdd} v(xcol6.xb.x)={vdd} v(xcol7.xb.x)={vdd}
+.ic v(xcol8.xb.x)={vdd} v(xcol9.xb.x)={vdd} v(xcol10.xb.x)={vdd} v(xcol11.xb.x)={vdd}
+.ic v(xcol12.xb.x)={vdd} v(xcol13.xb.x)={vdd} v(xcol14.xb.x)={vdd} v(xcol15.xb.x)={vdd}
+.ic v(xcol0.xrest.sn)={bghigh} v(xcol1.xrest.sn)=0 v(xcol2.xrest.sn)={bghigh} v(xcol3.xrest.sn)=0
+.ic v(xcol4.xrest.sn)={bghigh} v(xcol5.xrest.sn)=0 v(xcol6.xrest.sn)={bghigh} v(xcol7.xrest.sn)=0
+.ic v(xcol8.xrest.sn)={bghigh} v(xcol9.xrest.sn)=0 v(xcol10.xrest.sn)={bghigh} v(xcol11.xrest.sn)=0
+.ic v(xcol12.xrest.sn)={bghigh} v(xcol13.xrest.sn)=0 v(xcol14.xrest.sn)={bghigh} v(xcol15.xrest.sn)=0
+
+* 33 reads from 35 ns, the last write's t0 at 200 ns checks the last one
+.param tstop=206n
+.tran 0.1n 206n
+.save v(sae) v(vref) v(rbl0) v(rbl1) v(rbl2) v(rbl3) v(rbl4) v(rbl5) v(rbl6) v(rbl7) v(rbl8) v(rbl9) v(rbl10) v(rbl11) v(rbl12) v(rbl13) v(rbl14) v(rbl15)
++ v(xsense.xsa0.vrefc) v(xsense.xsa1.vrefc) v(xsense.xsa2.vrefc) v(xsense.xsa3.vrefc) v(xsense.xsa4.vrefc) v(xsense.xsa5.vrefc) v(xsense.xsa6.vrefc) v(xsense.xsa7.vrefc) v(xsense.xsa8.vrefc) v(xsense.xsa9.vrefc) v(xsense.xsa10.vrefc) v(xsense.xsa11.vrefc) v(xsense.xsa12.vrefc) v(xsense.xsa13.vrefc) v(xsense.xsa14.vrefc) v(xsense.xsa15.vrefc)
++ v(e0) v(e1) v(e2) v(e3) v(e4) v(e5) v(e6) v(e7) v(e8) v(e9) v(e10) v(e11) v(e12) v(e13) v(e14) v(e15) v(done)
+.include benches/errors.inc
+
+.control
+run
+let vd = @vdd[dc]
+let vh = vd/2
+set half = "$&vh"
+
+* REFERENCE AT EACH SENSE
+* VREFC of every latch at SAE of each read. The first read comes after four writes, through which
+* every latch sampled VREF, and gives the settled level. Read 17 is the first of FFFF after
+* 0000 and read 33 the first of 0000 after FFFF, so their references against reads 18 and 16,
+* whose previous word was the same as their own, give the previous read's residue.
+let level = vector(33*16)*0
+let k = 0
+while k < 33
+  let rise = k + 1
+  meas tran ts when v(sae)=$half rise=$&rise
+  let c = 0
+  while c < 16
+    meas tran vc find v(xsense.xsa{$&c}.vrefc) at=$&ts
+    let level[16*k + c] = vc
+    let c = c + 1
+  end
+  let k = k + 1
+end
+meas tran t_first when v(sae)=$half rise=1
+let drift = 0
+let residue = 0
+let c = 0
+while c < 16
+  let k = 1
+  while k < 33
+    if abs(level[16*k + c] - level[c]) > drift
+      let drift = abs(level[16*k + c] - level[c])
+    end
+    let k = k + 1
+  end
+  if abs(level[16*16 + c] - level[16*17 + c]) > residue
+    let residue = abs(level[16*16 + c] - level[16*17 + c])
+  end
+  if abs(level[16*32 + c] - level[16*15 + c]) > residue
+    let residue = abs(level[16*32 + c] - level[16*15 + c])
+  end
+  let c = c + 1
+end
+
+* LOWEST NODE
+* The lowest RBL or VREFC from the first SAE on.
+let lowest = 1
+let c = 0
+while c < 16
+  meas tran rbl_low min v(rbl{$&c}) from=$&t_first
+  meas tran ref_low min v(xsense.xsa{$&c}.vrefc) from=$&t_first
+  if rbl_low < lowest
+    let lowest = rbl_low
+  end
+  if ref_low < lowest
+    let lowest = ref_low
+  end
+  let c = c + 1
+end
+if abs(drift) + abs(residue) + abs(lowest) > 10
+  echo Error: no reference level or node minimum
+  quit 1
+end
+let drift_mv = 1000*drift
+let residue_mv = 1000*residue
+let node_min_mv = 1000*lowest
+let vref_settled_mv = 1000*mean(level[0,15])
+print drift_mv residue_mv node_min_mv vref_settled_mv
+.endc
+.end
