@@ -9,11 +9,12 @@ module edram16x16_core (
     input  logic        SAE,
     input  logic        REFSEL,
     input  logic        REF_EN,
+    input  logic        SMP,
     input  logic [15:0] DL,
     output logic [15:0] Q
 );
 
-    // TIMING OF THE PLAN
+    // ACCESS TIMING
     localparam real TICK = 1250.0;          // ps
     localparam real WWL_FALL = 400.0;       // WWL_EN falling to WWL through 10% of VPP
     localparam real Q_DELAY = 650.0;        // SAE rising to Q
@@ -44,6 +45,8 @@ module edram16x16_core (
     real wdrv_edge;
     real wdrv_mark;                         // wdrv_high at the last DL change
     real rwl_rise, ref_rise;
+    real smp_rise, smp_fall;                // last edges of SMP, any level but 0 taken as high
+    logic smp_last;
     int  mode_accesses;
     bit  mode_known;
     logic mode_last;
@@ -115,6 +118,9 @@ module edram16x16_core (
         mode_accesses = 0;
         mode_known = 0;
         ref_rise = 0.0;
+        smp_rise = 0.0;
+        smp_fall = 0.0;
+        smp_last = 1'bx;
         Q = 16'bx;
     end
 
@@ -348,9 +354,21 @@ module edram16x16_core (
 
     // READ
     // A read is good only with one row open, RBL released, the ladder on and settled, the mode's
-    // word-line to sense time, and the MODE rule met; otherwise Q is unknown.
+    // word-line to sense time, the MODE rule met, and SMP low from the word line to the end of SAE;
+    // otherwise Q is unknown.
     always @(posedge (|RWL_EN)) rwl_rise = $realtime;
     always @(posedge REF_EN) ref_rise = $realtime;
+
+    always @(SMP) begin
+        if (SMP === 1'b0 && smp_last !== 1'b0) smp_fall = $realtime;
+        if (SMP !== 1'b0 && smp_last === 1'b0) smp_rise = $realtime;
+        smp_last = SMP;
+    end
+
+    // SMP may fall with the word line and rise with SAE in the same time step, in either order.
+    function automatic bit held_since_word_line();
+        return smp_fall <= rwl_rise && (SMP === 1'b0 || smp_rise >= $realtime);
+    endfunction
 
     always @(REFSEL) begin
         if (mode_known && REFSEL !== mode_last) mode_accesses = 0;
@@ -377,11 +395,14 @@ module edram16x16_core (
                 && $realtime - ref_rise >= ladder_settle
                 && ($realtime - rwl_rise - wanted) <= TIMING_SLACK
                 && (wanted - ($realtime - rwl_rise)) <= TIMING_SLACK
-                && mode_accesses >= (mode ? 2 : 3))
+                && mode_accesses >= (mode ? 2 : 3) && held_since_word_line())
             for (int column = 0; column < 16; column++)
                 word[column] = read_bit(mode, level_of(row, column));
         #(Q_DELAY) Q = word;
     end
+
+    // SMP that rises under SAE spoils the read when SAE falls.
+    always @(negedge SAE) if (!held_since_word_line()) Q = 16'bx;
 
 endmodule
 
@@ -395,12 +416,12 @@ module edram16x16 (
     output logic [15:0] Q
 );
     logic [15:0] wwl_en, rwl_en, dl;
-    logic        pre, wdrv, sae, refsel, ref_en;
+    logic        pre, wdrv, sae, refsel, ref_en, smp;
 
     seq sequencer (.CLK(CLK), .RST_N(RST_N), .MODE(MODE), .WE(WE), .A(A), .D(D),
                    .WWL_EN(wwl_en), .RWL_EN(rwl_en), .PRE(pre), .WDRV(wdrv), .SAE(sae),
-                   .REFSEL(refsel), .REF_EN(ref_en), .DL(dl));
+                   .REFSEL(refsel), .REF_EN(ref_en), .SMP(smp), .DL(dl));
 
     edram16x16_core core (.WWL_EN(wwl_en), .RWL_EN(rwl_en), .PRE(pre), .WDRV(wdrv), .SAE(sae),
-                          .REFSEL(refsel), .REF_EN(ref_en), .DL(dl), .Q(Q));
+                          .REFSEL(refsel), .REF_EN(ref_en), .SMP(smp), .DL(dl), .Q(Q));
 endmodule

@@ -82,18 +82,18 @@ module seq (
     always_ff @(posedge CLK)
         if (!RST_N) begin
             phase_pre  <= 1'b1;
+            phase_smp  <= 1'b1;
             phase_rwl  <= 1'b0;
             phase_sae  <= 1'b0;
             phase_wwl  <= 1'b0;
             phase_wdrv <= 1'b0;
-            phase_smp  <= 1'b1;
         end else begin
             phase_pre  <= start | we_q | ~read_window;
+            phase_smp  <= start | we_q | ~read_window | (discard & (next < sense - 3'd1));
             phase_rwl  <= ~start & ~we_q & read_window;
             phase_sae  <= ~start & ~we_q & (next == sense);
             phase_wwl  <= ~start & we_q & (next == 3'd1);
             phase_wdrv <= ~start & we_q & ((next == 3'd1) | (next == 3'd2));
-            phase_smp  <= start | we_q | ~read_window | (discard & (next < sense - 3'd1));
         end
 
     // SAE STRETCH

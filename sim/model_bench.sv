@@ -23,9 +23,19 @@ module model_bench;
     integer    bits_wrong, bits_checked, reads;
     real       worst_margin;
 
+    // access record for the SMP checks
+    integer    since_reset = 0, in_mode = 0;
+    logic      mode_seen = 1'bx;
+    logic      queued = 0, queued_read, queued_discard, queued_mode;
+    logic      active = 0, active_read, active_discard, active_mode;
+    logic      stretch = 0;
+    integer    tick_index = 0, reset_edges = 0;
+    logic      smp_checking = 0;
+    integer    smp_violations = 0;
+
     // ACCESSES
-    // Inputs change on the falling edge in the last tick of the previous access; the previous
-    // read's Q is checked on the falling edge in t0, past its sense tick.
+    // Inputs change on the falling edge in the last tick of the previous access. The previous
+    // read's Q is checked a quarter tick after the falling edge in t0, past the end of its SAE.
     function automatic integer count_wrong(input [15:0] read, input [15:0] written);
         count_wrong = 0;
         for (int index = 0; index < 16; index++)
@@ -47,7 +57,9 @@ module model_bench;
         WE = write;
         A = row;
         D = write ? data : 16'h0000;
+        queue_access(mode_bit, write);
         @(negedge CLK);
+        #(TICK / 4);
         check_pending;
         if (write) memory[row] = data;
         else begin
@@ -73,6 +85,7 @@ module model_bench;
 
     task automatic start;
         RST_N = 0;
+        since_reset = 0;
         pending = 0;
         bits_wrong = 0;
         bits_checked = 0;
@@ -141,13 +154,71 @@ module model_bench;
         if ((|dut.rwl_en) && dut.pre !== 1'b0) violations++;
         if ((|dut.wwl_en) && dut.wdrv !== 1'b1) violations++;
         if (dut.ref_en !== 1'b1) violations++;
-        if ($isunknown({dut.wwl_en, dut.rwl_en, dut.pre, dut.wdrv, dut.sae, dut.refsel, dut.dl})) violations++;
+        if ($isunknown(dut.wwl_en) || $isunknown(dut.rwl_en) || $isunknown(dut.dl)
+                || $isunknown({dut.pre, dut.wdrv, dut.sae, dut.refsel, dut.smp})) violations++;
     end
 
     always @(posedge dut.sae) if (checking && !(|dut.rwl_en)) violations++;
+
     always @(negedge (|dut.wwl_en)) if (checking) begin
         #(TICK / 2);
         if (dut.wdrv !== 1'b1) violations++;
+    end
+
+    // SAMPLING PHASES
+    // The bench keeps its own record of each access from the inputs it drove, and with it the
+    // MODE rule: three accesses after reset, two into fast mode and one into retention mode are
+    // discarded. SMP is judged a quarter tick into each half of every tick.
+    task automatic queue_access(input mode_bit, input write);
+        if (mode_bit !== mode_seen) in_mode = 0;
+        mode_seen = mode_bit;
+        queued_discard = since_reset < 3 || in_mode < (mode_bit ? 1 : 2);
+        queued_read = !write;
+        queued_mode = mode_bit;
+        queued = 1;
+        since_reset++;
+        in_mode++;
+    endtask
+
+    function automatic integer sense_tick(input mode_bit);
+        return mode_bit ? 6 : 3;
+    endfunction
+
+    // The tick that follows a read's sense tick keeps SAE high for its first half.
+    always @(posedge CLK) begin
+        stretch = active && active_read && tick_index == sense_tick(active_mode);
+        reset_edges = RST_N ? 0 : reset_edges + 1;
+        if (!RST_N) active = 0;
+        if (queued) begin
+            active = 1;
+            active_read = queued_read;
+            active_discard = queued_discard;
+            active_mode = queued_mode;
+            tick_index = 0;
+            queued = 0;
+        end else tick_index++;
+    end
+
+    function automatic logic smp_expected(input logic first_half);
+        integer sense;
+        if (!active) return 1'b1;
+        if (first_half && stretch) return 1'b0;
+        sense = sense_tick(active_mode);
+        if (!active_read || tick_index == 0 || tick_index > sense) return 1'b1;
+        if (active_discard) return tick_index < sense - 1;
+        return 1'b0;
+    endfunction
+
+    always @(CLK) if (smp_checking) begin
+        logic first_half;
+        first_half = CLK;
+        #(TICK / 4);
+        // Reset is judged from its second rising edge on, because the SAE stretch flop has no
+        // reset of its own.
+        if (RST_N !== 1'b0 || reset_edges >= 2) begin
+            if (dut.smp !== smp_expected(first_half)) smp_violations++;
+            if (dut.sae !== 1'b0 && dut.smp !== 1'b0) smp_violations++;
+        end
     end
 
     // Random words, rows and modes from a fixed seed. After a MODE change the reads that the mode
@@ -158,8 +229,17 @@ module model_bench;
         integer settle;
         reg mode_bit, write;
         reg [3:0] row;
+        smp_checking = 1;
         start;
         mode_bit = FAST;
+
+        // three reads after reset, discarded by the MODE rule
+        for (int index = 0; index < 3; index++) access(mode_bit, 0, index, 0);
+        pending = 0;
+        reads = 0;
+        bits_wrong = 0;
+        bits_checked = 0;
+
         for (int index = 0; index < 16; index++) access(mode_bit, 1, index, $random(seed));
         checking = 1;
         for (int index = 0; index < count; index++) begin
@@ -177,8 +257,11 @@ module model_bench;
         end
         finish_reads(mode_bit);
         checking = 0;
+        smp_checking = 0;
+        violations += smp_violations;
         failures = bits_wrong + violations;
         $display("logic %0d %0d %0d", reads, bits_wrong, violations);
+        $display("smp %0d", smp_violations);
     endtask
 
     initial begin

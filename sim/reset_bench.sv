@@ -11,11 +11,11 @@ module reset_bench;
     logic [3:0]  A = 4'bx;
     logic [15:0] D = 16'bx;
     wire  [15:0] WWL_EN, RWL_EN, DL;
-    wire         PRE, WDRV, SAE, REFSEL, REF_EN;
+    wire         PRE, WDRV, SAE, REFSEL, REF_EN, SMP;
 
     seq dut (.CLK(CLK), .RST_N(RST_N), .MODE(MODE), .WE(WE), .A(A), .D(D), .WWL_EN(WWL_EN),
              .RWL_EN(RWL_EN), .PRE(PRE), .WDRV(WDRV), .SAE(SAE), .REFSEL(REFSEL), .REF_EN(REF_EN),
-             .DL(DL));
+             .SMP(SMP), .DL(DL));
 
     always #(TICK / 2) CLK = ~CLK;
 
@@ -24,8 +24,8 @@ module reset_bench;
     logic   sampling = 0;
 
     always @(negedge CLK) if (sampling) begin
-        for (int index = 0; index < 53; index++)
-            if ($isunknown({WWL_EN, RWL_EN, PRE, WDRV, SAE, REFSEL, REF_EN, DL} >> index & 1'b1)) unknown++;
+        for (int index = 0; index < 54; index++)
+            if ($isunknown({WWL_EN, RWL_EN, PRE, WDRV, SAE, REFSEL, REF_EN, SMP, DL} >> index & 1'b1)) unknown++;
         samples++;
     end
 

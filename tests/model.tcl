@@ -82,14 +82,34 @@ set counted [regexp -line {^reset (\d+) (\d+)$} $output - samples unknown]
 check "the reset test counts an output left unknown" [expr {$counted && $unknown >= 16 * 4}] $output
 
 # SELF-CHECKING BENCH
-# The planted sequencer bug, applied to a copy, must give failures.
-file mkdir $work/patched/rtl
-file copy -force rtl/seq.sv $work/patched/rtl/seq.sv
-lassign [run patch -d $work/patched -p1 -i [file join $root tests faults wdrv_one_tick.patch]] status output
-check "the planted WDRV bug applies to a copy" [expr {$status == 0}] $output
-set binary [compile logic_bug model_bench sim/model_bench.sv rtl/edram16x16_model.sv $work/patched/rtl/seq.sv]
-lassign [run vvp -n $binary +model_params=tests/cases/model_params_logic.txt +program=logic] status output
-set counted [regexp -line {^logic (\d+) (\d+) (\d+)$} $output - reads wrong violations]
-check "the self-checking bench fails the WDRV bug" [expr {$counted && $wrong > 0 && $violations > 0}] $output
+# Each planted sequencer bug, applied to its own copy, must give failures.
+proc planted {name patch} {
+    global work root
+    file mkdir $work/$name/rtl
+    file copy -force rtl/seq.sv $work/$name/rtl/seq.sv
+    lassign [run patch -d $work/$name -p1 -i [file join $root $patch]] status output
+    check "the planted $name bug applies to a copy" [expr {$status == 0}] $output
+    set binary [compile logic_$name model_bench sim/model_bench.sv rtl/edram16x16_model.sv $work/$name/rtl/seq.sv]
+    lassign [run vvp -n $binary +model_params=tests/cases/model_params_logic.txt +program=logic] status output
+    if {![regexp -line {^logic (\d+) (\d+) (\d+)$} $output - reads wrong violations]} {
+        return [list -1 -1 $output]
+    }
+    return [list $wrong $violations $output]
+}
+
+lassign [planted wdrv tests/faults/wdrv_one_tick.patch] wrong violations output
+check "the self-checking bench fails the WDRV bug" [expr {$wrong > 0 && $violations > 0}] $output
+
+# SMP tied high spoils every read and breaks every read's phase.
+lassign [planted smp_high tests/cases/seq_smp_high.patch] wrong violations output
+check "the self-checking bench fails SMP tied high" [expr {$wrong > 0 && $violations > 0}] $output
+
+# SMP rising under the stretched SAE spoils the read as SAE falls.
+lassign [planted smp_under_sae tests/cases/seq_smp_under_sae.patch] wrong violations output
+check "the self-checking bench fails SMP rising under SAE" [expr {$wrong > 0 && $violations > 0}] $output
+
+# The discarded reads are not checked for data, so only their phase can catch this one.
+lassign [planted smp_no_discard tests/cases/seq_smp_no_discard.patch] wrong violations output
+check "the self-checking bench fails SMP low through a discarded read" [expr {$violations > 0}] $output
 
 finish

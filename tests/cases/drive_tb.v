@@ -5,7 +5,7 @@ module drive_tb;
     wire RST_N, MODE, WE, DONE;
     wire [3:0] A;
     wire [15:0] D, ERRORS, DL, WWL_EN, RWL_EN;
-    wire PRE, WDRV, SAE, REFSEL, REF_EN;
+    wire PRE, WDRV, SAE, REFSEL, REF_EN, SMP;
     reg [15:0] Q;
     reg [15:0] cells [0:15];
     integer row;
@@ -20,7 +20,7 @@ module drive_tb;
                   .ERRORS(ERRORS), .DONE(DONE));
     seq sequencer (.CLK(CLK), .RST_N(RST_N), .MODE(MODE), .WE(WE), .A(A), .D(D),
                    .WWL_EN(WWL_EN), .RWL_EN(RWL_EN), .PRE(PRE), .WDRV(WDRV), .SAE(SAE),
-                   .REFSEL(REFSEL), .REF_EN(REF_EN), .DL(DL));
+                   .REFSEL(REFSEL), .REF_EN(REF_EN), .SMP(SMP), .DL(DL));
 
     // ARRAY MODEL
     initial Q = 16'hxxxx;

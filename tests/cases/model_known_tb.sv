@@ -2,11 +2,11 @@
 `timescale 1ps/1ps
 module model_known_tb;
     logic [15:0] WWL_EN = 0, RWL_EN = 0, DL = 16'hFFFF;
-    logic        PRE = 1, WDRV = 0, SAE = 0, REFSEL = 0, REF_EN = 1;
+    logic        PRE = 1, WDRV = 0, SAE = 0, REFSEL = 0, REF_EN = 1, SMP = 1;
     wire  [15:0] Q;
 
     edram16x16_core core (.WWL_EN(WWL_EN), .RWL_EN(RWL_EN), .PRE(PRE), .WDRV(WDRV), .SAE(SAE),
-                          .REFSEL(REFSEL), .REF_EN(REF_EN), .DL(DL), .Q(Q));
+                          .REFSEL(REFSEL), .REF_EN(REF_EN), .SMP(SMP), .DL(DL), .Q(Q));
 
     initial begin
         #1;

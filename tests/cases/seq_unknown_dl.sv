@@ -13,6 +13,7 @@ module seq (
     output logic        SAE,
     output logic        REFSEL,
     output logic        REF_EN,
+    output logic        SMP,
     output logic [15:0] DL
 );
     assign WWL_EN = 16'h0000;
@@ -22,6 +23,7 @@ module seq (
     assign SAE = 1'b0;
     assign REFSEL = 1'b1;
     assign REF_EN = RST_N;
+    assign SMP = 1'b1;
 
     always_ff @(posedge CLK)
         if (WE) DL <= D;
