@@ -1,28 +1,24 @@
 column: trip point of each sense latch on its own read cell, in four patterns of the other columns' data, both modes, mismatch
 
-* The operating point with preset storage nodes fails its direct Newton attempt, so go straight
-* to gmin stepping. Each read keeps its steps under 50 ps: with longer ones the time step now and
-* then collapsed inside the RWL buffer while the latches decided.
+* The operating point fails its direct Newton attempt, so go straight to gmin stepping. Each read
+* keeps its steps under 50 ps: with longer ones the time step now and then collapsed inside the RWL
+* buffer while the latches decided.
 .option reltol=1e-3 noopiter noinit
 .include benches/lines.inc
 .include build/spice/sa_latch_array.spice
 .include benches/sense_slice.inc
 
 * TIMING
-* One read an analysis: RWL_N falls, PRE falls and SMP falls at tread (t1), SAE rises sense ticks
-* later and is held to the middle of the next t0, whose edge raises PRE again.
-* refsel 0 is fast mode (SAE 2 ticks after t1, so t3), 1 retention (t6).
+* One read an analysis. Row A is written through its write word line during the operating point,
+* which falls at 20 ps. RWL_N, PRE and SMP fall at tread (t1), SAE rises sense ticks later and is
+* held to the middle of the next tick, whose edge raises PRE again. refsel 0 is fast mode (SAE 2
+* ticks after t1, so t3), 1 retention (t6).
 .param tick=1.25n edge=50p tread=0.2n sense=2 refsel=0
 .param tsae={tread+sense*tick}
 
-* STORED LEVELS
-* sn0 to sn15 are the read cells of row A. Row B holds a high SN, and the rest of each column a
-* high SN on even columns and a low one on odd columns, so both leakage cases load RBL.
-.param sn0=0.5 sn1=0.5 sn2=0.5 sn3=0.5 sn4=0.5 sn5=0.5 sn6=0.5 sn7=0.5 sn8=0.5 sn9=0.5 sn10=0.5 sn11=0.5 sn12=0.5 sn13=0.5 sn14=0.5 sn15=0.5
-.param bghigh={vdd-0.2}
-
 VDD VDD 0 {vdd}
 VSS VSS 0 0
+Vwwla WWLA 0 pwl(0 {vpp} 20p {vpp} 70p 0)
 Vrwla rwla_s 0 pwl(0 0 {tread} 0 {tread+edge} {vdd})
 Vrwlb rwlb_s 0 0
 Vpre pre_s 0 pwl(0 {vdd} {tread} {vdd} {tread+edge} 0 {tsae+tick} 0 {tsae+tick+edge} {vdd})
@@ -31,12 +27,30 @@ Vsae sae_s 0 pwl(0 0 {tsae} 0 {tsae+edge} {vdd} {tsae+1.5*tick} {vdd} {tsae+1.5*
 Vrefsel refsel_s 0 {refsel*vdd}
 Vref_en ref_en_s 0 {vdd}
 
+* WRITE LEVELS OF ROW A
+* The search moves each read cell through the level that its write bit line gives it.
+Vwbla0 WBLA0 0 0.5
+Vwbla1 WBLA1 0 0.5
+Vwbla2 WBLA2 0 0.5
+Vwbla3 WBLA3 0 0.5
+Vwbla4 WBLA4 0 0.5
+Vwbla5 WBLA5 0 0.5
+Vwbla6 WBLA6 0 0.5
+Vwbla7 WBLA7 0 0.5
+Vwbla8 WBLA8 0 0.5
+Vwbla9 WBLA9 0 0.5
+Vwbla10 WBLA10 0 0.5
+Vwbla11 WBLA11 0 0.5
+Vwbla12 WBLA12 0 0.5
+Vwbla13 WBLA13 0 0.5
+Vwbla14 WBLA14 0 0.5
+Vwbla15 WBLA15 0 0.5
+
 * PRESET STORAGE NODES
-* X of each read cell starts at VDD, as a cell that last held a low SN leaves it.
-.ic v(xcol0.xa.sn)={sn0} v(xcol1.xa.sn)={sn1} v(xcol2.xa.sn)={sn2} v(xcol3.xa.sn)={sn3}
-.ic v(xcol4.xa.sn)={sn4} v(xcol5.xa.sn)={sn5} v(xcol6.xa.sn)={sn6} v(xcol7.xa.sn)={sn7}
-.ic v(xcol8.xa.sn)={sn8} v(xcol9.xa.sn)={sn9} v(xcol10.xa.sn)={sn10} v(xcol11.xa.sn)={sn11}
-.ic v(xcol12.xa.sn)={sn12} v(xcol13.xa.sn)={sn13} v(xcol14.xa.sn)={sn14} v(xcol15.xa.sn)={sn15}
+* Row B holds a high SN, and the rest of each column a high SN on even columns and a low one on
+* odd columns, so both leakage cases load RBL. X of each read cell starts at VDD, as a cell that
+* last held a low SN leaves it.
+.param bghigh={vdd-0.2}
 .ic v(xcol0.xa.x)={vdd} v(xcol1.xa.x)={vdd} v(xcol2.xa.x)={vdd} v(xcol3.xa.x)={vdd}
 .ic v(xcol4.xa.x)={vdd} v(xcol5.xa.x)={vdd} v(xcol6.xa.x)={vdd} v(xcol7.xa.x)={vdd}
 .ic v(xcol8.xa.x)={vdd} v(xcol9.xa.x)={vdd} v(xcol10.xa.x)={vdd} v(xcol11.xa.x)={vdd}
@@ -50,8 +64,18 @@ Vref_en ref_en_s 0 {vdd}
 .ic v(xcol8.xrest.sn)={bghigh} v(xcol9.xrest.sn)=0 v(xcol10.xrest.sn)={bghigh} v(xcol11.xrest.sn)=0
 .ic v(xcol12.xrest.sn)={bghigh} v(xcol13.xrest.sn)=0 v(xcol14.xrest.sn)={bghigh} v(xcol15.xrest.sn)=0
 
+* full = 1 searches the weakest latch in the fresh patterns in both modes, to 1 mV.
 .param full=0
 Vfull full 0 {full}
+
+* Q and its complement start at qinit and its opposite, for the decision check.
+.param qinit=0
+.ic v(q0)={qinit} v(q1)={qinit} v(q2)={qinit} v(q3)={qinit} v(q4)={qinit} v(q5)={qinit} v(q6)={qinit} v(q7)={qinit}
+.ic v(q8)={qinit} v(q9)={qinit} v(q10)={qinit} v(q11)={qinit} v(q12)={qinit} v(q13)={qinit} v(q14)={qinit} v(q15)={qinit}
+.ic v(xsense.xsa0.qb)={vdd-qinit} v(xsense.xsa1.qb)={vdd-qinit} v(xsense.xsa2.qb)={vdd-qinit} v(xsense.xsa3.qb)={vdd-qinit}
+.ic v(xsense.xsa4.qb)={vdd-qinit} v(xsense.xsa5.qb)={vdd-qinit} v(xsense.xsa6.qb)={vdd-qinit} v(xsense.xsa7.qb)={vdd-qinit}
+.ic v(xsense.xsa8.qb)={vdd-qinit} v(xsense.xsa9.qb)={vdd-qinit} v(xsense.xsa10.qb)={vdd-qinit} v(xsense.xsa11.qb)={vdd-qinit}
+.ic v(xsense.xsa12.qb)={vdd-qinit} v(xsense.xsa13.qb)={vdd-qinit} v(xsense.xsa14.qb)={vdd-qinit} v(xsense.xsa15.qb)={vdd-qinit}
 
 .control
 setplot new
@@ -65,20 +89,22 @@ let full = @vfull[dc]
 
 * JOBS
 * A job is one trip search in one mode and one pattern of the other columns' data: 0 every
-* column at its own failure level (all 16 latches searched at once), 1 fresh ones (low SN) in the
-* other columns, 2 fresh zeros, 3 alternating ones and zeros. The first two jobs search every
-* latch in pattern 0; the weakest latch is then searched alone in patterns 1 to 3, in its weaker
-* mode, or in both modes where full is set.
+* column at its own failure level (all 16 latches searched at once), 1 fresh ones (a low SN) in
+* the other columns, 2 fresh zeros, 3 alternating ones and zeros. Jobs 0 and 1 search every latch
+* in pattern 0. The weakest latch is then searched alone in patterns 1 to 3 in its weaker mode,
+* or in both modes where full is set, starting from its bracket in pattern 0.
 let fresh_one = 0
-let fresh_zero = vd - 0.1
+let fresh_zero = vd
 let job_mode = vector(8)*0
 let job_pattern = vector(8)*0
 let job_mode[1] = 1
 let jobs = 2
 let searched = 0
 let trip = vector(32)*0
-let trip_sn = vector(32)*0
-let slope_sn = vector(32)*0 - 3
+let trip_level = vector(32)*0
+let bracket_lo = vector(32)*0
+let bracket_hi = vector(32)*0
+let trip_slope = vector(32)*0 - 3
 let kick = vector(32)*0
 let pattern_trip = vector(8)*0
 let pattern_mode = vector(8)*0
@@ -91,6 +117,7 @@ while job < jobs
   let sense = 2 + 3*mode
   alterparam refsel = $&mode
   alterparam sense = $&sense
+  reset
   let tsae = 0.2e-9 + sense*tick
   let tend = tsae + tick - 0.1e-9
   let stop = tend + 0.05e-9
@@ -101,33 +128,38 @@ while job < jobs
   let past = 0.01
   let rounds = 12
   let mask = vector(16)*0 + 1
-  let sn = vector(16)*0 + vd - 0.72 + 0.02*mode
+  let level = vector(16)*0 + vd - 0.62
+  if mode > 0
+    let level = trip_level[0,15] + 0.07
+  end
   if pattern > 0
-    let tolerance = 1e-3
+    if full > 0.5
+      let tolerance = 1e-3
+    end
     let reach = 0.004
     let past = 0.003
     let mask = vector(16)*0
     let mask[weak] = 1
     let c = 0
     while c < 16
-      let sn[c] = fresh_one
+      let level[c] = fresh_one
       if pattern = 2
-        let sn[c] = fresh_zero
+        let level[c] = fresh_zero
       end
       if pattern = 3
         if c - 2*floor(c/2) > 0.5
-          let sn[c] = fresh_zero
+          let level[c] = fresh_zero
         end
       end
       let c = c + 1
     end
-    let sn[weak] = trip_sn[16*mode + weak]
+    let level[weak] = bracket_lo[16*mode + weak]
   end
-  let sn_lo = vector(16)*0
-  let sn_hi = vector(16)*0
+  let level_lo = vector(16)*0
+  let level_hi = vector(16)*0
   let d_lo = vector(16)*0 - 1
   let d_hi = vector(16)*0 + 1
-  let sn_prev = vector(16)*0
+  let level_prev = vector(16)*0
   let d_prev = vector(16)*0
   let round = 0
   let open = 1
@@ -138,11 +170,10 @@ while job < jobs
     end
     let c = 0
     while c < 16
-      let x = sn[c]
-      alterparam sn{$&c} = $&x
+      let x = level[c]
+      alter @vwbla{$&c}[dc] = $&x
       let c = c + 1
     end
-    reset
     save v(sae) v(vref) v(rbl0) v(rbl1) v(rbl2) v(rbl3) v(rbl4) v(rbl5) v(rbl6) v(rbl7) v(rbl8) v(rbl9) v(rbl10) v(rbl11) v(rbl12) v(rbl13) v(rbl14) v(rbl15)
     + v(xsense.xsa0.vrefc) v(xsense.xsa1.vrefc) v(xsense.xsa2.vrefc) v(xsense.xsa3.vrefc) v(xsense.xsa4.vrefc) v(xsense.xsa5.vrefc) v(xsense.xsa6.vrefc) v(xsense.xsa7.vrefc)
     + v(xsense.xsa8.vrefc) v(xsense.xsa9.vrefc) v(xsense.xsa10.vrefc) v(xsense.xsa11.vrefc) v(xsense.xsa12.vrefc) v(xsense.xsa13.vrefc) v(xsense.xsa14.vrefc) v(xsense.xsa15.vrefc)
@@ -158,9 +189,10 @@ while job < jobs
       quit 1
     end
 
-    * RBL - VREFC at SAE, the decision, and the kick at the decision
-    * The kick is each input's move from SAE to the outputs' half swing, less RBL's own slope
-    * over the 0.25 ns before SAE.
+    * RBL - VREF at SAE, the decision, and the kick at the decision
+    * VREF is the tap on the line, which every latch sampled before RWL_N fell. The kick is the
+    * move of RBL against VREFC from SAE to the outputs' half swing, less RBL's own slope over the
+    * 0.25 ns before SAE.
     meas tran ts when v(sae)=$half rise=1
     meas tran vr find v(vref) at=$&ts
     let tb = ts - 0.25e-9
@@ -194,6 +226,9 @@ while job < jobs
     let searched = searched + 1
 
     * brackets and the next levels
+    * A read cell's RBL falls as its level rises. Until a latch has read both ways, its next level
+    * is extrapolated to past beyond zero on the unseen side; then it is bisected. A fresh-pattern
+    * search tries its pattern-0 bracket first.
     let open = 0
     let c = 0
     while c < 16
@@ -201,64 +236,71 @@ while job < jobs
         if up[c] > 0.5
           if d[c] < d_hi[c]
             let d_hi[c] = d[c]
-            let sn_hi[c] = sn[c]
+            let level_hi[c] = level[c]
           end
         else
           if d[c] > d_lo[c]
             let d_lo[c] = d[c]
-            let sn_lo[c] = sn[c]
+            let level_lo[c] = level[c]
           end
         end
         if pattern = 0
           let kick[16*mode + c] = kk[c]
         end
-        let slope = slope_sn[16*mode + c]
+        let slope = -3
         if round > 0
-          if abs(sn[c] - sn_prev[c]) > 2e-4
-            let slope = (d[c] - d_prev[c])/(sn[c] - sn_prev[c])
+          if abs(level[c] - level_prev[c]) > 2e-4
+            let slope = (d[c] - d_prev[c])/(level[c] - level_prev[c])
           end
           if slope > -0.5
             let slope = -3
           end
         end
-        let next = sn[c]
+        let next = level[c]
         if d_hi[c] < 0.5
           if d_lo[c] > -0.5
-            let next = (sn_lo[c] + sn_hi[c])/2
+            let next = (level_lo[c] + level_hi[c])/2
           else
             let aim = d_hi[c] - reach
             if aim > -past
               let aim = -past
             end
-            let next = sn[c] + (aim - d[c])/slope
+            let next = level[c] + (aim - d[c])/slope
           end
         else
           let aim = d_lo[c] + reach
           if aim < past
             let aim = past
           end
-          let next = sn[c] + (aim - d[c])/slope
+          let next = level[c] + (aim - d[c])/slope
         end
-        if next > sn[c] + 0.1
-          let next = sn[c] + 0.1
+        if pattern = 0
+          if round = 1
+            let trip_slope[16*mode + c] = slope
+          end
         end
-        if next < sn[c] - 0.1
-          let next = sn[c] - 0.1
+        if pattern > 0
+          if round = 0
+            let next = bracket_hi[16*mode + c]
+          end
+        end
+        if next > level[c] + 0.1
+          let next = level[c] + 0.1
+        end
+        if next < level[c] - 0.1
+          let next = level[c] - 0.1
         end
         if d_hi[c] - d_lo[c] > tolerance
           let open = open + 1
         end
-        if round = 1
-          if pattern = 0
-            let slope_sn[16*mode + c] = slope
-          end
-        end
-        let sn_prev[c] = sn[c]
+        let level_prev[c] = level[c]
         let d_prev[c] = d[c]
-        let sn[c] = next
+        let level[c] = next
         if pattern = 0
           let trip[16*mode + c] = (d_lo[c] + d_hi[c])/2
-          let trip_sn[16*mode + c] = (sn_lo[c] + sn_hi[c])/2
+          let trip_level[16*mode + c] = (level_lo[c] + level_hi[c])/2
+          let bracket_lo[16*mode + c] = level_lo[c]
+          let bracket_hi[16*mode + c] = level_hi[c]
         end
       end
       let c = c + 1
@@ -306,6 +348,104 @@ while job < jobs
   let job = job + 1
 end
 
+* DECISION AT THE NEXT EDGE
+* Every read cell is set B past its latch's trip point, both ways, in fast mode, with Q preset to
+* the other level; PRE rises at the next tick's edge while SAE is still high. A latch whose outputs
+* have not split by half the supply at that edge, or that decides the wrong way, is counted. Its
+* decision time runs from SAE to Q within 10% of its new rail.
+let tsae = 0.2e-9 + 2*tick
+let tedge = tsae + tick
+let tfall = tsae + 1.5*tick
+let stop = tfall + 0.2e-9
+let v10 = 0.1*vd
+let v90 = 0.9*vd
+set edge_at = "$&tedge"
+set fall_at = "$&tfall"
+set stop_at = "$&stop"
+set low = "$&v10"
+set high = "$&v90"
+let undecided = 0
+let wrong = 0
+let decide = 0
+let past_low = 1
+let past_high = -1
+let sign = 1
+while sign > -2
+  set rising = "$&sign"
+  let qinit = vd*(1 - sign)/2
+  alterparam refsel = 0
+  alterparam sense = 2
+  alterparam qinit = $&qinit
+  reset
+  let c = 0
+  while c < 16
+    let x = trip_level[c] + sign*budget/trip_slope[c]
+    alter @vwbla{$&c}[dc] = $&x
+    let c = c + 1
+  end
+  save v(sae) v(vref) v(rbl0) v(rbl1) v(rbl2) v(rbl3) v(rbl4) v(rbl5) v(rbl6) v(rbl7) v(rbl8) v(rbl9) v(rbl10) v(rbl11) v(rbl12) v(rbl13) v(rbl14) v(rbl15)
+  + v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
+  + v(xsense.xsa0.outa) v(xsense.xsa0.outb) v(xsense.xsa1.outa) v(xsense.xsa1.outb) v(xsense.xsa2.outa) v(xsense.xsa2.outb) v(xsense.xsa3.outa) v(xsense.xsa3.outb)
+  + v(xsense.xsa4.outa) v(xsense.xsa4.outb) v(xsense.xsa5.outa) v(xsense.xsa5.outb) v(xsense.xsa6.outa) v(xsense.xsa6.outb) v(xsense.xsa7.outa) v(xsense.xsa7.outb)
+  + v(xsense.xsa8.outa) v(xsense.xsa8.outb) v(xsense.xsa9.outa) v(xsense.xsa9.outb) v(xsense.xsa10.outa) v(xsense.xsa10.outb) v(xsense.xsa11.outa) v(xsense.xsa11.outb)
+  + v(xsense.xsa12.outa) v(xsense.xsa12.outb) v(xsense.xsa13.outa) v(xsense.xsa13.outb) v(xsense.xsa14.outa) v(xsense.xsa14.outb) v(xsense.xsa15.outa) v(xsense.xsa15.outb)
+  tran 50p $stop_at
+  set run = $curplot
+  let reached = time[length(time) - 1]
+  if reached < $stop_at - 1e-12
+    echo Error: the read ended early at $&reached
+    quit 1
+  end
+  meas tran ts when v(sae)=$half rise=1
+  meas tran vr find v(vref) at=$&ts
+  let seen = vector(16)*0
+  let split = vector(16)*0
+  let settle = vector(16)*0
+  let c = 0
+  while c < 16
+    meas tran rbc find v(rbl{$&c}) at=$&ts
+    meas tran oa find v(xsense.xsa{$&c}.outa) at=$edge_at
+    meas tran ob find v(xsense.xsa{$&c}.outb) at=$edge_at
+    let seen[c] = rbc - vr
+    let split[c] = ob - oa
+    let tq = $fall_at
+    if $rising > 0
+      meas tran tq when v(q{$&c})=$high rise=1 from=$&ts
+    else
+      meas tran tq when v(q{$&c})=$low fall=1 from=$&ts
+    end
+    let settle[c] = tq - ts
+    let c = c + 1
+  end
+  setplot $keep
+  let seen = {$run}.seen
+  let split = {$run}.split
+  let settle = {$run}.settle
+  destroy $run
+  let past = sign*(seen - trip[0,15])
+  if vecmin(past) < past_low
+    let past_low = vecmin(past)
+  end
+  if vecmax(past) > past_high
+    let past_high = vecmax(past)
+  end
+  if vecmax(settle) > decide
+    let decide = vecmax(settle)
+  end
+  let c = 0
+  while c < 16
+    if abs(split[c]) < vh
+      let undecided = undecided + 1
+    else
+      if split[c]*sign < 0
+        let wrong = wrong + 1
+      end
+    end
+    let c = c + 1
+  end
+  let sign = sign - 2
+end
+
 * FIGURES
 * A kick that is not a number stops the run with no figure. The margin of each latch is B less
 * its trip point; the weakest latch is judged in the worst of the four patterns.
@@ -347,18 +487,23 @@ while m < 2
   end
   let m = m + 1
 end
-let offset_fast = trip[0,15]
-let offset_ret = trip[16,31]
-echo trip fast $&offset_fast
-echo trip retention $&offset_ret
+let trip_fast = trip[0,15]
+let trip_ret = trip[16,31]
+echo trip fast $&trip_fast
+echo trip retention $&trip_ret
 echo weakest latch $&weak mode $&weak_mode, trip in patterns 1 to 3: $&pattern_trip
 let margin_mv = 1000*worst_margin
 let trip_spread_mv = 1000*spread
 let kick_diff_mv = 1000*vecmax(abs(kick))
-let offset_fast_mv = 1000*mean(offset_fast)
-let offset_ret_mv = 1000*mean(offset_ret)
-let offset_sigma_mv = 1000*sqrt((mean((offset_fast - mean(offset_fast))^2) + mean((offset_ret - mean(offset_ret))^2))/2)
+let offset_fast_mv = 1000*mean(trip_fast)
+let offset_ret_mv = 1000*mean(trip_ret)
+let offset_sigma_mv = 1000*sqrt((mean((trip_fast - mean(trip_fast))^2) + mean((trip_ret - mean(trip_ret))^2))/2)
+let decide_ns = 1e9*decide
+let decide_margin_ns = 1e9*(1.5*tick - decide)
 print margin_mv worst_pattern trip_spread_mv kick_diff_mv searched
 print offset_fast_mv offset_ret_mv offset_sigma_mv
+let past_low_mv = 1000*past_low
+let past_high_mv = 1000*past_high
+print undecided wrong decide_ns decide_margin_ns past_low_mv past_high_mv
 .endc
 .end

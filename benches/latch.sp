@@ -10,6 +10,25 @@ latch: sense row on real read cells, its references at the first read that the M
 VDD VDD 0 {vdd}
 VSS VSS 0 0
 
+* Row A's write word line is held low and its bit lines at the park.
+Vwwla WWLA 0 0
+Vwbla0 WBLA0 0 {vdd}
+Vwbla1 WBLA1 0 {vdd}
+Vwbla2 WBLA2 0 {vdd}
+Vwbla3 WBLA3 0 {vdd}
+Vwbla4 WBLA4 0 {vdd}
+Vwbla5 WBLA5 0 {vdd}
+Vwbla6 WBLA6 0 {vdd}
+Vwbla7 WBLA7 0 {vdd}
+Vwbla8 WBLA8 0 {vdd}
+Vwbla9 WBLA9 0 {vdd}
+Vwbla10 WBLA10 0 {vdd}
+Vwbla11 WBLA11 0 {vdd}
+Vwbla12 WBLA12 0 {vdd}
+Vwbla13 WBLA13 0 {vdd}
+Vwbla14 WBLA14 0 {vdd}
+Vwbla15 WBLA15 0 {vdd}
+
 * STORED WORDS
 * Row A (row 0) holds 0000 and row B (row 1) 5555. X of each read cell starts at VDD.
 .param bghigh={vdd-0.2}
@@ -34,28 +53,43 @@ VSS VSS 0 0
 .ic v(xcol8.xrest.sn)={bghigh} v(xcol9.xrest.sn)=0 v(xcol10.xrest.sn)={bghigh} v(xcol11.xrest.sn)=0
 .ic v(xcol12.xrest.sn)={bghigh} v(xcol13.xrest.sn)=0 v(xcol14.xrest.sn)={bghigh} v(xcol15.xrest.sn)=0
 
-* four writes from 5 ns, 26 reads from 45 ns, the last write's t0 at 235 ns checks the last one
-.param tstop=241n
-.tran 0.1n 241n
+* four writes from 5 ns, 28 reads from 45 ns, the last write's t0 at 255 ns checks the last one
+.param tstop=261n
 .save v(sae) v(vref) v(xsense.xsa0.vrefc) v(xsense.xsa1.vrefc) v(xsense.xsa2.vrefc) v(xsense.xsa3.vrefc) v(xsense.xsa4.vrefc) v(xsense.xsa5.vrefc) v(xsense.xsa6.vrefc) v(xsense.xsa7.vrefc) v(xsense.xsa8.vrefc) v(xsense.xsa9.vrefc) v(xsense.xsa10.vrefc) v(xsense.xsa11.vrefc) v(xsense.xsa12.vrefc) v(xsense.xsa13.vrefc) v(xsense.xsa14.vrefc) v(xsense.xsa15.vrefc)
 + v(e0) v(e1) v(e2) v(e3) v(e4) v(e5) v(e6) v(e7) v(e8) v(e9) v(e10) v(e11) v(e12) v(e13) v(e14) v(e15) v(done)
-.include benches/errors.inc
 
 .control
-run
+tran 0.1n 261n
+let vd = @vdd[dc]
+
+* CHECKER
+* The driver's count of wrong and unchecked bits arrives as 16 flags of 0 or 1 V; a run that did
+* not reach the end counts every bit.
+let errors = 0
+let weight = 1
+let c = 0
+while c < 16
+  meas tran flag find v(e{$&c}) at=261n
+  let errors = errors + weight*flag
+  let weight = 2*weight
+  let c = c + 1
+end
+meas tran done_v find v(done) at=261n
+let errors = errors + 65536*(1 - done_v)
+print errors
 let vd = @vdd[dc]
 let vh = vd/2
 set half = "$&vh"
 
 * SETTLING AFTER A MODE CHANGE
-* Reads 3, 9, 16 and 22 are the first that the rule allows after a change into fast, retention,
+* Reads 3, 10, 17 and 24 are the first that the rule allows after a change into fast, retention,
 * fast and retention mode. Each latch's VREFC at their SAE is compared with its VREFC four reads
 * later.
 let first = vector(4)
 let first[0] = 3
-let first[1] = 9
-let first[2] = 16
-let first[3] = 22
+let first[1] = 10
+let first[2] = 17
+let first[3] = 24
 let settle = vector(4)*0
 let j = 0
 while j < 4
@@ -74,7 +108,10 @@ while j < 4
   end
   let j = j + 1
 end
-if abs(settle[0]) + abs(settle[1]) + abs(settle[2]) + abs(settle[3]) > 1
+
+* FIGURES
+* A level that is not a number stops the run with no figure.
+if vecmax(abs(settle)) > 1
   echo Error: no reference level
   quit 1
 end

@@ -10,6 +10,25 @@ latch_reads: sense row on real read cells through 33 back-to-back reads in fast 
 VDD VDD 0 {vdd}
 VSS VSS 0 0
 
+* Row A's write word line is held low and its bit lines at the park.
+Vwwla WWLA 0 0
+Vwbla0 WBLA0 0 {vdd}
+Vwbla1 WBLA1 0 {vdd}
+Vwbla2 WBLA2 0 {vdd}
+Vwbla3 WBLA3 0 {vdd}
+Vwbla4 WBLA4 0 {vdd}
+Vwbla5 WBLA5 0 {vdd}
+Vwbla6 WBLA6 0 {vdd}
+Vwbla7 WBLA7 0 {vdd}
+Vwbla8 WBLA8 0 {vdd}
+Vwbla9 WBLA9 0 {vdd}
+Vwbla10 WBLA10 0 {vdd}
+Vwbla11 WBLA11 0 {vdd}
+Vwbla12 WBLA12 0 {vdd}
+Vwbla13 WBLA13 0 {vdd}
+Vwbla14 WBLA14 0 {vdd}
+Vwbla15 WBLA15 0 {vdd}
+
 * STORED WORDS
 * Row A (row 0) holds 0000, a high SN in every cell, and row B (row 1) holds FFFF. X of each read
 * cell starts at VDD.
@@ -37,14 +56,29 @@ VSS VSS 0 0
 
 * 33 reads from 35 ns, the last write's t0 at 200 ns checks the last one
 .param tstop=206n
-.tran 0.1n 206n
 .save v(sae) v(vref) v(rbl0) v(rbl1) v(rbl2) v(rbl3) v(rbl4) v(rbl5) v(rbl6) v(rbl7) v(rbl8) v(rbl9) v(rbl10) v(rbl11) v(rbl12) v(rbl13) v(rbl14) v(rbl15)
 + v(xsense.xsa0.vrefc) v(xsense.xsa1.vrefc) v(xsense.xsa2.vrefc) v(xsense.xsa3.vrefc) v(xsense.xsa4.vrefc) v(xsense.xsa5.vrefc) v(xsense.xsa6.vrefc) v(xsense.xsa7.vrefc) v(xsense.xsa8.vrefc) v(xsense.xsa9.vrefc) v(xsense.xsa10.vrefc) v(xsense.xsa11.vrefc) v(xsense.xsa12.vrefc) v(xsense.xsa13.vrefc) v(xsense.xsa14.vrefc) v(xsense.xsa15.vrefc)
 + v(e0) v(e1) v(e2) v(e3) v(e4) v(e5) v(e6) v(e7) v(e8) v(e9) v(e10) v(e11) v(e12) v(e13) v(e14) v(e15) v(done)
-.include benches/errors.inc
 
 .control
-run
+tran 0.1n 206n
+let vd = @vdd[dc]
+
+* CHECKER
+* The driver's count of wrong and unchecked bits arrives as 16 flags of 0 or 1 V; a run that did
+* not reach the end counts every bit.
+let errors = 0
+let weight = 1
+let c = 0
+while c < 16
+  meas tran flag find v(e{$&c}) at=206n
+  let errors = errors + weight*flag
+  let weight = 2*weight
+  let c = c + 1
+end
+meas tran done_v find v(done) at=206n
+let errors = errors + 65536*(1 - done_v)
+print errors
 let vd = @vdd[dc]
 let vh = vd/2
 set half = "$&vh"
@@ -68,6 +102,35 @@ while k < 33
   let k = k + 1
 end
 meas tran t_first when v(sae)=$half rise=1
+
+* LOWEST NODE
+* The lowest RBL or VREFC from the first SAE on.
+let lowest = 1
+let c = 0
+while c < 16
+  meas tran rbl_low min v(rbl{$&c}) from=$&t_first
+  meas tran ref_low min v(xsense.xsa{$&c}.vrefc) from=$&t_first
+  if rbl_low < lowest
+    let lowest = rbl_low
+  end
+  if ref_low < lowest
+    let lowest = ref_low
+  end
+  let c = c + 1
+end
+
+* FIGURES
+* drift is the worst move of a latch's reference from its settled level, residue the worst
+* difference that the previous word makes. A level or node minimum that is not a number stops the
+* run with no figure.
+if length(level) < 528
+  echo Error: the references of 33 reads were not all found
+  quit 1
+end
+if vecmax(abs(level)) + abs(lowest) > 10
+  echo Error: no reference level or node minimum
+  quit 1
+end
 let drift = 0
 let residue = 0
 let c = 0
@@ -86,26 +149,6 @@ while c < 16
     let residue = abs(level[16*32 + c] - level[16*15 + c])
   end
   let c = c + 1
-end
-
-* LOWEST NODE
-* The lowest RBL or VREFC from the first SAE on.
-let lowest = 1
-let c = 0
-while c < 16
-  meas tran rbl_low min v(rbl{$&c}) from=$&t_first
-  meas tran ref_low min v(xsense.xsa{$&c}.vrefc) from=$&t_first
-  if rbl_low < lowest
-    let lowest = rbl_low
-  end
-  if ref_low < lowest
-    let lowest = ref_low
-  end
-  let c = c + 1
-end
-if abs(drift) + abs(residue) + abs(lowest) > 10
-  echo Error: no reference level or node minimum
-  quit 1
 end
 let drift_mv = 1000*drift
 let residue_mv = 1000*residue

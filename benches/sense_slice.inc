@@ -1,8 +1,9 @@
 * READ COLUMN
 * Two read rows (A and B) over fourteen cells that hold the background, the pre-discharge device and
-* the wire of the drawn array. The fourteen share one instance, and so one mismatch draw.
-.subckt read_column RWL_NA RWL_NB RBL PRE VDD VSS
-Xa VSS VDD RWL_NA RBL VDD VSS gc3t
+* the wire of the drawn array. The fourteen share one instance, and so one mismatch draw. The cell
+* of row A has its write word line and bit line out, so that a bench can write it.
+.subckt read_column RWL_NA RWL_NB RBL PRE WWLA WBLA VDD VSS
+Xa WWLA WBLA RWL_NA RBL VDD VSS gc3t
 Xb VSS VDD RWL_NB RBL VDD VSS gc3t
 Xrest VSS VDD VDD RBL VDD VSS gc3t m=14
 Xpre PRE RBL VSS rbl_pre
@@ -29,22 +30,22 @@ Xbrefsel REFSEL refsel_s VDD VSS sg13g2_buf_1
 Xbref_en REF_EN ref_en_s VDD VSS sg13g2_buf_1
 
 * COLUMNS
-Xcol0 RWL_NA RWL_NB RBL0 PRE VDD VSS read_column
-Xcol1 RWL_NA RWL_NB RBL1 PRE VDD VSS read_column
-Xcol2 RWL_NA RWL_NB RBL2 PRE VDD VSS read_column
-Xcol3 RWL_NA RWL_NB RBL3 PRE VDD VSS read_column
-Xcol4 RWL_NA RWL_NB RBL4 PRE VDD VSS read_column
-Xcol5 RWL_NA RWL_NB RBL5 PRE VDD VSS read_column
-Xcol6 RWL_NA RWL_NB RBL6 PRE VDD VSS read_column
-Xcol7 RWL_NA RWL_NB RBL7 PRE VDD VSS read_column
-Xcol8 RWL_NA RWL_NB RBL8 PRE VDD VSS read_column
-Xcol9 RWL_NA RWL_NB RBL9 PRE VDD VSS read_column
-Xcol10 RWL_NA RWL_NB RBL10 PRE VDD VSS read_column
-Xcol11 RWL_NA RWL_NB RBL11 PRE VDD VSS read_column
-Xcol12 RWL_NA RWL_NB RBL12 PRE VDD VSS read_column
-Xcol13 RWL_NA RWL_NB RBL13 PRE VDD VSS read_column
-Xcol14 RWL_NA RWL_NB RBL14 PRE VDD VSS read_column
-Xcol15 RWL_NA RWL_NB RBL15 PRE VDD VSS read_column
+Xcol0 RWL_NA RWL_NB RBL0 PRE WWLA WBLA0 VDD VSS read_column
+Xcol1 RWL_NA RWL_NB RBL1 PRE WWLA WBLA1 VDD VSS read_column
+Xcol2 RWL_NA RWL_NB RBL2 PRE WWLA WBLA2 VDD VSS read_column
+Xcol3 RWL_NA RWL_NB RBL3 PRE WWLA WBLA3 VDD VSS read_column
+Xcol4 RWL_NA RWL_NB RBL4 PRE WWLA WBLA4 VDD VSS read_column
+Xcol5 RWL_NA RWL_NB RBL5 PRE WWLA WBLA5 VDD VSS read_column
+Xcol6 RWL_NA RWL_NB RBL6 PRE WWLA WBLA6 VDD VSS read_column
+Xcol7 RWL_NA RWL_NB RBL7 PRE WWLA WBLA7 VDD VSS read_column
+Xcol8 RWL_NA RWL_NB RBL8 PRE WWLA WBLA8 VDD VSS read_column
+Xcol9 RWL_NA RWL_NB RBL9 PRE WWLA WBLA9 VDD VSS read_column
+Xcol10 RWL_NA RWL_NB RBL10 PRE WWLA WBLA10 VDD VSS read_column
+Xcol11 RWL_NA RWL_NB RBL11 PRE WWLA WBLA11 VDD VSS read_column
+Xcol12 RWL_NA RWL_NB RBL12 PRE WWLA WBLA12 VDD VSS read_column
+Xcol13 RWL_NA RWL_NB RBL13 PRE WWLA WBLA13 VDD VSS read_column
+Xcol14 RWL_NA RWL_NB RBL14 PRE WWLA WBLA14 VDD VSS read_column
+Xcol15 RWL_NA RWL_NB RBL15 PRE WWLA WBLA15 VDD VSS read_column
 
 * SENSE
 Xref REFSEL REF_EN VREF VDD VSS ref_ladder

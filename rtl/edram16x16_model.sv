@@ -395,7 +395,7 @@ module edram16x16_core (
                 && $realtime - ref_rise >= ladder_settle
                 && ($realtime - rwl_rise - wanted) <= TIMING_SLACK
                 && (wanted - ($realtime - rwl_rise)) <= TIMING_SLACK
-                && mode_accesses >= (mode ? 2 : 3) && held_since_word_line())
+                && mode_accesses >= 3 && held_since_word_line())
             for (int column = 0; column < 16; column++)
                 word[column] = read_bit(mode, level_of(row, column));
         #(Q_DELAY) Q = word;

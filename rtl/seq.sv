@@ -49,10 +49,10 @@ module seq (
     sg13g2_lgcp_1 gate_capture (.CLK(CLK), .GATE(capture), .GCLK(clk_capture));
     sg13g2_lgcp_1 gate_data (.CLK(CLK), .GATE(capture & (WE | ~RST_N)), .GCLK(clk_data));
 
-    // A MODE change discards the reads of the first two accesses into fast mode and of the
-    // first into retention mode; reset discards three, while the ladder starts.
+    // A MODE change discards the reads of the first two accesses in the new mode, while the
+    // sampled references follow the ladder to the new tap; reset discards three.
     wire [2:0] settle_down = (settle != 0) ? settle - 3'd1 : 3'd0;
-    wire [2:0] settle_mode = MODE ? 3'd1 : 3'd2;
+    wire [2:0] settle_mode = 3'd2;
 
     always_ff @(posedge clk_capture)
         if (!RST_N) begin
@@ -89,7 +89,8 @@ module seq (
             phase_wdrv <= 1'b0;
         end else begin
             phase_pre  <= start | we_q | ~read_window;
-            phase_smp  <= start | we_q | ~read_window | (discard & (next < sense - 3'd1));
+            phase_smp  <= (start | we_q | ~read_window | (discard & (next < sense - 3'd1)))
+                          & ~(start & phase_sae);
             phase_rwl  <= ~start & ~we_q & read_window;
             phase_sae  <= ~start & ~we_q & (next == sense);
             phase_wwl  <= ~start & we_q & (next == 3'd1);
@@ -106,6 +107,13 @@ module seq (
     always_ff @(negedge CLK)
         sae_late <= phase_sae;
 
+    // The latches reset for the half tick after SAE falls, so sampling resumes only from the next
+    // rising edge, and a read that follows at once keeps its reference held.
+    logic sae_hold;
+
+    always_ff @(posedge CLK)
+        sae_hold <= sae_late;
+
     // OUTPUTS
     always_comb
         for (int row = 0; row < 16; row++) begin
@@ -119,9 +127,10 @@ module seq (
     assign REFSEL = mode_q;
     assign REF_EN = RST_N;
 
-    // Sampling stops from the word line of a read to the end of its stretched SAE, so each
-    // latch holds its own reference through the decision. A discarded read opens its sampling
-    // switches one tick before SAE, and so keeps the ladder settling through the word line.
-    assign SMP = phase_smp & ~sae_late;
+    // Sampling stops from the word line of a read to the rising edge after its stretched SAE, so
+    // each latch holds its own reference through the decision and its reset. A discarded read
+    // opens its sampling switches one tick before SAE, and so keeps the ladder settling through
+    // the word line.
+    assign SMP = phase_smp & ~sae_late & ~sae_hold;
 
 endmodule

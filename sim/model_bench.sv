@@ -167,12 +167,11 @@ module model_bench;
 
     // SAMPLING PHASES
     // The bench keeps its own record of each access from the inputs it drove, and with it the
-    // MODE rule: three accesses after reset, two into fast mode and one into retention mode are
-    // discarded. SMP is judged a quarter tick into each half of every tick.
+    // MODE rule: three accesses after reset and two after each MODE change are discarded. SMP is judged a quarter tick into each half of every tick.
     task automatic queue_access(input mode_bit, input write);
         if (mode_bit !== mode_seen) in_mode = 0;
         mode_seen = mode_bit;
-        queued_discard = since_reset < 3 || in_mode < (mode_bit ? 1 : 2);
+        queued_discard = since_reset < 3 || in_mode < 2;
         queued_read = !write;
         queued_mode = mode_bit;
         queued = 1;
@@ -184,7 +183,8 @@ module model_bench;
         return mode_bit ? 6 : 3;
     endfunction
 
-    // The tick that follows a read's sense tick keeps SAE high for its first half.
+    // The tick that follows a read's sense tick keeps SAE high for its first half, and SMP low
+    // for the whole of it while the latches reset.
     always @(posedge CLK) begin
         stretch = active && active_read && tick_index == sense_tick(active_mode);
         reset_edges = RST_N ? 0 : reset_edges + 1;
@@ -202,7 +202,7 @@ module model_bench;
     function automatic logic smp_expected(input logic first_half);
         integer sense;
         if (!active) return 1'b1;
-        if (first_half && stretch) return 1'b0;
+        if (stretch) return 1'b0;
         sense = sense_tick(active_mode);
         if (!active_read || tick_index == 0 || tick_index > sense) return 1'b1;
         if (active_discard) return tick_index < sense - 1;
@@ -245,7 +245,7 @@ module model_bench;
         for (int index = 0; index < count; index++) begin
             if ($random(seed) % 16 == 0) begin
                 mode_bit = ~mode_bit;
-                for (settle = 0; settle < (mode_bit ? 1 : 2); settle++) begin
+                for (settle = 0; settle < 2; settle++) begin
                     access(mode_bit, 0, 0, 0);
                     pending = 0;
                     reads--;

@@ -22,12 +22,12 @@
 `elsif PROGRAM_mode_switch
     // Retention-written words read in fast mode, then fast-written words read in retention mode,
     // on four rows to keep the corner runs short. A read is valid from the third access after a
-    // change into fast mode and from the second after a change into retention mode.
+    // MODE change.
     write_rows(RETENTION, 0, 4);
     settle(FAST, 2);
     read_rows(FAST, 4);
     write_rows(FAST, 1, 4);
-    settle(RETENTION, 1);
+    settle(RETENTION, 2);
     read_rows(RETENTION, 4);
 `elsif PROGRAM_standby
     // RST_N falls after the closing access; the testbench then stops the clock.
@@ -55,8 +55,10 @@
             access(FAST, 0, (row + pass + 1) % 2, 0);
             bits_planned = bits_planned + 16;
         end
-        access(RETENTION, 0, 1 - pass, 0);
-        pending = 0;
+        repeat (2) begin
+            access(RETENTION, 0, 1 - pass, 0);
+            pending = 0;
+        end
         for (row = 0; row < 5; row = row + 1) begin
             access(RETENTION, 0, (row + pass) % 2, 0);
             bits_planned = bits_planned + 16;

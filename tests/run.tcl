@@ -217,8 +217,8 @@ foreach case $cases {
 }
 
 # SENSE BENCH FIGURES
-# The figure sections of latch.sp and column.sp run on known inputs. A wide or inverted bracket,
-# an offset out of range, a missing vector or a value that is not a number must leave no figure.
+# The figure sections of column.sp, latch.sp and latch_reads.sp run on known inputs. A missing
+# vector or a value that is not a number must leave no figure.
 proc section {path marker} {
     set text [read_file $path]
     set start [string first "\n$marker\n" $text]
@@ -255,28 +255,35 @@ proc repeat {count value} {
     return [lrepeat $count $value]
 }
 
-set margin_section [section benches/column.sp "* MARGIN"]
-regexp -line {^let budget = (\S+)$} [read_file benches/column.sp] -> budget
-regexp -line {^let tolerance = (\S+)$} [read_file benches/column.sp] -> tolerance
-check "column.sp has its margin section and budget" [expr {$margin_section ne "" && [info exists budget] && [info exists tolerance]}]
+set column_section [section benches/column.sp "* FIGURES"]
+check "column.sp has its figure section" [expr {$column_section ne ""}]
 
-# Each case gives the trip points of 16 fast and 16 retention latches, one of them the worst.
+# Each case gives the trip points of 16 fast and 16 retention latches, one of them the weakest,
+# and that latch's trip points in the fresh patterns (jobs 2 on).
 proc trips {fast fast_at fast_worst retention retention_at retention_worst} {
     set offsets [concat [repeat 16 $fast] [repeat 16 $retention]]
     lset offsets $fast_at $fast_worst
     lset offsets [expr {16 + $retention_at}] $retention_worst
     return $offsets
 }
-proc column_inputs {offsets kick {skip ""}} {
-    global budget tolerance
-    set lo {}
-    set hi {}
-    foreach offset $offsets {
-        lappend lo [expr {$offset - 0.0005}]
-        lappend hi [expr {$offset + 0.0005}]
+proc column_inputs {offsets kick weak patterns {skip ""}} {
+    set trip_at {0 0}
+    set mode_at {0 0}
+    set id_at {0 0}
+    foreach {mode id value} $patterns {
+        lappend trip_at $value
+        lappend mode_at $mode
+        lappend id_at $id
     }
-    set lines [list "let budget = $budget" "let tolerance = $tolerance"]
-    foreach {name values} [list lo $lo hi $hi kick $kick] {
+    set jobs [llength $trip_at]
+    while {[llength $trip_at] < 8} {
+        lappend trip_at 0
+        lappend mode_at 0
+        lappend id_at 0
+    }
+    set lines [list "let budget = 0.03" "let tick = 1.25e-9" "let weak = $weak" "let jobs = $jobs" \
+        "let decide = 0.9e-9" "let searched = 30" "let undecided = 0" "let wrong = 0" "let past_low = 0.029" "let past_high = 0.033"]
+    foreach {name values} [list trip $offsets kick $kick pattern_trip $trip_at pattern_mode $mode_at pattern_id $id_at] {
         if {$name ne $skip} { lappend lines [vector_lets $name $values] }
     }
     return [join $lines \n]
@@ -285,67 +292,72 @@ set kick_a [repeat 32 0.001]
 lset kick_a 30 -0.007
 set kick_b [repeat 32 0.001]
 lset kick_b 2 0.003
-set b_mv [expr {1000 * $budget}]
-foreach {name offsets kick want_margin want_mode want_latch want_kick} [list \
-    "worst fast, negative" [trips 0.004 3 -0.021 0.002 9 0.014] $kick_a [expr {$b_mv - 21}] 0 3 7 \
-    "worst retention, after a larger fast one of the other sign" [trips -0.003 12 0.011 -0.002 0 -0.024] $kick_b [expr {$b_mv - 24}] 1 0 3] {
-    lassign [run_figures column [column_inputs $offsets $kick] $margin_section] status output
-    check "column margin, $name" [expr {[near $output margin_mv $want_margin] && [near $output worst_mode $want_mode] \
-        && [near $output worst_latch $want_latch] && [near $output kick_diff_mv $want_kick]}] \
-        "margin_mv=[figure $output margin_mv] worst_mode=[figure $output worst_mode] kick_diff_mv=[figure $output kick_diff_mv]"
+foreach {name offsets kick weak patterns want} [list \
+    "worst in a fresh pattern, fast" [trips 0.004 3 -0.021 0.002 9 0.014] $kick_a 3 \
+        {0 1 -0.0215 0 2 -0.0225 0 3 -0.0205} {7.5 2 2.0 7 0.975} \
+    "worst in pattern 0, retention" [trips -0.003 12 0.011 -0.002 0 -0.024] $kick_b 0 \
+        {1 1 -0.0238 1 2 -0.0236 1 3 -0.0235} {6 0 0.5 3 0.975} \
+    "both modes searched, the wider spread in fast" [trips 0.004 3 -0.021 0.002 9 0.014] $kick_a 3 \
+        {0 1 -0.0209 0 2 -0.0240 0 3 -0.0212 1 1 0.0031 1 2 0.0010 1 3 0.0022} {6 2 3.1 7 0.975}] {
+    lassign [run_figures column [column_inputs $offsets $kick $weak $patterns] $column_section] status output
+    set got {}
+    set fine 1
+    foreach figure_name {margin_mv worst_pattern trip_spread_mv kick_diff_mv decide_margin_ns} value $want {
+        lappend got "$figure_name=[figure $output $figure_name]"
+        if {![near $output $figure_name $value]} { set fine 0 }
+    }
+    check "column figures, $name" $fine [join $got]
 }
 set good [trips 0.004 3 -0.021 0.002 9 0.014]
-set inputs [column_inputs $good $kick_a]
 foreach {name inputs} [list \
-    "a bracket wider than the tolerance" "$inputs\nlet hi\[7\] = lo\[7\] + 0.005" \
-    "an inverted bracket" "$inputs\nlet lo\[5\] = 0.01\nlet hi\[5\] = 0.009" \
-    "a kick of 2 V" "$inputs\nlet kick\[4\] = 2" \
-    "no upper bracket" [column_inputs $good $kick_a hi]] {
-    lassign [run_figures column $inputs $margin_section] status output
-    check "column margin refuses $name" [expr {[figure $output margin_mv] eq ""}] "status=$status"
+    "a kick of 2 V" "[column_inputs $good $kick_a 3 {0 1 -0.0215}]\nlet kick\[4\] = 2" \
+    "no trip points" [column_inputs $good $kick_a 3 {0 1 -0.0215} trip]] {
+    lassign [run_figures column $inputs $column_section] status output
+    check "column figures refuse $name" [expr {[figure $output margin_mv] eq ""}] "status=$status"
 }
 
 set latch_section [section benches/latch.sp "* FIGURES"]
 check "latch.sp has its figure section" [expr {$latch_section ne ""}]
-proc latch_inputs {offsets settle {skip ""}} {
-    set lines {}
-    foreach {name text} [list \
-        offset [vector_lets offset $offsets] \
-        decide "let decide = 0.9e-9" \
-        sae_high "let sae_high = 1.25e-9" \
-        wrong "let wrong = 0" \
-        vref_level [vector_lets vref_level {0.29 0.38}] \
-        settle [vector_lets settle $settle]] {
-        if {$name ne $skip} { lappend lines $text }
+foreach {name settle want} {
+    "worst into retention" {0.0012 -0.0031 0.0005 0.0002} 3.1
+    "worst in the second change into fast" {-0.0004 0.0011 -0.0027 0.0019} 2.7} {
+    lassign [run_figures latch [vector_lets settle $settle] $latch_section] status output
+    check "latch figures, $name" [near $output vref_settle_mv $want] "vref_settle_mv=[figure $output vref_settle_mv]"
+}
+foreach {name inputs} [list \
+    "a level of 5 V" [vector_lets settle {0.001 0.001 5 0.001}] \
+    "no levels" "let other = 1"] {
+    lassign [run_figures latch $inputs $latch_section] status output
+    check "latch figures refuse $name" [expr {[figure $output vref_settle_mv] eq ""}] "status=$status"
+}
+
+# Every reference sits at 295 mV but for the moves that each case names, as read, latch, level.
+set reads_section [section benches/latch_reads.sp "* FIGURES"]
+check "latch_reads.sp has its figure section" [expr {$reads_section ne ""}]
+proc reads_inputs {moves lowest {count 528}} {
+    set lines [list "let level = vector($count)*0 + 0.295" "let lowest = $lowest"]
+    foreach {read latch value} $moves {
+        lappend lines "let level\[[expr {16*$read + $latch}]\] = $value"
     }
     return [join $lines \n]
 }
-# Fast offsets alternate about their mean, retention ones about theirs.
-proc alternating {mean swing} {
-    set values {}
-    for {set i 0} {$i < 16} {incr i} {
-        lappend values [expr {$mean + ($i % 2 ? -$swing : $swing)}]
-    }
-    return $values
-}
-foreach {name offsets settle want} [list \
-    "worst in retention" [concat [alternating 0 0.004] [alternating 0.002 0.006]] {-0.0031 0.0012} {0 2 5.099 8 0.35 3.1} \
-    "worst in fast" [concat [alternating 0 0.009] [alternating 0 0.003]] {0.0012 -0.0031} {0 0 6.708 9 0.35 3.1}] {
-    lassign [run_figures latch [latch_inputs $offsets $settle] $latch_section] status output
+foreach {name moves lowest want} [list \
+    "drift late in the ones, residue after the ones" {19 5 0.2985 16 7 0.2962 32 2 0.2931} -0.0365 {3.5 1.9 -36.5} \
+    "drift down early, residue after the zeros" {3 11 0.2921 16 4 0.2978 32 9 0.2951} -0.012 {2.9 2.8 -12}] {
+    lassign [run_figures latch_reads [reads_inputs $moves $lowest] $reads_section] status output
     set got {}
     set fine 1
-    foreach figure_name {offset_fast_mv offset_ret_mv offset_sigma_mv offset_worst_mv decide_margin_ns vref_settle_mv} value $want {
+    foreach figure_name {drift_mv residue_mv node_min_mv} value $want {
         lappend got "$figure_name=[figure $output $figure_name]"
         if {![near $output $figure_name $value]} { set fine 0 }
     }
-    check "latch figures, $name" $fine [join $got]
+    check "latch_reads figures, $name" $fine [join $got]
 }
-set offsets [concat [alternating 0 0.004] [alternating 0.002 0.006]]
 foreach {name inputs} [list \
-    "an offset outside the search range" "[latch_inputs $offsets {0.001 0.001}]\nlet offset\[4\] = 0.07" \
-    "no decision time" [latch_inputs $offsets {0.001 0.001} decide]] {
-    lassign [run_figures latch $inputs $latch_section] status output
-    check "latch figures refuse $name" [expr {[figure $output offset_sigma_mv] eq ""}] "status=$status"
+    "the levels of 20 reads" [reads_inputs {} -0.03 320] \
+    "a node minimum of 20 V" [reads_inputs {} 20]] {
+    lassign [run_figures latch_reads $inputs $reads_section] status output
+    check "latch_reads figures refuse $name" [expr {[figure $output drift_mv] eq ""}] "status=$status"
 }
 
 # POWER-UP FIGURES
