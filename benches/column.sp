@@ -64,7 +64,8 @@ Vwbla15 WBLA15 0 0.5
 .ic v(xcol8.xrest.sn)={bghigh} v(xcol9.xrest.sn)=0 v(xcol10.xrest.sn)={bghigh} v(xcol11.xrest.sn)=0
 .ic v(xcol12.xrest.sn)={bghigh} v(xcol13.xrest.sn)=0 v(xcol14.xrest.sn)={bghigh} v(xcol15.xrest.sn)=0
 
-* full = 1 searches the weakest latch in the fresh patterns in both modes, to 1 mV.
+* full = 1 searches the weakest latch in the fresh patterns in both modes, to 1 mV, and checks
+* every latch's decision at the edge that raises PRE.
 .param full=0
 Vfull full 0 {full}
 
@@ -91,8 +92,8 @@ let full = @vfull[dc]
 * A job is one trip search in one mode and one pattern of the other columns' data: 0 every
 * column at its own failure level (all 16 latches searched at once), 1 fresh ones (a low SN) in
 * the other columns, 2 fresh zeros, 3 alternating ones and zeros. Jobs 0 and 1 search every latch
-* in pattern 0. The weakest latch is then searched alone in patterns 1 to 3 in its weaker mode,
-* or in both modes where full is set, starting from its bracket in pattern 0.
+* in pattern 0. Where full is set, the weakest latch is then searched alone in patterns 1 to 3 in
+* both modes, starting from its bracket in pattern 0; otherwise one read bounds each pattern.
 let fresh_one = 0
 let fresh_zero = vd
 let job_mode = vector(8)*0
@@ -109,6 +110,10 @@ let kick = vector(32)*0
 let pattern_trip = vector(8)*0
 let pattern_mode = vector(8)*0
 let pattern_id = vector(8)*0
+let check_trip = vector(3)*0
+let check_mode = vector(3)*0
+let check_id = vector(3)*0
+let checks = 0
 let weak = 0
 let job = 0
 while job < jobs
@@ -327,13 +332,9 @@ while job < jobs
     end
     let weak_mode = floor(weak_at/16)
     let weak = weak_at - 16*weak_mode
-    let m = 0
-    while m < 2
-      let take = full
-      if m = weak_mode
-        let take = 1
-      end
-      if take > 0.5
+    if full > 0.5
+      let m = 0
+      while m < 2
         let p = 1
         while p < 4
           let job_mode[jobs] = m
@@ -341,15 +342,88 @@ while job < jobs
           let jobs = jobs + 1
           let p = p + 1
         end
+        let m = m + 1
       end
-      let m = m + 1
+    else
+
+      * FRESH PATTERNS, ONE READ EACH
+      * The weakest latch's read cell is set 1.5 mV past its pattern-0 trip point on its failing
+      * side, the other columns hold the pattern. A decision on the near side bounds the
+      * pattern's trip point by the level read; any other decision searches the pattern in full.
+      let sense = 2 + 3*weak_mode
+      alterparam refsel = $&weak_mode
+      alterparam sense = $&sense
+      reset
+      let tsae = 0.2e-9 + sense*tick
+      let tend = tsae + tick - 0.1e-9
+      let stop = tend + 0.05e-9
+      set end_at = "$&tend"
+      set stop_at = "$&stop"
+      let side = 1
+      if trip[weak_at] < 0
+        let side = -1
+      end
+      let p = 1
+      while p < 4
+        let c = 0
+        while c < 16
+          let x = fresh_one
+          if p = 2
+            let x = fresh_zero
+          end
+          if p = 3
+            if c - 2*floor(c/2) > 0.5
+              let x = fresh_zero
+            end
+          end
+          if c = weak
+            let x = trip_level[weak_at] + side*1.5e-3/trip_slope[weak_at]
+          end
+          alter @vwbla{$&c}[dc] = $&x
+          let c = c + 1
+        end
+        save v(sae) v(vref) v(rbl{$&weak}) v(xsense.xsa{$&weak}.outa) v(xsense.xsa{$&weak}.outb)
+        tran 50p $stop_at
+        set run = $curplot
+        let reached = time[length(time) - 1]
+        if reached < $stop_at - 1e-12
+          echo Error: the read ended early at $&reached
+          quit 1
+        end
+        meas tran ts when v(sae)=$half rise=1
+        meas tran vr find v(vref) at=$&ts
+        meas tran rbc find v(rbl{$&weak}) at=$&ts
+        meas tran oa find v(xsense.xsa{$&weak}.outa) at=$end_at
+        meas tran ob find v(xsense.xsa{$&weak}.outb) at=$end_at
+        let seen = rbc - vr
+        let near = 0
+        if (ob - oa)*side > 0
+          let near = 1
+        end
+        setplot $keep
+        let seen = {$run}.seen
+        let near = {$run}.near
+        destroy $run
+        let searched = searched + 1
+        if near > 0.5
+          let check_trip[checks] = seen
+          let check_mode[checks] = weak_mode
+          let check_id[checks] = p
+          let checks = checks + 1
+        else
+          let job_mode[jobs] = weak_mode
+          let job_pattern[jobs] = p
+          let jobs = jobs + 1
+        end
+        let p = p + 1
+      end
     end
   end
   let job = job + 1
 end
 
 * DECISION AT THE NEXT EDGE
-* Every read cell is set B past its latch's trip point, both ways, in fast mode, with Q preset to
+* In full runs every read cell is set B past its latch's trip point, both ways, in fast mode, with Q preset to
 * the other level; PRE rises at the next tick's edge while SAE is still high. A latch whose outputs
 * have not split by half the supply at that edge, or that decides the wrong way, is counted. Its
 * decision time runs from SAE to Q within 10% of its new rail.
@@ -370,6 +444,9 @@ let decide = 0
 let past_low = 1
 let past_high = -1
 let sign = 1
+if full < 0.5
+  let sign = -3
+end
 while sign > -2
   set rising = "$&sign"
   let qinit = vd*(1 - sign)/2
@@ -448,7 +525,8 @@ end
 
 * FIGURES
 * A kick that is not a number stops the run with no figure. The margin of each latch is B less
-* its trip point; the weakest latch is judged in the worst of the four patterns.
+* its trip point; the weakest latch is judged in the worst of the four patterns, searched in full
+* or bounded by one read. The spread and the decision check come from full runs.
 let i = 0
 while i < 32
   if abs(kick[i]) > 1
@@ -486,6 +564,14 @@ while m < 2
     let spread = high - low
   end
   let m = m + 1
+end
+let k = 0
+while k < checks
+  if budget - abs(check_trip[k]) < worst_margin
+    let worst_margin = budget - abs(check_trip[k])
+    let worst_pattern = check_id[k]
+  end
+  let k = k + 1
 end
 let trip_fast = trip[0,15]
 let trip_ret = trip[16,31]

@@ -356,7 +356,11 @@ module edram16x16_core (
     // A read is good only with one row open, RBL released, the ladder on and settled, the mode's
     // word-line to sense time, the MODE rule met, and SMP low from the word line to the end of SAE;
     // otherwise Q is unknown.
-    always @(posedge (|RWL_EN)) rwl_rise = $realtime;
+    // Every read counts toward the MODE rule at its word line, also one that does not sense.
+    always @(posedge (|RWL_EN)) begin
+        rwl_rise = $realtime;
+        mode_accesses++;
+    end
     always @(posedge REF_EN) ref_rise = $realtime;
 
     always @(SMP) begin
@@ -388,7 +392,6 @@ module edram16x16_core (
                 row = index;
             end
         mode = (REFSEL === 1'b1);
-        mode_accesses++;
         wanted = (mode ? 5.0 : 2.0) * TICK;
         word = 16'bx;
         if (open == 1 && PRE === 1'b0 && REF_EN === 1'b1 && (REFSEL === 1'b0 || REFSEL === 1'b1)

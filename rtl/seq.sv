@@ -23,6 +23,8 @@ module seq (
     logic       we_q;
     logic [3:0] addr_q;
     logic [2:0] settle;               // accesses left whose reads the MODE rule discards
+    logic       sae_late;             // SAE held to the falling edge after the sense tick
+    logic       sae_hold;             // sae_late one rising edge later
 
     wire last  = mode_q ? (tick == 3'd7) : (tick == 3'd3);
     wire [2:0] next = last ? 3'd0 : tick + 3'd1;
@@ -50,7 +52,7 @@ module seq (
     sg13g2_lgcp_1 gate_data (.CLK(CLK), .GATE(capture & (WE | ~RST_N)), .GCLK(clk_data));
 
     // A MODE change discards the reads of the first two accesses in the new mode, while the
-    // sampled references follow the ladder to the new tap; reset discards three.
+    // sampled references follow the ladder to the new tap, and reset discards two.
     wire [2:0] settle_down = (settle != 0) ? settle - 3'd1 : 3'd0;
     wire [2:0] settle_mode = 3'd2;
 
@@ -59,7 +61,7 @@ module seq (
             mode_q <= 1'b1;
             we_q   <= 1'b0;
             addr_q <= 4'd0;
-            settle <= 3'd4;
+            settle <= 3'd3;
         end else begin
             mode_q <= MODE;
             we_q   <= WE;
@@ -73,7 +75,11 @@ module seq (
 
     // PHASE FLOPS
     // Each flop takes the value of the tick that the edge starts. At the edge that starts t0
-    // the capture registers still hold the previous access, but t0 has only PRE.
+    // the capture registers still hold the previous access, but t0 has only PRE. A read that
+    // the MODE rule discards opens its word line but does not sense, so the latches sample VREF
+    // all through it. Sampling stops from the word line of a read to the second rising edge
+    // after its SAE has fallen: each latch holds its own reference through the decision and
+    // its reset, and a read that follows at once keeps it held.
     logic phase_pre, phase_rwl, phase_sae, phase_wwl, phase_wdrv, phase_smp;
     wire  start = (next == 3'd0);
     wire  read_window = (next != 3'd0) && (next <= sense);
@@ -89,10 +95,9 @@ module seq (
             phase_wdrv <= 1'b0;
         end else begin
             phase_pre  <= start | we_q | ~read_window;
-            phase_smp  <= (start | we_q | ~read_window | (discard & (next < sense - 3'd1)))
-                          & ~(start & phase_sae);
+            phase_smp  <= (start | we_q | ~read_window | discard) & ~sae_late & ~sae_hold;
             phase_rwl  <= ~start & ~we_q & read_window;
-            phase_sae  <= ~start & ~we_q & (next == sense);
+            phase_sae  <= ~start & ~we_q & ~discard & (next == sense);
             phase_wwl  <= ~start & we_q & (next == 3'd1);
             phase_wdrv <= ~start & we_q & ((next == 3'd1) | (next == 3'd2));
         end
@@ -102,14 +107,8 @@ module seq (
     // at the slow corner. PRE then already holds RBL low, and Q is held by the SR latch. The flop
     // has no reset of its own, because its half-tick path leaves no room for one; it follows
     // phase_sae, which is reset, from the first falling edge after the first rising edge in reset.
-    logic sae_late;
-
     always_ff @(negedge CLK)
         sae_late <= phase_sae;
-
-    // The latches reset for the half tick after SAE falls, so sampling resumes only from the next
-    // rising edge, and a read that follows at once keeps its reference held.
-    logic sae_hold;
 
     always_ff @(posedge CLK)
         sae_hold <= sae_late;
@@ -127,10 +126,6 @@ module seq (
     assign REFSEL = mode_q;
     assign REF_EN = RST_N;
 
-    // Sampling stops from the word line of a read to the rising edge after its stretched SAE, so
-    // each latch holds its own reference through the decision and its reset. A discarded read
-    // opens its sampling switches one tick before SAE, and so keeps the ladder settling through
-    // the word line.
-    assign SMP = phase_smp & ~sae_late & ~sae_hold;
+    assign SMP    = phase_smp;
 
 endmodule

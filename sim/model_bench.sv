@@ -28,7 +28,7 @@ module model_bench;
     logic      mode_seen = 1'bx;
     logic      queued = 0, queued_read, queued_discard, queued_mode;
     logic      active = 0, active_read, active_discard, active_mode;
-    logic      stretch = 0;
+    logic      stretch = 0, after_stretch = 0;
     integer    tick_index = 0, reset_edges = 0;
     logic      smp_checking = 0;
     integer    smp_violations = 0;
@@ -167,11 +167,11 @@ module model_bench;
 
     // SAMPLING PHASES
     // The bench keeps its own record of each access from the inputs it drove, and with it the
-    // MODE rule: three accesses after reset and two after each MODE change are discarded. SMP is judged a quarter tick into each half of every tick.
+    // MODE rule: two accesses after reset and two after each MODE change are discarded. SMP is judged a quarter tick into each half of every tick.
     task automatic queue_access(input mode_bit, input write);
         if (mode_bit !== mode_seen) in_mode = 0;
         mode_seen = mode_bit;
-        queued_discard = since_reset < 3 || in_mode < 2;
+        queued_discard = since_reset < 2 || in_mode < 2;
         queued_read = !write;
         queued_mode = mode_bit;
         queued = 1;
@@ -183,10 +183,12 @@ module model_bench;
         return mode_bit ? 6 : 3;
     endfunction
 
-    // The tick that follows a read's sense tick keeps SAE high for its first half, and SMP low
-    // for the whole of it while the latches reset.
+    // The tick that follows a sensing read's sense tick keeps SAE high for its first half, and
+    // SMP stays low through it and the tick after it while the latches reset. A discarded read
+    // does not sense.
     always @(posedge CLK) begin
-        stretch = active && active_read && tick_index == sense_tick(active_mode);
+        after_stretch = stretch;
+        stretch = active && active_read && !active_discard && tick_index == sense_tick(active_mode);
         reset_edges = RST_N ? 0 : reset_edges + 1;
         if (!RST_N) active = 0;
         if (queued) begin
@@ -202,10 +204,9 @@ module model_bench;
     function automatic logic smp_expected(input logic first_half);
         integer sense;
         if (!active) return 1'b1;
-        if (stretch) return 1'b0;
+        if (stretch || after_stretch) return 1'b0;
         sense = sense_tick(active_mode);
-        if (!active_read || tick_index == 0 || tick_index > sense) return 1'b1;
-        if (active_discard) return tick_index < sense - 1;
+        if (!active_read || active_discard || tick_index == 0 || tick_index > sense) return 1'b1;
         return 1'b0;
     endfunction
 
@@ -233,7 +234,7 @@ module model_bench;
         start;
         mode_bit = FAST;
 
-        // three reads after reset, discarded by the MODE rule
+        // three reads after reset, the first two discarded by the MODE rule and none checked
         for (int index = 0; index < 3; index++) access(mode_bit, 0, index, 0);
         pending = 0;
         reads = 0;

@@ -266,7 +266,7 @@ proc trips {fast fast_at fast_worst retention retention_at retention_worst} {
     lset offsets [expr {16 + $retention_at}] $retention_worst
     return $offsets
 }
-proc column_inputs {offsets kick weak patterns {skip ""}} {
+proc column_inputs {offsets kick weak patterns {checks {}} {skip ""}} {
     set trip_at {0 0}
     set mode_at {0 0}
     set id_at {0 0}
@@ -281,9 +281,25 @@ proc column_inputs {offsets kick weak patterns {skip ""}} {
         lappend mode_at 0
         lappend id_at 0
     }
+    set check_at {}
+    set check_mode {}
+    set check_id {}
+    foreach {mode id value} $checks {
+        lappend check_at $value
+        lappend check_mode $mode
+        lappend check_id $id
+    }
+    set count [llength $check_at]
+    while {[llength $check_at] < 3} {
+        lappend check_at 0
+        lappend check_mode 0
+        lappend check_id 0
+    }
     set lines [list "let budget = 0.03" "let tick = 1.25e-9" "let weak = $weak" "let jobs = $jobs" \
+        "let checks = $count" "let full = 1" \
         "let decide = 0.9e-9" "let searched = 30" "let undecided = 0" "let wrong = 0" "let past_low = 0.029" "let past_high = 0.033"]
-    foreach {name values} [list trip $offsets kick $kick pattern_trip $trip_at pattern_mode $mode_at pattern_id $id_at] {
+    foreach {name values} [list trip $offsets kick $kick pattern_trip $trip_at pattern_mode $mode_at pattern_id $id_at \
+            check_trip $check_at check_mode $check_mode check_id $check_id] {
         if {$name ne $skip} { lappend lines [vector_lets $name $values] }
     }
     return [join $lines \n]
@@ -292,14 +308,16 @@ set kick_a [repeat 32 0.001]
 lset kick_a 30 -0.007
 set kick_b [repeat 32 0.001]
 lset kick_b 2 0.003
-foreach {name offsets kick weak patterns want} [list \
+foreach {name offsets kick weak patterns checks want} [list \
     "worst in a fresh pattern, fast" [trips 0.004 3 -0.021 0.002 9 0.014] $kick_a 3 \
-        {0 1 -0.0215 0 2 -0.0225 0 3 -0.0205} {7.5 2 2.0 7 0.975} \
+        {0 1 -0.0215 0 2 -0.0225 0 3 -0.0205} {} {7.5 2 2.0 7 0.975} \
     "worst in pattern 0, retention" [trips -0.003 12 0.011 -0.002 0 -0.024] $kick_b 0 \
-        {1 1 -0.0238 1 2 -0.0236 1 3 -0.0235} {6 0 0.5 3 0.975} \
+        {1 1 -0.0238 1 2 -0.0236 1 3 -0.0235} {} {6 0 0.5 3 0.975} \
     "both modes searched, the wider spread in fast" [trips 0.004 3 -0.021 0.002 9 0.014] $kick_a 3 \
-        {0 1 -0.0209 0 2 -0.0240 0 3 -0.0212 1 1 0.0031 1 2 0.0010 1 3 0.0022} {6 2 3.1 7 0.975}] {
-    lassign [run_figures column [column_inputs $offsets $kick $weak $patterns] $column_section] status output
+        {0 1 -0.0209 0 2 -0.0240 0 3 -0.0212 1 1 0.0031 1 2 0.0010 1 3 0.0022} {} {6 2 3.1 7 0.975} \
+    "worst in a pattern bounded by one read" [trips -0.003 12 0.011 -0.002 0 -0.024] $kick_b 0 \
+        {} {1 1 -0.0252 1 2 -0.0256 1 3 -0.0254} {4.4 2 0 3 0.975}] {
+    lassign [run_figures column [column_inputs $offsets $kick $weak $patterns $checks] $column_section] status output
     set got {}
     set fine 1
     foreach figure_name {margin_mv worst_pattern trip_spread_mv kick_diff_mv decide_margin_ns} value $want {
@@ -311,7 +329,7 @@ foreach {name offsets kick weak patterns want} [list \
 set good [trips 0.004 3 -0.021 0.002 9 0.014]
 foreach {name inputs} [list \
     "a kick of 2 V" "[column_inputs $good $kick_a 3 {0 1 -0.0215}]\nlet kick\[4\] = 2" \
-    "no trip points" [column_inputs $good $kick_a 3 {0 1 -0.0215} trip]] {
+    "no trip points" [column_inputs $good $kick_a 3 {0 1 -0.0215} {} trip]] {
     lassign [run_figures column $inputs $column_section] status output
     check "column figures refuse $name" [expr {[figure $output margin_mv] eq ""}] "status=$status"
 }
