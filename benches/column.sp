@@ -382,7 +382,8 @@ while job < jobs
           alter @vwbla{$&c}[dc] = $&x
           let c = c + 1
         end
-        save v(sae) v(vref) v(rbl{$&weak}) v(xsense.xsa{$&weak}.outa) v(xsense.xsa{$&weak}.outb)
+        set latch_at = "$&weak"
+        save v(sae) v(vref) v(rbl{$latch_at}) v(xsense.xsa{$latch_at}.outa) v(xsense.xsa{$latch_at}.outb)
         tran 50p $stop_at
         set run = $curplot
         let reached = time[length(time) - 1]
@@ -392,18 +393,19 @@ while job < jobs
         end
         meas tran ts when v(sae)=$half rise=1
         meas tran vr find v(vref) at=$&ts
-        meas tran rbc find v(rbl{$&weak}) at=$&ts
-        meas tran oa find v(xsense.xsa{$&weak}.outa) at=$end_at
-        meas tran ob find v(xsense.xsa{$&weak}.outb) at=$end_at
+        meas tran rbc find v(rbl{$latch_at}) at=$&ts
+        meas tran oa find v(xsense.xsa{$latch_at}.outa) at=$end_at
+        meas tran ob find v(xsense.xsa{$latch_at}.outb) at=$end_at
         let seen = rbc - vr
-        let near = 0
-        if (ob - oa)*side > 0
-          let near = 1
-        end
+        let split = ob - oa
         setplot $keep
         let seen = {$run}.seen
-        let near = {$run}.near
+        let split = {$run}.split
         destroy $run
+        let near = 0
+        if split*side > 0
+          let near = 1
+        end
         let searched = searched + 1
         if near > 0.5
           let check_trip[checks] = seen
@@ -423,8 +425,8 @@ while job < jobs
 end
 
 * DECISION AT THE NEXT EDGE
-* In full runs every read cell is set B past its latch's trip point, both ways, in fast mode, with Q preset to
-* the other level; PRE rises at the next tick's edge while SAE is still high. A latch whose outputs
+* In full runs every read cell is set B past its latch's trip point, both ways, in fast mode,
+* with Q preset to the other level; PRE rises at the next tick's edge while SAE is still high. A latch whose outputs
 * have not split by half the supply at that edge, or that decides the wrong way, is counted. Its
 * decision time runs from SAE to Q within 10% of its new rail.
 let tsae = 0.2e-9 + 2*tick
@@ -447,16 +449,21 @@ let sign = 1
 if full < 0.5
   let sign = -3
 end
+let attempt = 0
+let slope = trip_slope[0,15]
 while sign > -2
   set rising = "$&sign"
-  let qinit = vd*(1 - sign)/2
-  alterparam refsel = 0
-  alterparam sense = 2
-  alterparam qinit = $&qinit
-  reset
+  if attempt = 0
+    let qinit = vd*(1 - sign)/2
+    alterparam refsel = 0
+    alterparam sense = 2
+    alterparam qinit = $&qinit
+    reset
+  end
+  let place = trip_level[0,15] + sign*budget/slope
   let c = 0
   while c < 16
-    let x = trip_level[c] + sign*budget/trip_slope[c]
+    let x = place[c]
     alter @vwbla{$&c}[dc] = $&x
     let c = c + 1
   end
@@ -499,6 +506,16 @@ while sign > -2
   let split = {$run}.split
   let settle = {$run}.settle
   destroy $run
+
+  * The first read of each sign corrects every latch's slope from its trip point to the level
+  * read; the second is judged.
+  if attempt = 0
+    let slope = (seen - trip[0,15])/(place - trip_level[0,15])
+    let attempt = 1
+    continue
+  end
+  let attempt = 0
+  let slope = trip_slope[0,15]
   let past = sign*(seen - trip[0,15])
   if vecmin(past) < past_low
     let past_low = vecmin(past)
@@ -586,10 +603,12 @@ let offset_ret_mv = 1000*mean(trip_ret)
 let offset_sigma_mv = 1000*sqrt((mean((trip_fast - mean(trip_fast))^2) + mean((trip_ret - mean(trip_ret))^2))/2)
 let decide_ns = 1e9*decide
 let decide_margin_ns = 1e9*(1.5*tick - decide)
-print margin_mv worst_pattern trip_spread_mv kick_diff_mv searched
-print offset_fast_mv offset_ret_mv offset_sigma_mv
 let past_low_mv = 1000*past_low
 let past_high_mv = 1000*past_high
-print undecided wrong decide_ns decide_margin_ns past_low_mv past_high_mv
+print margin_mv worst_pattern kick_diff_mv searched
+print offset_fast_mv offset_ret_mv offset_sigma_mv
+if full > 0.5
+  print trip_spread_mv undecided wrong decide_ns decide_margin_ns past_low_mv past_high_mv
+end
 .endc
 .end

@@ -77,26 +77,26 @@ end
 meas tran done_v find v(done) at=261n
 let errors = errors + 65536*(1 - done_v)
 print errors
-let vd = @vdd[dc]
-let vh = vd/2
-set half = "$&vh"
+let v10 = vd/10
+set start = "$&v10"
 
 * SETTLING AFTER A MODE CHANGE
-* Reads 3, 10, 17 and 24 are the first that the rule allows after a change into fast, retention,
-* fast and retention mode. Each latch's VREFC at their SAE is compared with its VREFC four reads
-* later.
+* Discarded reads do not sense, so SAE rises 1, 6, 11 and 16 are the first reads that the rule
+* allows after a change into fast, retention, fast and retention mode. Each latch's VREFC as SAE
+* starts to rise (10% of VDD), before the latches' clock inverters switch and kick it, is
+* compared with its VREFC four reads later.
 let first = vector(4)
-let first[0] = 3
-let first[1] = 10
-let first[2] = 17
-let first[3] = 24
+let first[0] = 1
+let first[1] = 6
+let first[2] = 11
+let first[3] = 16
 let settle = vector(4)*0
 let j = 0
 while j < 4
   let early = first[j]
   let late = first[j] + 4
-  meas tran t_early when v(sae)=$half rise=$&early
-  meas tran t_late when v(sae)=$half rise=$&late
+  meas tran t_early when v(sae)=$start rise=$&early
+  meas tran t_late when v(sae)=$start rise=$&late
   let c = 0
   while c < 16
     meas tran v_early find v(xsense.xsa{$&c}.vrefc) at=$&t_early

@@ -79,20 +79,22 @@ end
 meas tran done_v find v(done) at=206n
 let errors = errors + 65536*(1 - done_v)
 print errors
-let vd = @vdd[dc]
 let vh = vd/2
+let v10 = vd/10
 set half = "$&vh"
+set start = "$&v10"
 
 * REFERENCE AT EACH SENSE
-* VREFC of every latch at SAE of each read. The first read comes after four writes, through which
-* every latch sampled VREF, and gives the settled level. Read 17 is the first of FFFF after
-* 0000 and read 33 the first of 0000 after FFFF, so their references against reads 18 and 16,
-* whose previous word was the same as their own, give the previous read's residue.
+* VREFC of every latch as SAE starts to rise (10% of VDD) in each read, before the latches'
+* clock inverters switch and kick it. The first read comes after four writes, through which
+* every latch sampled VREF. Read 17 is the first of FFFF after 0000 and read 33 the first of 0000
+* after FFFF, so their references against reads 18 and 16, whose previous word was the same as
+* their own, give the previous read's residue.
 let level = vector(33*16)*0
 let k = 0
 while k < 33
   let rise = k + 1
-  meas tran ts when v(sae)=$half rise=$&rise
+  meas tran ts when v(sae)=$start rise=$&rise
   let c = 0
   while c < 16
     meas tran vc find v(xsense.xsa{$&c}.vrefc) at=$&ts
@@ -120,9 +122,11 @@ while c < 16
 end
 
 * FIGURES
-* drift is the worst move of a latch's reference from its settled level, residue the worst
-* difference that the previous word makes. A level or node minimum that is not a number stops the
-* run with no figure.
+* drift is the worst move of a latch's reference through a run of reads of one word from its
+* level at the first of them, residue the worst difference that the previous word makes, and
+* data_step the difference between the first read of FFFF and the last of 0000, which RBL's rise
+* through the read itself sets and the trip points include. A level or node minimum that is not a
+* number stops the run with no figure.
 if length(level) < 528
   echo Error: the references of 33 reads were not all found
   quit 1
@@ -136,9 +140,13 @@ let residue = 0
 let c = 0
 while c < 16
   let k = 1
-  while k < 33
-    if abs(level[16*k + c] - level[c]) > drift
-      let drift = abs(level[16*k + c] - level[c])
+  while k < 32
+    let first = 0
+    if k >= 16
+      let first = 16
+    end
+    if abs(level[16*k + c] - level[16*first + c]) > drift
+      let drift = abs(level[16*k + c] - level[16*first + c])
     end
     let k = k + 1
   end
@@ -154,6 +162,7 @@ let drift_mv = 1000*drift
 let residue_mv = 1000*residue
 let node_min_mv = 1000*lowest
 let vref_settled_mv = 1000*mean(level[0,15])
-print drift_mv residue_mv node_min_mv vref_settled_mv
+let data_step_mv = 1000*vecmax(abs(level[256,271] - level[240,255]))
+print drift_mv residue_mv node_min_mv vref_settled_mv data_step_mv
 .endc
 .end

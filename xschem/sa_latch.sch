@@ -34,8 +34,8 @@ C {lab_pin.sym} -220 -320 0 0 {name=l17 lab=VREFC}
 C {lab_pin.sym} -180 -320 0 0 {name=l18 lab=VDD}
 C {lab_pin.sym} -180 -350 0 0 {name=l19 lab=TAIL}
 C {lab_pin.sym} -180 -290 0 0 {name=l20 lab=P2}
-T {dummy: its channel collapses as SAE_DN falls, cancelling most of the pair's kick on RBL; the trip point moves about 29 mV per um, and 9.1u centres the two modes' trip points, which the RBL slope at SAE sets about 8 mV apart} 0 -430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 60 -320 0 0 {name=MDR l=0.2u w=9.1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {dummy: its channel collapses as SAE_DN falls, cancelling most of the pair's kick on RBL; the trip point moves about 29 mV per um, and 9.25u centres the trip points over the corners' trip points, which the RBL slope at SAE sets about 8 mV apart} 0 -430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 60 -320 0 0 {name=MDR l=0.2u w=9.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 40 -320 0 0 {name=l21 lab=RBL}
 C {lab_pin.sym} 80 -320 0 0 {name=l22 lab=VDD}
 C {lab_pin.sym} 80 -350 0 0 {name=l23 lab=SAE_DN}
