@@ -128,7 +128,8 @@ whole: all
 
 # Every configuration is signed off even when one fails, and the pending list is printed first.
 # signoff does not say which netlist of the array a deck simulated, so every run of a bench that
-# holds gc_array must show the extraction in the cells that signoff gave it.
+# holds gc_array must show the extraction in the cells that signoff gave it. The slices' line loads
+# in benches/lines.inc must then lie within 5% of that extraction.
 check: all test
 	@echo "== signoff/pending"; cat signoff/pending
 	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
@@ -138,7 +139,10 @@ check: all test
 	  grep -q "^\.subckt gc_array " $$cells 2>/dev/null || continue; held=$$((held + 1)); \
 	  if grep -q "^\* gc_array, extracted by Magic" $$cells; then echo "extracted: $$cells"; \
 	  else echo "not extracted: $$cells"; status=1; fi; done; \
-	[ $$held -gt 0 ] || { echo "no run of signoff/edram.toml holds gc_array"; status=1; }; exit $$status
+	[ $$held -gt 0 ] || { echo "no run of signoff/edram.toml holds gc_array"; status=1; }; \
+	echo "== benches/lines.inc against the extracted gc_array"; \
+	tclsh benches/lines_check.tcl benches/lines.inc build/signoff/edram/spec/*/*/cells.spice || status=1; \
+	exit $$status
 
 # CROSSED CORNERS
 # Each block's shortest bench at the pairings that the locked corners leave out; never run in CI.

@@ -6,14 +6,7 @@
 .param offset=30m
 .param sn_high_try={vdd} sn_low_try=0
 
-* LATCH STAND-INS
-* The slice carries no latch. Each RBL gets what one sa_latch puts on it with SAE low (34 fF,
-* input pair and dummy) and VREF what 16 put on it (0.54 pF), so the failure search sees no kick.
-.param latch_rbl=34f latch_vref=540f
-
-* WIRE LOADS
-* Each line's wire capacitance in the drawn array's extraction, the worst column or row.
-.param wire_rbl=10.5f wire_wbl=9.8f wire_wwl=8.5f wire_rwl=10.1f
+.include benches/lines.inc
 
 * SUPPLIES
 Vdd vdd 0 {vdd}
@@ -29,6 +22,8 @@ Xbufpre pre pre_src vdd 0 sg13g2_buf_1
 Vrwl_en rwl_en_src 0 pwl(0 0 {tick} 0 {tick+50p} {vdd} {sense_tick*tick+tick} {vdd} {sense_tick*tick+tick+50p} 0)
 Xbufrwl_en rwl_en rwl_en_src vdd 0 sg13g2_buf_1
 Vsae sae_src 0 pwl(0 0 {sense_tick*tick} 0 {sense_tick*tick+50p} {vdd} {sense_tick*tick+tick} {vdd} {sense_tick*tick+tick+50p} 0)
+* SMP falls with the read's word line and rises half a tick after SAE, and is high through writes.
+Vsmp smp 0 pwl(0 {vdd} {tick} {vdd} {tick+50p} 0 {sense_tick*tick+1.5*tick} 0 {sense_tick*tick+1.5*tick+50p} {vdd})
 Xbufsae sae sae_src vdd 0 sg13g2_buf_1
 Xcsae sae 0 cparasitic c=4f
 Vwwl_en0 wwl_en0_src 0 pwl(0 0 {access+tick} 0 {access+tick+50p} {vdd} {access+2*tick} {vdd} {access+2*tick+50p} 0
@@ -81,29 +76,50 @@ Xrow0_rest wwl0 wbl_side rwl_n0 rbl_side vdd 0 gc3t m=14
 Xrow1_rest wwl1 wbl_side rwl_n1 rbl_side vdd 0 gc3t m=14
 Xpre_side pre rbl_side 0 rbl_pre
 
-* LOADS
-Xclatch0 rbl0 0 cparasitic c={latch_rbl}
-Xclatch1 rbl1 0 cparasitic c={latch_rbl}
-Xclatch_ref vref 0 cparasitic c={latch_vref}
-Xcwbl0 wbl0 0 cparasitic c={wire_wbl}
-Xcwbl1 wbl1 0 cparasitic c={wire_wbl}
-Xcrbl0 rbl0 0 cparasitic c={wire_rbl}
-Xcrbl1 rbl1 0 cparasitic c={wire_rbl}
-Xcwwl0 wwl0 0 cparasitic c={wire_wwl}
-Xcwwl1 wwl1 0 cparasitic c={wire_wwl}
-Xcrwl0 rwl_n0 0 cparasitic c={wire_rwl}
-Xcrwl1 rwl_n1 0 cparasitic c={wire_rwl}
+* LATCH STAND-INS
+* The slice carries no latch, so the failure search sees no kick. Each RBL gets what one sa_latch
+* puts on it with SAE low. VREF carries the 16 sampling references while SMP is high and only their
+* switches while it is low, and the latches compare RBL with the level sampled at the word line.
+* The sampling switch is about 3.2 kOhm in each latch at tt.
+Xclatch0 rbl0 0 cparasitic c={c_latch_rbl}
+Xclatch1 rbl1 0 cparasitic c={c_latch_rbl}
+Xclatch_ref vref 0 cparasitic c={16*c_latch_vref_held}
+Ssample vref vref_sampled smp 0 sampling
+Xclatch_sampled vref_sampled 0 cparasitic c={16*(c_latch_vref_sampling-c_latch_vref_held)}
+.model sampling sw vt={vdd/2} ron=200 roff=1e12
+
+* LINE LOADS
+Xcwbl0 wbl0 0 cparasitic c={c_wbl}
+Xcwbl1 wbl1 0 cparasitic c={c_wbl}
+Xcrbl0 rbl0 0 cparasitic c={c_rbl}
+Xcrbl1 rbl1 0 cparasitic c={c_rbl}
+Xcwwl0 wwl0 0 cparasitic c={c_wwl}
+Xcwwl1 wwl1 0 cparasitic c={c_wwl}
+Xcrwl0 rwl_n0 0 cparasitic c={c_rwl}
+Xcrwl1 rwl_n1 0 cparasitic c={c_rwl}
+
+* STORAGE-NODE COUPLING
+* Rows 0 and 1 share a column pair, so each victim couples to the aggressor below it.
+Xcpair0 xc0_0.sn xc1_0.sn cparasitic c={c_sn_pair}
+Xcpair1 xc0_1.sn xc1_1.sn cparasitic c={c_sn_pair}
 
 * PRESET FOR THE FAILURE-LEVEL SEARCH
 * X of the high-SN victim starts at VDD, as after a stored 1, so its charge is dumped on RBL.
 * The aggressors and the rest of column 0 hold a low SN, which leaks most onto RBL.
 .ic v(xc0_0.sn)={sn_high_try} v(xc0_0.x)={vdd} v(xc0_1.sn)={sn_low_try} v(xc0_1.x)={vdd}
-.ic v(xc1_0.sn)=0 v(xc1_1.sn)={vdd} v(xcol0_rest.sn)=0 v(xcol1_rest.sn)={vdd}
+.ic v(xcol0_rest.sn)=0 v(xcol1_rest.sn)={vdd}
+
+* In the window the aggressors start with their victims' data, so the first write of the traffic
+* steps each victim toward its failure level through c_sn_pair. The search sets them to the
+* opposite data.
+.param aggressor0_sn={vdd} aggressor1_sn=0
+.ic v(xc1_0.sn)={aggressor0_sn} v(xc1_0.x)={vdd-aggressor0_sn}
+.ic v(xc1_1.sn)={aggressor1_sn} v(xc1_1.x)={vdd-aggressor1_sn}
 
 * Every other storage node is preset too: the rest of rows 0 and 1 hold a low SN, and X of the
 * high-SN cells starts discharged, as after a read. A node left to its leakage balance made the
 * operating point fail at about one preset in four, and ngspice then dropped every preset.
-.ic v(xrow0_rest.sn)=0 v(xrow1_rest.sn)=0 v(xc1_1.x)=0 v(xcol1_rest.x)=0
+.ic v(xrow0_rest.sn)=0 v(xrow1_rest.sn)=0 v(xcol1_rest.x)=0
 
 .csparam access={access}
 .csparam window={window}
@@ -148,11 +164,14 @@ set window = "$&const.window"
 * FAILURE LEVELS
 * Both victims are searched at once: the good ends of the SN range first, then 8 halvings. The tenth
 * read starts from the levels that the writes left, for the reference taps.
-* A high SN fails when RBL0 is not below VREF by the offset at SAE, a low SN when RBL1 is not above it.
+* A high SN fails when RBL0 is not below the sampled VREF by the offset at SAE, a low SN when RBL1 is
+* not above it.
 * A read that did not start from its presets had a failed operating point, and stops the bench.
 option reltol=1e-4 trtol=7
 delete all
-save v(rbl0) v(rbl1) v(sae) v(vref) v(xc0_0.sn) v(xc0_1.sn)
+alterparam aggressor0_sn = 0
+alterparam aggressor1_sn = $vdd_level
+save v(rbl0) v(rbl1) v(sae) v(vref_sampled) v(xc0_0.sn) v(xc0_1.sn)
 set high_good = $vdd_level
 set high_bad = 0
 set low_good = 0
@@ -182,7 +201,7 @@ repeat 10
   end
   let half = $vdd_level / 2
   meas tran t_sense when v(sae)=$&half rise=1
-  meas tran vref_level find v(vref) at=$&t_sense
+  meas tran vref_level find v(vref_sampled) at=$&t_sense
   meas tran rbl_high find v(rbl0) at=$&t_sense
   meas tran rbl_low find v(rbl1) at=$&t_sense
   let high_ok = rbl_high le (vref_level - const.offset)

@@ -28,8 +28,9 @@ Xwbl dl wdrv wbl vdd 0 wbl_drv
 Xvictim wwl wbl rwl_n rbl vdd 0 gc3t
 Xcol_rest wwl wbl rwl_n rbl vdd 0 gc3t m=15
 Xpre pre rbl 0 rbl_pre
-Xcwbl wbl 0 cparasitic c=9.8f
-Xcrbl rbl 0 cparasitic c=10.5f
+.include benches/lines.inc
+Xcwbl wbl 0 cparasitic c={c_wbl}
+Xcrbl rbl 0 cparasitic c={c_rbl}
 
 * The slope in a window is a few uV at ss_cold, and at the default tolerance neighbouring segments
 * scattered by a factor of two; at 1e-6 they fall in order.

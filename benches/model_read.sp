@@ -16,6 +16,8 @@ Xbufrwl_en rwl_en rwl_en_src vdd 0 sg13g2_buf_1
 Vsae sae_src 0 pwl(0 0 {sense_tick*tick} 0 {sense_tick*tick+50p} {vdd} {sense_tick*tick+tick} {vdd} {sense_tick*tick+tick+50p} 0)
 Xbufsae sae sae_src vdd 0 sg13g2_buf_1
 Xcsae sae 0 cparasitic c=4f
+* SMP falls with the word line and rises half a tick after SAE.
+Vsmp smp 0 pwl(0 {vdd} {tick} {vdd} {tick+50p} 0 {sense_tick*tick+1.5*tick} 0 {sense_tick*tick+1.5*tick+50p} {vdd})
 Vrefsel refsel_src 0 {refsel_level}
 Xbufrefsel refsel refsel_src vdd 0 sg13g2_buf_1
 Vref_en ref_en_src 0 {vdd}
@@ -49,18 +51,23 @@ Xrow0_rest wwl0 wbl_side rwl_n0 rbl_side vdd 0 gc3t m=14
 Xpre_side pre rbl_side 0 rbl_pre
 
 * LATCH INPUTS
-* What sa_latch puts on RBL with SAE low, 34 fF, and 16 of them on VREF.
-Xclatch0 rbl0 0 cparasitic c=34f
-Xclatch1 rbl1 0 cparasitic c=34f
-Xclatch_ref vref 0 cparasitic c=540f
+* What sa_latch puts on RBL with SAE low. VREF carries the 16 sampling references while SMP is high
+* and only their switches while it is low, and RBL is compared with the level sampled at the word
+* line. The sampling switch is about 3.2 kOhm in each latch at tt.
+.include benches/lines.inc
+Xclatch0 rbl0 0 cparasitic c={c_latch_rbl}
+Xclatch1 rbl1 0 cparasitic c={c_latch_rbl}
+Xclatch_ref vref 0 cparasitic c={16*c_latch_vref_held}
+Ssample vref vref_sampled smp 0 sampling
+Xclatch_sampled vref_sampled 0 cparasitic c={16*(c_latch_vref_sampling-c_latch_vref_held)}
+.model sampling sw vt={vdd/2} ron=200 roff=1e12
 
-* WIRE LOADS
-* Each line's wire capacitance in the drawn array's extraction, the worst column or row.
-Xcrbl0 rbl0 0 cparasitic c=10.5f
-Xcrbl1 rbl1 0 cparasitic c=10.5f
-Xcwbl0 wbl0 0 cparasitic c=9.8f
-Xcwbl1 wbl1 0 cparasitic c=9.8f
-Xcrwl0 rwl_n0 0 cparasitic c=10.1f
+* LINE LOADS
+Xcrbl0 rbl0 0 cparasitic c={c_rbl}
+Xcrbl1 rbl1 0 cparasitic c={c_rbl}
+Xcwbl0 wbl0 0 cparasitic c={c_wbl}
+Xcwbl1 wbl1 0 cparasitic c={c_wbl}
+Xcrwl0 rwl_n0 0 cparasitic c={c_rwl}
 
 * PRESET
 * Both victims hold the same SN. Column 0 is the worst case for a stored 0: X starts at VDD, as
@@ -72,7 +79,7 @@ Xcrwl0 rwl_n0 0 cparasitic c=10.1f
 .control
 * The lists are filled in by model.tcl, and list variables count from 1.
 set sn_list = ( @SN_LIST@ )
-save v(rbl0) v(rbl1) v(sae) v(vdd) v(vref)
+save v(rbl0) v(rbl1) v(sae) v(vdd) v(vref_sampled)
 foreach sense 3 6
   alterparam sense_tick = $sense
   if $sense = 3
@@ -90,7 +97,7 @@ foreach sense 3 6
     meas tran vdd_level find v(vdd) at=1n
     let half = vdd_level / 2
     meas tran t_sense when v(sae)=$&half rise=1
-    meas tran vref_level find v(vref) at=$&t_sense
+    meas tran vref_level find v(vref_sampled) at=$&t_sense
     meas tran rbl_worst0 find v(rbl0) at=$&t_sense
     meas tran rbl_worst1 find v(rbl1) at=$&t_sense
     echo read $mode $sn_list[$case] $&rbl_worst0 $&rbl_worst1 $&vref_level

@@ -47,10 +47,11 @@ Xidle wwl wbl_idle rwl_n rbl vdd 0 gc3t
 Xpark wwl wbl_park rwl_n rbl vdd 0 gc3t
 Xlow wwl wbl_low rwl_n rbl vdd 0 gc3t
 Xhigh wwl wbl_high rwl_n rbl vdd 0 gc3t
-Xcwbl_idle wbl_idle 0 cparasitic c=9.8f
-Xcwbl_park wbl_park 0 cparasitic c=9.8f
-Xcwbl_low wbl_low 0 cparasitic c=9.8f
-Xcwbl_high wbl_high 0 cparasitic c=9.8f
+.include benches/lines.inc
+Xcwbl_idle wbl_idle 0 cparasitic c={c_wbl}
+Xcwbl_park wbl_park 0 cparasitic c={c_wbl}
+Xcwbl_low wbl_low 0 cparasitic c={c_wbl}
+Xcwbl_high wbl_high 0 cparasitic c={c_wbl}
 
 * SN FORCING
 * Every SN is held at the same level and its current read through its own 0 V source. A positive

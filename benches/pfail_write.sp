@@ -32,13 +32,13 @@ Xrow_rest wwl0 wbl_side rwl_n rbl_side vdd 0 gc3t m=15
 Xpre pre rbl 0 rbl_pre
 Xpre_side pre rbl_side 0 rbl_pre
 
-* WIRE LOADS
-* Each line's wire capacitance in the drawn array's extraction, the worst column or row.
-Xcwwl0 wwl0 0 cparasitic c=8.5f
-Xcwbl wbl 0 cparasitic c=9.8f
-Xcwbl_side wbl_side 0 cparasitic c=9.8f
-Xcrbl rbl 0 cparasitic c=10.5f
-Xcrbl_side rbl_side 0 cparasitic c=10.5f
+* LINE LOADS
+.include benches/lines.inc
+Xcwwl0 wwl0 0 cparasitic c={c_wwl}
+Xcwbl wbl 0 cparasitic c={c_wbl}
+Xcwbl_side wbl_side 0 cparasitic c={c_wbl}
+Xcrbl rbl 0 cparasitic c={c_rbl}
+Xcrbl_side rbl_side 0 cparasitic c={c_rbl}
 
 * PRESET
 * The storage nodes float with WWL low, and at 1.08 V the operating point fails without them.

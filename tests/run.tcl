@@ -186,6 +186,57 @@ foreach case $cases {
     check "write level measure: $about" $good [string range $output end-600 end]
 }
 
+# LINE LOADS AGAINST THE EXTRACTION
+# tests/cases/lines_extracted.spice is a hand-written extraction whose worst lines are RBL1 6.5 fF,
+# WBL0 4 fF, WWL1 7.5 fF (WWL0 7 fF) and RWL_N0 9 fF, with 20 aF between the storage nodes of one
+# column and 30 aF between those of one row; tests/cases/lines_known.inc matches it.
+set known [read_file tests/cases/lines_known.inc]
+set extracted [read_file tests/cases/lines_extracted.spice]
+proc lines_case {name include extraction} {
+    global scratch
+    set paths {}
+    foreach {suffix text} [list inc $include spice $extraction] {
+        set path $scratch/lines_$name.$suffix
+        set channel [open $path w]
+        puts -nonewline $channel $text
+        close $channel
+        lappend paths $path
+    }
+    return $paths
+}
+foreach {name include extraction pass about} [list \
+    known $known $extracted 1 "the known loads" \
+    close [string map {c_rbl=6.5f c_rbl=6.2f} $known] $extracted 1 "an RBL load 4.6% under the extraction" \
+    stale [string map {c_rbl=6.5f c_rbl=6.9f} $known] $extracted 0 "a stale RBL load 6.2% over the extraction" \
+    half [string map {c_rbl=6.5f c_rbl=3.25f} $known] $extracted 0 "an RBL load of half the extraction" \
+    first_row [string map {c_wwl=7.5f c_wwl=7f} $known] $extracted 0 "the WWL load of row 0, not the worst row" \
+    swapped $known [string map {RBL0 RBL1 RBL1 RBL0} $extracted] 1 "the worst RBL in column 0" \
+    same_row [string map {c_sn_pair=20a c_sn_pair=30a} $known] $extracted 0 "a pair load of two cells of one row" \
+    no_pair $known [regsub -all -line {^Cw1[123] .*\n} $extracted ""] 1 "an extraction without storage-node coupling" \
+    unset [string map {c_sn_pair=20a c_pair=20a} $known] $extracted 0 "an include without c_sn_pair" \
+    schematic $known [string map {"* gc_array, extracted by Magic" "* gc_array, schematic"} $extracted] 0 \
+        "a gc_array that is not the extraction" \
+    garbled $known [string map {"RBL1 VSS 6e-15" "RBL1 VSS 6,0e-15"} $extracted] 0 "an unread capacitor" \
+    no_array $known [string map {gc_array gc_other} $extracted] 0 "cells without gc_array"] {
+    lassign [lines_case $name $include $extraction] include_path extraction_path
+    lassign [run tclsh benches/lines_check.tcl $include_path $extraction_path] status output
+    if {$pass} {
+        check "lines check passes $about" [expr {$status == 0}] $output
+    } else {
+        check "lines check fails $about" [expr {$status != 0}] $output
+    }
+}
+lassign [lines_case known $known $extracted] include_path extraction_path
+lassign [run tclsh benches/lines_check.tcl $include_path $extraction_path] status output
+check "lines check prints both values of each line" \
+    [regexp {c_rbl 6.50 fF against 6.50 extracted on RBL1} $output] $output
+lassign [run tclsh benches/lines_check.tcl $include_path $scratch/no_such_cells.spice] status output
+check "lines check fails on a missing file" [expr {$status != 0}] $output
+lassign [run tclsh benches/lines_check.tcl $include_path] status output
+check "lines check fails with no extraction given" [expr {$status != 0}] $output
+lassign [run tclsh benches/lines_check.tcl $scratch/no_such_lines.inc $extraction_path] status output
+check "lines check fails on a missing include" [expr {$status != 0}] $output
+
 # PARK SWEEP MEASURE
 # 12 grid steps of 24 mV on 4 fF between the high SN's start and failure levels, so a duty-weighted
 # leakage of 1 fA gives a hold of 1.152 s. The swept cell leaks 1 fA at half VDD and more elsewhere.
