@@ -12,9 +12,11 @@ Xbufwwl_en wwl_en wwl_en_in vdd 0 sg13g2_buf_1
 Vwdrv wdrv_src 0 pwl(0 0 6.25n 0 6.30n {vdd} 8.75n {vdd} 8.80n 0 11.25n 0 11.30n {vdd} 13.75n {vdd} 13.80n 0)
 Xrwdrv wdrv_src wdrv_in 0 rppd w=0.5u l=1u
 Xbufwdrv wdrv wdrv_in vdd 0 sg13g2_buf_1
+Xbufwdrv_side wdrv_side wdrv_in vdd 0 sg13g2_buf_1
 Vdl dl_src 0 pwl(0 0 5.0n 0 5.05n {vdd} 10.0n {vdd} 10.05n 0)
 Xrdl dl_src dl_in 0 rppd w=0.5u l=1u
 Xbufdl dl dl_in vdd 0 sg13g2_buf_1
+Xbufdl_side dl_side dl_in vdd 0 sg13g2_buf_1
 Vpre pre_src 0 pwl(0 0 0.2n 0 0.25n {vdd})
 Xrpre pre_src pre_in 0 rppd w=0.5u l=1u
 Xbufpre pre pre_in vdd 0 sg13g2_buf_1
@@ -23,6 +25,7 @@ Xridle idle_src idle_in 0 rppd w=0.5u l=1u
 Xbufidle idle idle_in vdd 0 sg13g2_buf_1
 
 * WORD-LINE AND BIT-LINE DRIVERS
+* Column 0 has its own enable buffers, as before, and the other 15 columns share a pair.
 Xwwl0 wwl_en wwl0 vdd vpp 0 wwl_drv
 Xwwl1 idle wwl1 vdd vpp 0 wwl_drv
 Xwwl2 idle wwl2 vdd vpp 0 wwl_drv
@@ -55,90 +58,39 @@ Xrwl12 idle rwl_n12 vdd 0 rwl_drv
 Xrwl13 idle rwl_n13 vdd 0 rwl_drv
 Xrwl14 idle rwl_n14 vdd 0 rwl_drv
 Xrwl15 idle rwl_n15 vdd 0 rwl_drv
-Xwbl dl wdrv wbl vdd 0 wbl_drv
-Xwbl_side dl wdrv wbl_side vdd 0 wbl_drv
+Xwbl0 dl wdrv wbl0 vdd 0 wbl_drv
+Xwbl1 dl_side wdrv_side wbl1 vdd 0 wbl_drv
+Xwbl2 dl_side wdrv_side wbl2 vdd 0 wbl_drv
+Xwbl3 dl_side wdrv_side wbl3 vdd 0 wbl_drv
+Xwbl4 dl_side wdrv_side wbl4 vdd 0 wbl_drv
+Xwbl5 dl_side wdrv_side wbl5 vdd 0 wbl_drv
+Xwbl6 dl_side wdrv_side wbl6 vdd 0 wbl_drv
+Xwbl7 dl_side wdrv_side wbl7 vdd 0 wbl_drv
+Xwbl8 dl_side wdrv_side wbl8 vdd 0 wbl_drv
+Xwbl9 dl_side wdrv_side wbl9 vdd 0 wbl_drv
+Xwbl10 dl_side wdrv_side wbl10 vdd 0 wbl_drv
+Xwbl11 dl_side wdrv_side wbl11 vdd 0 wbl_drv
+Xwbl12 dl_side wdrv_side wbl12 vdd 0 wbl_drv
+Xwbl13 dl_side wdrv_side wbl13 vdd 0 wbl_drv
+Xwbl14 dl_side wdrv_side wbl14 vdd 0 wbl_drv
+Xwbl15 dl_side wdrv_side wbl15 vdd 0 wbl_drv
 
-* COLUMN
-Xc0 wwl0 wbl rwl_n0 rbl vdd 0 gc3t
-Xc1 wwl1 wbl rwl_n1 rbl vdd 0 gc3t
-Xc2 wwl2 wbl rwl_n2 rbl vdd 0 gc3t
-Xc3 wwl3 wbl rwl_n3 rbl vdd 0 gc3t
-Xc4 wwl4 wbl rwl_n4 rbl vdd 0 gc3t
-Xc5 wwl5 wbl rwl_n5 rbl vdd 0 gc3t
-Xc6 wwl6 wbl rwl_n6 rbl vdd 0 gc3t
-Xc7 wwl7 wbl rwl_n7 rbl vdd 0 gc3t
-Xc8 wwl8 wbl rwl_n8 rbl vdd 0 gc3t
-Xc9 wwl9 wbl rwl_n9 rbl vdd 0 gc3t
-Xc10 wwl10 wbl rwl_n10 rbl vdd 0 gc3t
-Xc11 wwl11 wbl rwl_n11 rbl vdd 0 gc3t
-Xc12 wwl12 wbl rwl_n12 rbl vdd 0 gc3t
-Xc13 wwl13 wbl rwl_n13 rbl vdd 0 gc3t
-Xc14 wwl14 wbl rwl_n14 rbl vdd 0 gc3t
-Xc15 wwl15 wbl rwl_n15 rbl vdd 0 gc3t
-Xpre pre rbl 0 rbl_pre
-
-* REST OF ROW 0
-* The other 15 cells of the written row load its word line. They share one bit line pair of their own.
-Xside1 wwl0 wbl_side rwl_n0 rbl_side vdd 0 gc3t
-Xside2 wwl0 wbl_side rwl_n0 rbl_side vdd 0 gc3t
-Xside3 wwl0 wbl_side rwl_n0 rbl_side vdd 0 gc3t
-Xside4 wwl0 wbl_side rwl_n0 rbl_side vdd 0 gc3t
-Xside5 wwl0 wbl_side rwl_n0 rbl_side vdd 0 gc3t
-Xside6 wwl0 wbl_side rwl_n0 rbl_side vdd 0 gc3t
-Xside7 wwl0 wbl_side rwl_n0 rbl_side vdd 0 gc3t
-Xside8 wwl0 wbl_side rwl_n0 rbl_side vdd 0 gc3t
-Xside9 wwl0 wbl_side rwl_n0 rbl_side vdd 0 gc3t
-Xside10 wwl0 wbl_side rwl_n0 rbl_side vdd 0 gc3t
-Xside11 wwl0 wbl_side rwl_n0 rbl_side vdd 0 gc3t
-Xside12 wwl0 wbl_side rwl_n0 rbl_side vdd 0 gc3t
-Xside13 wwl0 wbl_side rwl_n0 rbl_side vdd 0 gc3t
-Xside14 wwl0 wbl_side rwl_n0 rbl_side vdd 0 gc3t
-Xside15 wwl0 wbl_side rwl_n0 rbl_side vdd 0 gc3t
-Xpre_side pre rbl_side 0 rbl_pre
-
-* WIRE LOADS
-* Each line's wire capacitance in the drawn array's extraction, the worst column or row.
-Xcwwl0 wwl0 0 cparasitic c=8.5f
-Xcrwl0 rwl_n0 0 cparasitic c=10.1f
-Xcwwl1 wwl1 0 cparasitic c=8.5f
-Xcrwl1 rwl_n1 0 cparasitic c=10.1f
-Xcwwl2 wwl2 0 cparasitic c=8.5f
-Xcrwl2 rwl_n2 0 cparasitic c=10.1f
-Xcwwl3 wwl3 0 cparasitic c=8.5f
-Xcrwl3 rwl_n3 0 cparasitic c=10.1f
-Xcwwl4 wwl4 0 cparasitic c=8.5f
-Xcrwl4 rwl_n4 0 cparasitic c=10.1f
-Xcwwl5 wwl5 0 cparasitic c=8.5f
-Xcrwl5 rwl_n5 0 cparasitic c=10.1f
-Xcwwl6 wwl6 0 cparasitic c=8.5f
-Xcrwl6 rwl_n6 0 cparasitic c=10.1f
-Xcwwl7 wwl7 0 cparasitic c=8.5f
-Xcrwl7 rwl_n7 0 cparasitic c=10.1f
-Xcwwl8 wwl8 0 cparasitic c=8.5f
-Xcrwl8 rwl_n8 0 cparasitic c=10.1f
-Xcwwl9 wwl9 0 cparasitic c=8.5f
-Xcrwl9 rwl_n9 0 cparasitic c=10.1f
-Xcwwl10 wwl10 0 cparasitic c=8.5f
-Xcrwl10 rwl_n10 0 cparasitic c=10.1f
-Xcwwl11 wwl11 0 cparasitic c=8.5f
-Xcrwl11 rwl_n11 0 cparasitic c=10.1f
-Xcwwl12 wwl12 0 cparasitic c=8.5f
-Xcrwl12 rwl_n12 0 cparasitic c=10.1f
-Xcwwl13 wwl13 0 cparasitic c=8.5f
-Xcrwl13 rwl_n13 0 cparasitic c=10.1f
-Xcwwl14 wwl14 0 cparasitic c=8.5f
-Xcrwl14 rwl_n14 0 cparasitic c=10.1f
-Xcwwl15 wwl15 0 cparasitic c=8.5f
-Xcrwl15 rwl_n15 0 cparasitic c=10.1f
-Xcwbl wbl 0 cparasitic c=9.8f
-Xcrbl rbl 0 cparasitic c=10.5f
-Xcwbl_side wbl_side 0 cparasitic c=9.8f
-Xcrbl_side rbl_side 0 cparasitic c=10.5f
+* ARRAY
+* The drawn array, which signoff gives as its extraction. Every column is written with the same data.
+* The schematic cell wrote 40 mV lower at ss_cold with 1.32 V and 2.25 V: its devices carry the kit's
+* pre-layout overlap and fringe capacitance, which the extraction replaces with its own (doc/notes.md).
+Xarr wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
++ rwl_n0 rwl_n1 rwl_n2 rwl_n3 rwl_n4 rwl_n5 rwl_n6 rwl_n7 rwl_n8 rwl_n9 rwl_n10 rwl_n11 rwl_n12 rwl_n13 rwl_n14 rwl_n15
++ wbl0 wbl1 wbl2 wbl3 wbl4 wbl5 wbl6 wbl7 wbl8 wbl9 wbl10 wbl11 wbl12 wbl13 wbl14 wbl15
++ rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 rbl8 rbl9 rbl10 rbl11 rbl12 rbl13 rbl14 rbl15 pre vdd 0 gc_array
 
 * MEASUREMENTS
+* Cell 0 of column 0 is the written one.
 .control
-save v(wwl0) v(xc0.sn) v(vpp) v(wbl) v(vdd)
+save v(wwl0) v(xarr.xc0_0_sn) v(vpp) v(wbl0) v(vdd)
 tran 10p 16n
+let sn = v(xarr.xc0_0_sn)
+let wbl = v(wbl0)
 .endc
 .include benches/write_level_measure.inc
 

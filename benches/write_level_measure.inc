@@ -1,5 +1,5 @@
 * WRITE LEVEL MEASURE
-* Runs on the plot of the write transient: v(wwl0), v(xc0.sn), v(vpp), v(wbl) and v(vdd).
+* Runs on the plot of the write transient: v(wwl0), v(sn), v(vpp), v(wbl) and v(vdd).
 * Every measured value starts at -1, because a failed measure keeps the old value. A figure is printed only when all of its measures succeeded.
 .control
 let t90 = -1
@@ -13,7 +13,7 @@ meas tran t90 when v(wwl0)=$&level90 fall=1 td=12n
 meas tran t10 when v(wwl0)=$&level10 fall=1 td=12n
 if t10 > 0
   let t_sample = t10 + 1n
-  meas tran sn_after find v(xc0.sn) at=$&t_sample
+  meas tran sn_after find v(sn) at=$&t_sample
 end
 if sn_after > 0
   let sn_high_mv = 1000 * sn_after
@@ -33,7 +33,7 @@ let half = vdd_level / 2
 meas tran t_back when v(wbl)=$&half rise=1 td=8.7n
 if t_back > 0
   let t_low = t_back + 1n
-  meas tran sn_low find v(xc0.sn) at=$&t_low
+  meas tran sn_low find v(sn) at=$&t_low
   meas tran wbl_t3 find v(wbl) at=9.9n
 end
 if (t_back > 0) & (wbl_t3 > 0)
@@ -47,7 +47,7 @@ end
 
 * A word line that never reached 90% of VPP has no fall time, but its SN level still counts.
 if t90 > 0 & t10 > t90
-  meas tran sn_before find v(xc0.sn) at=$&t90
+  meas tran sn_before find v(sn) at=$&t90
   let sn_drop_mv = 1000 * (sn_before - sn_after)
   let wwl_fall_ns = 1e9 * (t10 - t90)
   echo "sn_drop_mv = $&sn_drop_mv"

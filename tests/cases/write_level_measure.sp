@@ -5,10 +5,10 @@ write_level_measure: known answers for the write level measure
 Vvdd vdd 0 1.2
 Vvpp vpp 0 2.5
 Vwwl wwl0 0 pwl(0 0 6.3n 0 6.4n 2.5 12.5n 2.5 13.0n {wwl_end})
-Vsn xc0.sn 0 pwl(0 -0.04 10.5n -0.04 11.5n 1.25 12.55n 1.25 13.5n {sn_end})
+Vsn sn 0 pwl(0 -0.04 10.5n -0.04 11.5n 1.25 12.55n 1.25 13.5n {sn_end})
 Vwbl wbl 0 pwl(0 1.2 6.3n 1.2 6.4n 0 8.9n 0 9.1n {wbl_end})
 R1 wwl0 0 1k
-R2 xc0.sn 0 1k
+R2 sn 0 1k
 R3 wbl 0 1k
 
 .control
