@@ -159,3 +159,27 @@ Results, run one bench at a time with `signoff sim signoff/crossed/crossed.toml 
 - latch, column, hold_fast and access (commit b427ed9, the final latch with SAE stretched into t0). Each block works at every crossing. latch_decide leaves 0.67 to 1.47 ns and VREF settles within 0.41 to 1.42 mV. hold_fast gives 336 us (ff_hot_lv), 401 us (ss_fastrc), 429 us (ss_cold_hv) and 464 us (ff_slowrc), all projections. access gives 2.76 to 3.11 ns with no error.
 - sense_margin misses at ff_slowrc (ff, 1.32 V, 70 C, slow passives): the 3-sigma margin over 20 samples is -4.6 mV, with one sample at -2.2 mV (its worst latch in fast mode). The other crossings meet it, at 2.0 mV (ff_hot_lv), 7.3 mV (ss_cold_hv) and 11.0 mV (ss_fastrc). The case is listed in signoff/pending as crossed_sense_ff_slowrc. It has not been mended.
 
+## Slices against the extraction
+
+The slices (hold, park_sweep, pfail, model, and write_level until commit 568fae1) simulate a few gc3t cells with the array's loads as capacitors. They now take every line load from benches/lines.inc, and `make check` compares that file with the extraction of every run of signoff/edram.toml that holds gc_array (benches/lines_check.tcl). Each line's capacitance is the sum of every extracted capacitor on the net, and the worst column or row is taken. A value more than 5% from the extraction, an unextracted gc_array or no extraction at all fails the check. On the extraction of `signoff sim signoff/gc_array.toml array_read --corner tt` (commit af81dc7) the file is within 0.4% on every line:
+
+| Parameter | benches/lines.inc | Extracted, worst |
+|---|---|---|
+| c_rbl | 10.5 fF | 10.48 fF (RBL0) |
+| c_wbl | 9.8 fF | 9.84 fF (WBL0) |
+| c_wwl | 8.5 fF | 8.52 fF (WWL1) |
+| c_rwl | 10.1 fF | 10.13 fF (RWL_N0) |
+| c_sn_pair | 21.5 aF | 21.49 aF |
+
+- **Write level, slice against whole macro.** At ss, 0 C, VDD 1.32 V and VPP 2.25 V, write_level gave 1187.8 mV 1 ns after WWL fell through 10% of VPP, while the whole macro had shown 1258.5 to 1261.0 mV about 2 ns after the write. A deck of the core on commit af81dc7 (the extracted array, the real drivers, latches and ladder, enables from sources on the sequencer's timing, 17 ns) writes row 0 high and shows where the SN lies over the word line's fall. SN peaks at 1275.6 mV as WWL starts to fall, passes 1261 and 1258.5 mV at 13.22 and 13.24 ns with WWL at 1.65 and 1.55 V (about 2 ns after WWL_EN rose), and settles at 1228.1 mV once WWL is down (1 ns after 10% of VPP). The whole-macro range matches SN halfway down the word line's edge, before the fall has coupled SN down, so it is not the level that the hold starts from. The slice took SN at the right time but on the wrong cell. gc3t's schematic devices take the kit's pre-layout default (pre_layout = 1), which enlarges MW's overlap and fringe capacitance to stand in for wiring that is not drawn. The extraction sets pre_layout = 0 and gives its own wiring capacitance, which is far smaller between WWL and SN (3.9 aF). With the schematic cell the write reached 1257.7 mV at WWL's 90% point and lost 70 mV in the fall, against 40 mV with the extraction. The same slice with pre_layout = 0 on gc3t's three devices gave 1226.6 mV, and adding the extracted 0.9 fF of SN wiring to the schematic cell alone gave 1193.7 mV. The low SN differs for another reason: -32.8 mV with pre_layout = 0 against -15.8 mV extracted, most likely the 72 aF between WBL and SN that lifts SN when WBL returns to the park.
+- **Fix.** write_level now simulates the extracted array with a driver on every line, and takes SN of cell 0 of row 0 as before. It gives 1228.0 mV at that point (against 1228.1 mV in the core deck) and a low SN of -15.8 mV (against -35.7 mV), with WBL 0.21 mV below VDD in t3 (`signoff sim signoff/edram.toml write_level --corner ss_cold --at vdd=1.32 --at vpp=2.25`, commit 568fae1). A run costs about 80 CPU s against 10 s before.
+- **The other slices still simulate the schematic cell.** hold, park_sweep, pfail and model write and hold gc3t with pre_layout = 1. At tt (1.2 V, 2.5 V) the extracted array writes a high SN to 1125.7 mV and a low SN to -22.5 mV (`signoff sim signoff/edram.toml write_level --corner tt`, commit 568fae1), while the hold slices start from 1096.9 and -41.2 mV. The high SN starts low, on the safe side. The low SN starts 19 mV further from its failure level than on the drawn cell, which lengthens the low-SN hold that sets hold_ret at tt by about 3%.
+- **Storage-node coupling.** The extraction couples the storage nodes of the two rows that share a column pair by 21.5 aF, so a held SN steps when its neighbour in the column is rewritten (-8.6 mV for a high SN and -4.4 mV for a low one when the neighbour goes low). The hold slices now carry c_sn_pair between each victim and the aggressor below it. In the window the aggressors start with their victims' data, so the traffic's first write steps each victim toward its failure level; the failure-level search keeps them at the opposite data, as before. At tt and 70 C the victims' levels at the end of the window moved by -6.3 mV (high) and +3.0 to 3.2 mV (low):
+
+| Bench, tt, 70 C | Commit af81dc7 | Commit 4b27bc2, with the coupling and the new latch loads |
+|---|---|---|
+| hold_fast | 895.5 us (high SN), low SN 2284.4 us | 1111.7 us (high SN), low SN 2531.9 us |
+| hold_ret | 2840.9 us (low SN), high SN 20138 us | 3133.3 us (low SN), high SN 20914 us |
+
+  The step itself costs about 1% of these holds. The holds rose because they are projections from the SN change over the last fifth of the window, which is only 0.2 to 0.4 mV, about what the window's reltol of 1e-3 allows on a 1 V node. The projections moved by 24% (hold_fast) and 10% (hold_ret) with this change, far more than the step accounts for, so they carry a scatter of that size.
+- **Latch loads.** sa_latch now samples VREF onto VREFC while SMP is high and holds it through each read. One latch, measured at tt and 27 C by an AC analysis at 1 MHz with RBL and VREF biased at the fast tap (0.288 V) and SAE low, puts 34.5 fF on RBL, 51.0 fF on VREF while SMP is high and 0.49 fF while SMP is low. The retention tap gives 0.8% less. At 1 GHz the sampling path shows about 3.2 kOhm in series with VREFC. The slices that read (hold, pfail_read, model_read) put c_latch_rbl on each RBL, 16 held loads on VREF, and 16 sampling loads behind an ideal switch of 200 Ohm that opens with the read's word line and closes half a tick after SAE. RBL is compared with the sampled level. To measure the loads again, bias an sa_latch with SAE at 0 V, SMP at VDD or 0 V, and RBL and VREF at a tap, excite one of them with an AC source at 1 MHz, and take -Im(I)/(2 pi f).
