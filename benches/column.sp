@@ -1,8 +1,8 @@
 column: trip point of each sense latch on its own read cell, in four patterns of the other columns' data, both modes, mismatch
 
-* The operating point fails its direct Newton attempt, so go straight to gmin stepping. Each read
-* keeps its steps under 50 ps: with longer ones the time step now and then collapsed inside the RWL
-* buffer while the latches decided.
+* The operating point fails its direct Newton attempt, so go straight to gmin stepping. A search
+* read keeps its steps under 100 ps and ends 0.7 ns after SAE, where the outputs have split; the
+* decision check keeps them under 50 ps.
 .option reltol=1e-3 noopiter noinit
 .include benches/lines.inc
 .include build/spice/sa_latch_array.spice
@@ -93,7 +93,7 @@ let full = @vfull[dc]
 * column at its own failure level (all 16 latches searched at once), 1 fresh ones (a low SN) in
 * the other columns, 2 fresh zeros, 3 alternating ones and zeros. Jobs 0 and 1 search every latch
 * in pattern 0. Where full is set, the weakest latch is then searched alone in patterns 1 to 3 in
-* both modes, starting from its bracket in pattern 0; otherwise one read bounds each pattern.
+* both modes, starting from its bracket in pattern 0; otherwise a read or two bound each pattern.
 let fresh_one = 0
 let fresh_zero = vd
 let job_mode = vector(8)*0
@@ -124,7 +124,7 @@ while job < jobs
   alterparam sense = $&sense
   reset
   let tsae = 0.2e-9 + sense*tick
-  let tend = tsae + tick - 0.1e-9
+  let tend = tsae + 0.7e-9
   let stop = tend + 0.05e-9
   set end_at = "$&tend"
   set stop_at = "$&stop"
@@ -186,7 +186,7 @@ while job < jobs
     + v(xsense.xsa4.outa) v(xsense.xsa4.outb) v(xsense.xsa5.outa) v(xsense.xsa5.outb) v(xsense.xsa6.outa) v(xsense.xsa6.outb) v(xsense.xsa7.outa) v(xsense.xsa7.outb)
     + v(xsense.xsa8.outa) v(xsense.xsa8.outb) v(xsense.xsa9.outa) v(xsense.xsa9.outb) v(xsense.xsa10.outa) v(xsense.xsa10.outb) v(xsense.xsa11.outa) v(xsense.xsa11.outb)
     + v(xsense.xsa12.outa) v(xsense.xsa12.outb) v(xsense.xsa13.outa) v(xsense.xsa13.outb) v(xsense.xsa14.outa) v(xsense.xsa14.outb) v(xsense.xsa15.outa) v(xsense.xsa15.outb)
-    tran 50p $stop_at
+    tran 50p $stop_at 0 100p
     set run = $curplot
     let reached = time[length(time) - 1]
     if reached < $stop_at - 1e-12
@@ -346,16 +346,17 @@ while job < jobs
       end
     else
 
-      * FRESH PATTERNS, ONE READ EACH
+      * FRESH PATTERNS, A READ OR TWO EACH
       * The weakest latch's read cell is set 1.5 mV past its pattern-0 trip point on its failing
-      * side, the other columns hold the pattern. A decision on the near side bounds the
-      * pattern's trip point by the level read; any other decision searches the pattern in full.
+      * side while the other columns hold the pattern. A decision on the near side bounds the
+      * pattern's trip point on that side by the level read; any other decision searches the
+      * pattern in full.
       let sense = 2 + 3*weak_mode
       alterparam refsel = $&weak_mode
       alterparam sense = $&sense
       reset
       let tsae = 0.2e-9 + sense*tick
-      let tend = tsae + tick - 0.1e-9
+      let tend = tsae + 0.7e-9
       let stop = tend + 0.05e-9
       set end_at = "$&tend"
       set stop_at = "$&stop"
@@ -365,57 +366,72 @@ while job < jobs
       end
       let p = 1
       while p < 4
-        let c = 0
-        while c < 16
-          let x = fresh_one
-          if p = 2
-            let x = fresh_zero
-          end
-          if p = 3
-            if c - 2*floor(c/2) > 0.5
+        let aim = trip[weak_at] + side*1.5e-3
+        let x_weak = trip_level[weak_at] + side*1.5e-3/trip_slope[weak_at]
+        let tries = 0
+        let settled = 0
+        while settled < 0.5
+          let c = 0
+          while c < 16
+            let x = fresh_one
+            if p = 2
               let x = fresh_zero
             end
+            if p = 3
+              if c - 2*floor(c/2) > 0.5
+                let x = fresh_zero
+              end
+            end
+            if c = weak
+              let x = x_weak
+            end
+            alter @vwbla{$&c}[dc] = $&x
+            let c = c + 1
           end
-          if c = weak
-            let x = trip_level[weak_at] + side*1.5e-3/trip_slope[weak_at]
+          set latch_at = "$&weak"
+          save v(sae) v(vref) v(rbl{$latch_at}) v(xsense.xsa{$latch_at}.outa) v(xsense.xsa{$latch_at}.outb)
+          tran 50p $stop_at 0 100p
+          set run = $curplot
+          let reached = time[length(time) - 1]
+          if reached < $stop_at - 1e-12
+            echo Error: the read ended early at $&reached
+            quit 1
           end
-          alter @vwbla{$&c}[dc] = $&x
-          let c = c + 1
-        end
-        set latch_at = "$&weak"
-        save v(sae) v(vref) v(rbl{$latch_at}) v(xsense.xsa{$latch_at}.outa) v(xsense.xsa{$latch_at}.outb)
-        tran 50p $stop_at
-        set run = $curplot
-        let reached = time[length(time) - 1]
-        if reached < $stop_at - 1e-12
-          echo Error: the read ended early at $&reached
-          quit 1
-        end
-        meas tran ts when v(sae)=$half rise=1
-        meas tran vr find v(vref) at=$&ts
-        meas tran rbc find v(rbl{$latch_at}) at=$&ts
-        meas tran oa find v(xsense.xsa{$latch_at}.outa) at=$end_at
-        meas tran ob find v(xsense.xsa{$latch_at}.outb) at=$end_at
-        let seen = rbc - vr
-        let split = ob - oa
-        setplot $keep
-        let seen = {$run}.seen
-        let split = {$run}.split
-        destroy $run
-        let near = 0
-        if split*side > 0
-          let near = 1
-        end
-        let searched = searched + 1
-        if near > 0.5
-          let check_trip[checks] = seen
-          let check_mode[checks] = weak_mode
-          let check_id[checks] = p
-          let checks = checks + 1
-        else
-          let job_mode[jobs] = weak_mode
-          let job_pattern[jobs] = p
-          let jobs = jobs + 1
+          meas tran ts when v(sae)=$half rise=1
+          meas tran vr find v(vref) at=$&ts
+          meas tran rbc find v(rbl{$latch_at}) at=$&ts
+          meas tran oa find v(xsense.xsa{$latch_at}.outa) at=$end_at
+          meas tran ob find v(xsense.xsa{$latch_at}.outb) at=$end_at
+          let seen = rbc - vr
+          let split = ob - oa
+          setplot $keep
+          let seen = {$run}.seen
+          let split = {$run}.split
+          destroy $run
+          let searched = searched + 1
+          let tries = tries + 1
+
+          * The neighbours move RBL a little at the same level, so a read that lands more than
+          * 1 mV beyond its aim is placed again once, from the level it gave.
+          let settled = 1
+          if split*side > 0
+            if side*(seen - aim) > 1e-3
+              if tries < 2
+                let x_weak = x_weak + (aim - seen)/trip_slope[weak_at]
+                let settled = 0
+              end
+            end
+            if settled > 0.5
+              let check_trip[checks] = seen
+              let check_mode[checks] = weak_mode
+              let check_id[checks] = p
+              let checks = checks + 1
+            end
+          else
+            let job_mode[jobs] = weak_mode
+            let job_pattern[jobs] = p
+            let jobs = jobs + 1
+          end
         end
         let p = p + 1
       end
@@ -426,9 +442,9 @@ end
 
 * DECISION AT THE NEXT EDGE
 * In full runs every read cell is set B past its latch's trip point, both ways, in fast mode,
-* with Q preset to the other level; PRE rises at the next tick's edge while SAE is still high. A latch whose outputs
-* have not split by half the supply at that edge, or that decides the wrong way, is counted. Its
-* decision time runs from SAE to Q within 10% of its new rail.
+* with Q preset to the other level; PRE rises at the next tick's edge while SAE is still high. A
+* latch whose outputs have not split by half the supply at that edge, or that decides the wrong
+* way, is counted. Its decision time runs from SAE to Q within 10% of its new rail.
 let tsae = 0.2e-9 + 2*tick
 let tedge = tsae + tick
 let tfall = tsae + 1.5*tick
@@ -543,7 +559,7 @@ end
 * FIGURES
 * A kick that is not a number stops the run with no figure. The margin of each latch is B less
 * its trip point; the weakest latch is judged in the worst of the four patterns, searched in full
-* or bounded by one read. The spread and the decision check come from full runs.
+* or bounded by a read. The spread and the decision check come from full runs.
 let i = 0
 while i < 32
   if abs(kick[i]) > 1

@@ -1,11 +1,13 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by reviewers who had only the specification and
-the plan, working from hand calculation. A second reading of the plan raised cases C1 to C4. The
-first cut of the whole macro was then read and partly rerun (L1 to L9), and the revised plan read
+The architecture was reviewed before any circuit existed, by reviewers who had only the specification and
+the architecture, working from hand calculation. A second reading raised cases C1 to C4. The
+first cut of the whole macro was then read and partly rerun (L1 to L9), and the revised architecture read
 again by hand (V1 to V5). Rows M1 to M3 are faults that the runs of the routed sequencer, the
-bank generator and the power-up bench showed once the whole circuit was built. Every
+bank generator and the power-up bench showed once the whole circuit was built. The signed-off
+first version was then read and partly rerun (F1 to F10), and the revised architecture for the sampled
+references, the sleep mode and the drawn periphery read by hand (W1 to W5). Every
 finding is listed below with the test or run that covers it. A finding whose test is not built yet
 names the pending entry that carries it. Latch and column
 figures in the L and V rows are from `signoff sim` runs of commit e97c3aa, and the others name their
@@ -36,7 +38,7 @@ run.
    * - R3
      - Latch kickback differs between RBL (one latch) and VREF (16 latches).
      - serious
-     - The plan put at least 16 times C_RBL (0.3 pF) of cap_cmim on VREF. With 0.4 pF on VREF the
+     - The first cut put at least 16 times C_RBL (0.3 pF) of cap_cmim on VREF. With 0.4 pF on VREF the
        tail kicked RBL by 90 mV and VREF by 51 mV, and every stored 0 read as 1. Each latch now has
        dummy input devices that cancel most of its kick. Kick difference budget 10 mV.
      - column prints kick_diff_mv with all 16 latches on the real VREF. With the final latch it
@@ -228,7 +230,7 @@ run.
      - serious
      - The latch's offset was bought with the input pair and the clock inverter, not the
        cross-coupled devices. It still left only 0.11 to 0.16 ns at ss_cold, so SAE is now held to
-       the falling clock edge inside the next t0, as the plan allows.
+       the falling clock edge inside the next t0, as the timing allows.
      - latch_decide (latch bench at ss_cold, at least 0.2 ns before SAE falls). access_fast and the
        pattern rows at ss_cold.
    * - V3
@@ -287,3 +289,104 @@ run.
      - The datasheet states that contents are undefined after power-up. The power-up bench judges
        the word lines against MW's threshold and the storage nodes over the VPP ramp only.
      - powerup_wwl, powerup_sn, powerup_ref at every corner.
+   * - F1
+     - The latch's trip point moved with the other columns' data: +53.1, -34.1 and +10.2 mV with
+       fresh ones, fresh zeros and alternating data in fast mode, 87 mV in all, against B = 30 mV.
+       The shared VREF moved 14.6 mV before SAE and took the other latches' kicks after it.
+     - serious
+     - Each latch samples VREF onto its own VREFC through a switch on SMP, holds it through the
+       read and keeps its tail low between senses; dummies re-centred (doc/notes.md, Sampled
+       references).
+     - trip_spread (column, full run without mismatch, four patterns, both modes, 5 mV or less at
+       every corner); sense_margin searches every latch with the other columns at their failure
+       levels and bounds the weakest one in the three fresh patterns.
+   * - F2
+     - sense_margin was judged at three corners; ff_hot gave -7.86 mV at 3 sigma and the crossed
+       corner ff_slowrc -4.5 mV.
+     - serious
+     - sense_margin is judged at every corner in the worst pattern.
+     - sense_margin at five corners, 20 samples. The crossed corners were not run again on the
+       sampled references (signoff/pending, crossed_sense_ff_slowrc).
+   * - F3
+     - pfail's search checks eight points on one ray and prints a one-dimensional tail as a bound.
+     - minor
+     - Taken with the sleep mode: a search that reaches the failure surface and a bound in three
+       dimensions.
+     - Not built yet (signoff/pending, pfail_search).
+   * - F4
+     - The latch bench drove RBL from a source through 1 MOhm and checked settling on alternating
+       data only.
+     - minor
+     - latch and latch_reads run the sense row on real read cells through the sequencer's own
+       reads, with discarded reads of uniform and alternating words.
+     - latch_vref_settle, latch_residue, sense_drift, sense_undershoot, sense_reads.
+   * - F5
+     - SAE is stretched into the next t0 while PRE pulls RBL low from the t0 edge, and no bench
+       drove PRE under a slow decision.
+     - minor
+     - The column bench raises PRE at that edge with every read cell B past its latch's trip
+       point, both ways.
+     - latch_edge (no latch undecided at the edge, every corner) and latch_decide (ss_cold).
+   * - F6
+     - standby co-simulated the sequencer, so its cells' leakage was missing; macro.inc's reltol
+       overrode the configuration's.
+     - minor
+     - The configuration states the reltol that each deck runs at. With the sequencer as
+       transistors the macro's operating point did not converge.
+     - [spice] in signoff/edram.toml. standby with the sequencer as transistors is not built
+       (signoff/pending, standby_sequencer).
+   * - F7
+     - Half of a co-simulated bench's time points followed the analog bench clock's edges.
+     - minor
+     - A d_osc clock feeds the co-simulated sequencer in pattern_fast, pattern_ret, access and
+       mode_switch.
+     - The README's CPU table; the four benches against the analog clock at tt (doc/notes.md).
+   * - F8
+     - Back-to-back reads of 0000 at ff_hot kicked RBL to -0.50 V and VREF to -0.12 V, and VREF
+       sat 29 mV under its tap through sixteen reads.
+     - serious
+     - The dummies' edge is delayed until the pair's channels form, and back-to-back reads hold
+       their references, which the latches restore as they reset.
+     - sense_undershoot (-200 mV or more) and sense_drift (2 mV or less) at every corner
+       (latch_reads, 33 back-to-back reads).
+   * - F9
+     - The whole macro wrote a high SN about 70 mV above the write_level slice.
+     - minor
+     - The macro's figure was taken halfway down the word line's fall; the slice used the
+       schematic cell's pre-layout capacitance. write_level now simulates the extracted array,
+       and the hold slices carry the storage-node coupling of paired rows.
+     - write_level_slow, write_level_fast; doc/notes.md (Slices against the extraction).
+   * - F10
+     - pfail's reader took a hold of nan as a pass and a repeat written with other digits as new.
+     - serious
+     - Taken with the sleep mode.
+     - Not built yet (signoff/pending, pfail_reader).
+   * - W1
+     - Sixteen VREFC on the line settle slowly after a MODE change, and SMP rising under SAE shares
+       each read's kick into the next read's reference.
+     - serious
+     - SMP is high in every tick with no sensing read, through discarded reads, and from the second
+       rising edge after SAE falls; discarded reads do not sense; the MODE rule discards two
+       accesses in either direction.
+     - latch_vref_settle (tt, ss_cold), latch_residue and sense_drift (every corner), logic_bench
+       (SMP phases under random traffic).
+   * - W2
+     - On wake the flops come up in arbitrary states and a phase_wwl at 1 would write a row.
+     - serious
+     - Taken with the sleep mode.
+     - Not built yet (signoff/pending, sleep).
+   * - W3
+     - Pull-ups on VDDP would feed VDDP from the clamped lines in sleep.
+     - serious
+     - Taken with the sleep mode.
+     - Not built yet (signoff/pending, sleep).
+   * - W4
+     - wwl_drv and the pre-discharge devices leak in sleep.
+     - serious
+     - Taken with the sleep mode.
+     - Not built yet (signoff/pending, sleep).
+   * - W5
+     - With the ladder on VDDP the header's drop divides into the taps.
+     - serious
+     - Taken with the sleep mode.
+     - Not built yet (signoff/pending, sleep).

@@ -24,7 +24,7 @@ module seq (
     logic [3:0] addr_q;
     logic [2:0] settle;               // accesses left whose reads the MODE rule discards
     logic       sae_late;             // SAE held to the falling edge after the sense tick
-    logic       sae_hold;             // sae_late one rising edge later
+    logic       sae_hold;             // phase_sae one tick later
 
     wire last  = mode_q ? (tick == 3'd7) : (tick == 3'd3);
     wire [2:0] next = last ? 3'd0 : tick + 3'd1;
@@ -95,7 +95,7 @@ module seq (
             phase_wdrv <= 1'b0;
         end else begin
             phase_pre  <= start | we_q | ~read_window;
-            phase_smp  <= (start | we_q | ~read_window | discard) & ~sae_late & ~sae_hold;
+            phase_smp  <= (start | we_q | ~read_window | discard) & ~phase_sae & ~sae_hold;
             phase_rwl  <= ~start & ~we_q & read_window;
             phase_sae  <= ~start & ~we_q & ~discard & (next == sense);
             phase_wwl  <= ~start & we_q & (next == 3'd1);
@@ -110,8 +110,10 @@ module seq (
     always_ff @(negedge CLK)
         sae_late <= phase_sae;
 
+    // At a rising edge sae_late still holds phase_sae, so the sampling phase reads phase_sae and
+    // its copy one tick later, which keeps its paths a whole tick long.
     always_ff @(posedge CLK)
-        sae_hold <= sae_late;
+        sae_hold <= phase_sae;
 
     // OUTPUTS
     always_comb
