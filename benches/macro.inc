@@ -8,6 +8,8 @@ Vio vio 0 {vdd}
 * 800 MHz through a kit buffer on the testbench supply
 Xbclk clk clk_s vio 0 sg13g2_buf_4
 
-* The whole macro takes the default reltol: 1e-4 more than doubles its time points, and these
-* benches judge logic levels and edges, not small currents.
+* RELTOL
+* The whole-macro benches run at reltol 1e-3, not at the 1e-4 of signoff/edram.toml's [spice]: this
+* card comes after those options, and the later card wins. 1e-4 more than doubles the time points,
+* and these benches judge logic levels and edges, or supply currents averaged over a window.
 .option reltol=1e-3

@@ -106,18 +106,39 @@ foreach {done_level want} {1 21 0 65557} {
 }
 
 # ACCESS-TIME MEASURE
-# Word line at 10.05 ns (mid-edge); the slower Q sets the figure, in either order.
+# Word line at 10.05 ns (mid-edge); the slower Q sets the figure, in either order. After a wrong read
+# (a flag set, DONE low, or a Q whose last crossing comes before the word line's) the deck prints no
+# t_access_ns at all, and still prints errors.
 set deck [read_file tests/cases/access_meas.sp]
-foreach {rise fall want about} {12.95n 11.95n 2.95 "rising Q slower" 11.95n 13.45n 3.45 "falling Q slower"} {
+set cases {
+    {12.95n 11.95n 1 0 2.95 0     "rising Q slower"}
+    {11.95n 13.45n 1 0 3.45 0     "falling Q slower"}
+    {12.95n 11.95n 1 1 ""   8     "a wrong bit flagged"}
+    {12.95n 11.95n 0 0 ""   65536 "the checker never done"}
+    {22.95n 11.95n 1 0 ""   0     "Q0 rising only before the word line"}
+}
+foreach case $cases {
+    lassign $case rise fall done_level flag_level want want_errors about
     set rise_end [expr {[string trimright $rise n] + 0.1}]n
     set fall_end [expr {[string trimright $fall n] + 0.1}]n
-    set case $scratch/access_meas.sp
-    set channel [open $case w]
-    puts $channel [string map [list "{rise_at}" $rise "{rise_at_end}" $rise_end "{fall_at}" $fall "{fall_at_end}" $fall_end "../../benches/" "$root/benches/"] $deck]
+    set case_file $scratch/access_meas.sp
+    set channel [open $case_file w]
+    puts $channel [string map [list "{rise_at}" $rise "{rise_at_end}" $rise_end "{fall_at}" $fall "{fall_at_end}" $fall_end \
+        "{done_level}" $done_level "{flag_level}" $flag_level "../../benches/" "$root/benches/"] $deck]
     close $channel
-    lassign [run ngspice -b $case] status output
+    lassign [run ngspice -b $case_file] status output
     set access [figure $output t_access_ns]
-    check "access measure, $about, gives $want ns" [expr {$access ne "" && abs($access - $want) < 0.01}] "got '$access'"
+    set errors [figure $output errors]
+    set errors_right [expr {[string is double -strict $errors] && abs($errors - $want_errors) < 0.5}]
+    if {$want eq ""} {
+        set printed [regexp -line {^\s*t_access_ns\s*=} $output]
+        check "access measure, $about, prints no t_access_ns and errors $want_errors" \
+            [expr {$status == 0 && !$printed && $errors_right}] "got t_access_ns '$access', errors '$errors'"
+    } else {
+        check "access measure, $about, gives $want ns" \
+            [expr {$status == 0 && [string is double -strict $access] && abs($access - $want) < 0.01 && $errors_right}] \
+            "got '$access', errors '$errors'"
+    }
 }
 
 # HOLD MEASURE
