@@ -15,7 +15,8 @@ array_read: the drawn array alone, a far-row read of both data against the fast 
 .param tedge=100p
 .param tread=7n
 .param tsample={tread + tedge/2 + 2n}
-* The fast tap and the offset budget B of the plan's read rule
+* The macro's fast tap (0.24 VDD, ref_ladder) and its read rule's offset budget B of 30 mV, which
+* the behavioural model's reads and the sense benches also take
 .param vref={0.24*vdd}
 .param budget=30m
 

@@ -1,7 +1,4 @@
 #!/usr/bin/env tclsh
-# Tiles edram16x16 macros into a bank. Arguments: number of words (a multiple of 16, at least 32),
-# output folder, and optionally the GDS of the array for the layout script.
-
 lassign $argv words folder array_gds
 if {![string is integer -strict $words] || $words < 32 || $words % 16 != 0 || $folder eq ""} {
     puts stderr "usage: tclsh gen/bank.tcl WORDS FOLDER ?ARRAY_GDS?, WORDS a multiple of 16 from 32 up"

@@ -1,7 +1,3 @@
-# Draws the 16 x 16 gain-cell array with its pre-discharge row into the GDS file named by GC_ARRAY_GDS.
-# Run in Magic's batch mode with the kit's rc file (see the Makefile). The devices come from the
-# kit's own generators; this script draws the wires, the wells, the ties and the labels.
-#
 # Cell, in its own um with the WBL edge at y = 0 and the VDD edge at y = H (rows are mirrored
 # about both, so each edge is shared with the next row):
 #   psub band   MW (hv nmos), channel vertical; its drain contact on the WBL edge, WWL a poly line

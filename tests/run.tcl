@@ -1,6 +1,4 @@
 #!/usr/bin/env tclsh
-# Project tests: generators, the testbench checker and the measurements that the decks make.
-
 source [file join [file dirname [info script]] harness.tcl]
 set kit_verilog [file join $env(PDK_ROOT) ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog]
 
