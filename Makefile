@@ -9,7 +9,7 @@ DRIVES     := pattern_fast pattern_ret whole_tt access mode_switch standby power
 
 export TMPDIR := /tmp
 
-.PHONY: all netlists spice rtl sim layout plots datasheet_plots bank flow test whole check crossed clean
+.PHONY: all netlists spice rtl sim layout plots datasheet_plots results bank flow test whole check crossed clean
 all: netlists spice rtl sim layout
 
 netlists: $(LEAVES)
@@ -77,6 +77,14 @@ SPEC ?= build/signoff/edram/spec
 datasheet_plots:
 	python3 gen/datasheet_plots.py $(SPEC) doc
 
+# RESULTS
+# The results tables of README.md and doc/datasheet.md, rewritten between their markers from a run's
+# spec/values.csv and the rows of signoff/edram.limits.toml and signoff/edram.toml:
+# make results SPEC=build/signoff/edram/spec COMMIT=<the run's commit>
+results:
+	@test -n "$(COMMIT)" || { echo "make results needs COMMIT, the commit of the run" >&2; exit 1; }
+	tclsh gen/results.tcl $(SPEC) $(COMMIT)
+
 # BANK
 # BANK_WORDS words of edram16x16 macros: netlist, SystemVerilog view and the drawn arrays in a row.
 # Not part of all; the layout is checked by hand.
@@ -125,6 +133,7 @@ flow:
 
 test:
 	tclsh tests/run.tcl
+	tclsh tests/results.tcl
 	tclsh tests/pfail.tcl
 	tclsh tests/bank.tcl
 	tclsh tests/flow.tcl

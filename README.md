@@ -35,6 +35,7 @@ The cell is a mixed-oxide three-transistor gain cell: an sg13_hv NMOS write devi
 
 The array with its pre-discharge row is drawn, and every bench that holds it simulates its extraction (capacitance only); the drivers, latches, ladder and sequencer are schematics. Figures come from the CI run of commit d1b7474 (`bash .ci/run` on a clean clone, 2026-12-21), in which `signoff run signoff/edram.toml` ended SIGNOFF PASS and `signoff run signoff/gc_array.toml` ended SIGNOFF PASS. The corners are those of the locked table: tt; ss_cold (1.08 V, VPP 2.25 V, 0 C); ff_hot (1.32 V, 2.75 V, 70 C); sf_cold (1.08 V, 2.75 V, 0 C); fs_hot (1.08 V, 2.25 V, 70 C). The transistor holds are projections from a window of 1.25 times the limit, and the rows are judged on that window; the model gives the holds in full. In the Netlist column, "extracted array" is the whole macro with the array's extraction, "slice" a few cells with the extraction's line capacitances as capacitors, and "model" the behavioural model on block simulations of the same corner. doc/datasheet.md gives the same figures for a user of the macro.
 
+<!-- results table (all rows) from gen/results.tcl, run of commit d1b7474 -->
 | Row | Limit | Figure | Where | Netlist |
 |---|---|---|---|---|
 | function_tt: checkerboard at 200 MHz, sequencer as transistors | 0 errors | 0 errors | tt | extracted array |
@@ -71,6 +72,7 @@ The array with its pre-discharge row is drawn, and every bench that holds it sim
 | powerup_wwl: MW's threshold less the worst WWL peak while VDD and then VPP ramp | 0 mV or more | 207.9 mV at tt, worst 98.1 mV at ff_hot | every corner, project row | extracted array |
 | powerup_sn: storage-node change over the VPP ramp | 50 mV or less | 4.9 mV at tt, worst 4.9 mV at ff_hot | every corner, project row | extracted array |
 | powerup_ref: RST_N rising to VREF within 2 mV of its level | 20 ns or less | 11.6 ns at tt, worst 13.0 ns at sf_cold | every corner, project row | extracted array |
+<!-- end of results table from gen/results.tcl -->
 
 What is not met stands in `signoff/pending` with its best figure: the standby stretch row, two of the plan's budgets that the latch misses (offset 7.3 to 7.7 mV at one sigma at tt against 6 mV, kick difference 28 to 43 mV against 10 mV) while sense_margin is met, and a sense-margin miss of -4.5 mV at the crossed corner ff_slowrc, outside CI (doc/notes.md).
 

@@ -85,6 +85,7 @@ Q changes only in a read's sense tick and is held by the latch until the next re
 
 ## Characteristics
 
+<!-- results table (specification rows) from gen/results.tcl, run of commit d1b7474 -->
 | Row | Limit | Figure | Corner | Source |
 |---|---|---|---|---|
 | Read access, word line to latched data, fast mode | 4 ns or less | 2.86 at tt, 3.11 at ss_cold, 2.76 at ff_hot, 2.94 at sf_cold, 2.99 at fs_hot ns | every corner | extracted |
@@ -102,6 +103,7 @@ Q changes only in a read's sense tick and is held by the latch until the next re
 | Active power, VDD and VPP, 200 MHz checkerboard | 1.5 mW or less | 1.162 mW | tt | extracted |
 | Standby leakage a bit, 70 C, CLK stopped, RST_N low (stretch) | 20 pA or less | 501 pA at tt, 62 at ss_cold, 3612 at ff_hot (unmet) | every corner | extracted |
 | Area of the drawn array with its pre-discharge row | | 4200.7 um2 (60.95 by 68.88 um) | | layout |
+<!-- end of results table from gen/results.tcl -->
 
 The macro's own project rows (write levels, park level, latch decision time, reference settling, the array read on its extraction, the estimator's checks) are listed with their figures in the README.
 
