@@ -1,11 +1,4 @@
 #!/usr/bin/env tclsh
-# Arguments: output file, then PROGRAM:FLAVOUR for each program, where FLAVOUR is
-#   transistor  the whole macro as transistors, on the bench's analog clock through a kit buffer
-#   cosim       the co-simulated sequencer, on the analog clock read through an adc bridge, with the
-#               pins driven through kit buffers and read back through adc bridges
-#   digital     the co-simulated sequencer on a d_osc clock, with the pins joined to it inside the
-#               Icarus top (sim/bench.v compiled with -DPINS_INSIDE); its harness has no CLK port
-
 proc bus {name count} {
     set nets {}
     for {set i 0} {$i < $count} {incr i} { lappend nets "$name$i" }
@@ -36,6 +29,11 @@ puts $out ".include build/spice/edram16x16.spice"
 
 foreach entry [lrange $argv 1 end] {
     lassign [split $entry :] program flavour
+    # FLAVOURS
+    # transistor: the whole macro as transistors on the bench's analog clock. cosim: the gate
+    # netlist co-simulated on the analog clock through an adc bridge, the pins through kit buffers
+    # and read back. digital: the gate netlist on a d_osc clock, the pins joined to it inside the
+    # Icarus top (sim/bench.v with PINS_INSIDE), and no CLK port.
     if {$flavour ni {transistor cosim digital}} {
         puts stderr "gen/harness.tcl: $program: flavour '$flavour' is not transistor, cosim or digital"
         exit 1

@@ -1,17 +1,4 @@
 #!/usr/bin/env tclsh
-# Usage: tclsh gen/results.tcl ?-config TOML ...? SPEC COMMIT ?FILE ...?
-#   SPEC    a run's spec folder, holding values.csv (row, where, value, unit, netlist)
-#   COMMIT  the commit of that run, written into each table's opening marker
-#   FILE    the documents whose tables are rewritten in place; README.md and doc/datasheet.md
-#   -config the files that hold the [[spec]] rows and [[corner]]s; signoff/edram.limits.toml and
-#           signoff/edram.toml unless given
-# A table sits between two marker lines, and everything between them is replaced:
-#   <!-- results table (all rows) from gen/results.tcl, run of commit COMMIT -->
-#   <!-- end of results table from gen/results.tcl -->
-# "all rows" takes every [[spec]] row of the configuration files, with its name; "specification
-# rows" only those of the first file (the locked specification), by their about text.
-# Any file that is missing or garbled stops the script before any document is written.
-
 set root [file normalize [file join [file dirname [info script]] ..]]
 
 proc fail {message} {
@@ -271,7 +258,8 @@ if {[llength $configs] == 0} {
 lassign $arguments spec_dir commit
 set documents [lrange $arguments 2 end]
 if {$spec_dir eq "" || ![regexp {^[0-9a-zA-Z._-]+$} $commit]} {
-    fail "usage: tclsh gen/results.tcl ?-config TOML ...? SPEC COMMIT ?FILE ...?"
+    fail "usage: tclsh gen/results.tcl ?-config TOML ...? SPEC COMMIT ?FILE ...?, with SPEC the run's\
+        spec folder (values.csv), COMMIT the run's commit and FILE README.md and doc/datasheet.md by default"
 }
 if {[llength $documents] == 0} {
     set documents [list $root/README.md $root/doc/datasheet.md]
@@ -322,7 +310,9 @@ foreach line $values {
 }
 
 # DOCUMENTS
-# Every document is rewritten in memory first, so a bad one leaves all of them as they were.
+# Everything between a table's markers is replaced. "all rows" lists every row with its name,
+# "specification rows" only the first configuration file's, by their about text. Every document is
+# rewritten in memory first, so a bad one leaves all of them as they were.
 set begin_pattern {^<!-- results table \((all|specification) rows\) from gen/results\.tcl, run of commit [^ ]+ -->$}
 set end_line "<!-- end of results table from gen/results.tcl -->"
 set rewritten {}

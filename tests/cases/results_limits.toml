@@ -1,5 +1,3 @@
-# Rows and corners for tests/results.tcl; the first configuration file, so its rows are the
-# specification rows.
 kind = "models"
 
 [[corner]]

@@ -1,5 +1,3 @@
-# Project rows for tests/results.tcl
-
 [[spec]]
 name = "margin"
 figure = "column.margin_mv"
