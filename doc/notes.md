@@ -163,18 +163,18 @@ Results, run one bench at a time with `signoff sim signoff/crossed/crossed.toml 
 ## Digital clock in the co-simulated benches
 
 - **The analog bench clock paced the co-simulated benches.** CI took 62 to 89 minutes on 8 cores, most of it in pattern_ret, pattern_fast, mode_switch and access. About half of a whole-macro bench's time points fell within 100 ps after an edge of the bench clock's pulse source, where ngspice restarts at order 1, although in these benches the clock reached only the sequencer's adc bridge. They now run the co-simulated sequencer on a d_osc clock (harness flavour `digital` in gen/harness.tcl): 800 MHz, duty 0.49288, initial phase 155.56 degrees and 1 ps delays, which put its edges where the adc bridge put the analog clock's (falling at 0.710 ns, rising at 1.344 ns, then every 1.25 ns). The driver's pins go straight to the sequencer inside the Icarus top (sim/bench.v built with PINS_INSIDE), with no dac bridge, kit buffer or adc bridge; the enables keep their bridges and kit buffers, and the bench clock's source is held at 0 V. The d_osc clock starts high, so the sequencer misses the analog clock's first rising edge (0.09 ns), which falls in reset. whole_tt, standby and powerup keep the analog clock.
-- **The same figures in fewer iterations.** Each bench at tt, before (commit af81dc7, analog clock) and after (commit da830e8, digital clock). `signoff sim signoff/edram.toml BENCH --corner tt` wrote each deck; its run folder was copied and run by hand with `ngspice -b`, with a closing control block that runs the deck's transient, adds the access probes below and prints `rusage`. The runs shared the machine with other simulations (load about 8 on 8 cores), so the seconds are slower than CI's alike and the iterations are the firmer comparison.
+- **The same figures in fewer iterations.** Each bench at tt, before (commit af81dc7, analog clock) and after (commit 0345fa6, digital clock). `signoff sim signoff/edram.toml BENCH --corner tt` wrote each deck; its run folder was copied and run by hand with `ngspice -b`, with a closing control block that runs the deck's transient, adds the access probes below and prints `rusage`. The runs shared the machine with other simulations (load about 8 on 8 cores), so the seconds are slower than CI's alike and the iterations are the firmer comparison.
 
 | Bench at tt | Clock (commit) | errors | t_access_ns | Newton iterations | Accepted points | Analysis s |
 |---|---|---|---|---|---|---|
 | access | analog (af81dc7) | 0 | 2.8909 | 6286 | 1437 | 163.5 |
-| access | digital (da830e8) | 0 | 2.8925 | 3491 | 756 | 101.8 |
+| access | digital (0345fa6) | 0 | 2.8925 | 3491 | 756 | 101.8 |
 | mode_switch | analog (af81dc7) | 0 | | 25062 | 5726 | 747.4 |
-| mode_switch | digital (da830e8) | 0 | | 11105 | 2192 | 305.6 |
+| mode_switch | digital (0345fa6) | 0 | | 11105 | 2192 | 305.6 |
 | pattern_fast | analog (af81dc7) | 0 | | 61803 | 13708 | 1665.2 |
-| pattern_fast | digital (da830e8) | 0 | | 32885 | 6207 | 828.1 |
+| pattern_fast | digital (0345fa6) | 0 | | 32885 | 6207 | 828.1 |
 | pattern_ret | analog (af81dc7) | 0 | | 95838 | 22205 | 2640.1 |
-| pattern_ret | digital (da830e8) | 0 | | 34212 | 6763 | 886.6 |
+| pattern_ret | digital (0345fa6) | 0 | | 34212 | 6763 | 886.6 |
 
 The digital clock cuts the Newton iterations by 44% (access), 56% (mode_switch), 47% (pattern_fast) and 64% (pattern_ret), and the four benches' analysis at tt from 5216 to 2122 s (59%). The same cut over five corners would take their 271 CPU minutes of CI (run of commit d97eda2) to about 110; the final CI run gives the real figure.
 
