@@ -97,12 +97,11 @@ foreach entry [lrange $argv 1 end] {
 # The bridges switch at VDD/2. The gate netlist has no delays of its own, so its outputs
 # leave with a 150 ps edge in place of the cells' clock-to-output time. Unknown outputs
 # before the first clock edge are held low, so the operating point starts from a quiet macro.
+# The digital clock is the analog bench clock as the adc bridge saw it (kit-notes, ngspice): 800 MHz,
+# falling at 0.710 ns and rising at 1.344 ns, then every 1.25 ns. It starts high, so it has no
+# rising edge at 0.09 ns, which falls in reset. Its control input only selects the one frequency.
+puts $out ".model harness_clock d_osc cntl_array=\[-1 1\] freq_array=\[800e6 800e6\] duty_cycle=0.49288 init_phase=155.56 rise_delay=1p fall_delay=1p"
 puts $out "\n.model harness_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p"
 puts $out ".model harness_out dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=150p t_fall=150p"
 puts $out ".model harness_flag dac_bridge out_low=0 out_high=1 out_undef=0 t_rise=10p t_fall=10p"
-# The digital clock has the edges that the adc bridge gave the analog bench clock (doc/notes.md,
-# Digital clock in the co-simulated benches): 800 MHz, falling at 0.710 ns and rising at 1.344 ns,
-# then every 1.25 ns. It starts high, so it lacks the analog clock's first rising edge at 0.09 ns, in reset.
-# Its control input only selects the one frequency.
-puts $out "\n.model harness_clock d_osc cntl_array=\[-1 1\] freq_array=\[800e6 800e6\] duty_cycle=0.49288 init_phase=155.56 rise_delay=1p fall_delay=1p"
 close $out
