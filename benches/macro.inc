@@ -5,8 +5,7 @@ Vpp vpp 0 {vpp}
 Vio vio 0 {vdd}
 
 * CLOCK
-* 800 MHz through a kit buffer on the testbench supply, from the deck's source on clk_s. The benches
-* whose sequencer runs on the harness's digital clock hold that source at 0 V.
+* 800 MHz through a kit buffer on the testbench supply
 Xbclk clk clk_s vio 0 sg13g2_buf_4
 
 * RELTOL
