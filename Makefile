@@ -40,15 +40,9 @@ build/spice/edram16x16.spice: gen/edram16x16.tcl build/spice/gc_array.spice buil
 	@mkdir -p build/spice
 	tclsh $< $@
 
-# The harness flavour of each program (gen/harness.tcl): whole_tt's sequencer is transistors; the
-# benches in DIGITAL_CLOCK co-simulate it on a d_osc clock with the pins inside the Icarus top; the
-# rest co-simulate it on the analog clock through the pins' kit buffers.
-TRANSISTOR_SEQ := whole_tt
-DIGITAL_CLOCK  := pattern_fast pattern_ret access mode_switch
-
 build/spice/harness.spice: gen/harness.tcl build/spice/edram16x16.spice Makefile
 	@mkdir -p build/spice
-	tclsh $< $@ $(foreach d,$(DRIVES),$(d):$(if $(filter $(TRANSISTOR_SEQ),$(d)),transistor,$(if $(filter $(DIGITAL_CLOCK),$(d)),digital,cosim)))
+	tclsh $< $@ $(foreach d,$(DRIVES),$(d):$(if $(filter whole_tt,$(d)),transistor,cosim))
 
 build/spice/seq.spice: gen/seq_spice.tcl build/seq/seq_gates.v
 	@mkdir -p build/spice
@@ -114,16 +108,15 @@ build/seq/seq_gates.v: rtl/seq.sv
 	  write_verilog -noattr -noexpr $@"
 
 # CO-SIMULATION
-# whole_tt runs the sequencer as transistors; every other bench co-simulates its gate netlist, and
-# those on the digital clock join the pins to it inside the Icarus top.
+# whole_tt runs the sequencer as transistors; every other bench co-simulates its gate netlist.
 build/sim/bench_whole_tt.vvp: sim/bench.v sim/drive.v sim/programs.vh
 	@mkdir -p build/sim
 	iverilog -s bench -Isim -DPROGRAM_whole_tt -o $@ sim/bench.v sim/drive.v
 
-build/sim/bench_%.vvp: sim/bench.v sim/drive.v sim/programs.vh build/seq/seq_gates.v Makefile
+build/sim/bench_%.vvp: sim/bench.v sim/drive.v sim/programs.vh build/seq/seq_gates.v
 	@mkdir -p build/sim
-	iverilog -gno-specify -s bench -Isim -DPROGRAM_$* -DWITH_SEQ $(if $(filter $(DIGITAL_CLOCK),$*),-DPINS_INSIDE) \
-	  -o $@ sim/bench.v sim/drive.v build/seq/seq_gates.v $(CELL_V)/sg13g2_stdcell.v $(CELL_V)/sg13g2_udp.v
+	iverilog -gno-specify -s bench -Isim -DPROGRAM_$* -DWITH_SEQ -o $@ sim/bench.v sim/drive.v \
+	  build/seq/seq_gates.v $(CELL_V)/sg13g2_stdcell.v $(CELL_V)/sg13g2_udp.v
 
 # SEQUENCER FLOW
 # The kit's OpenROAD flow on rtl/seq.sv into build/flow; not part of all, and the flow bench runs

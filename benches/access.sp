@@ -1,11 +1,9 @@
 access: far row read after a write and a read of the opposite word, fast mode
 .include build/spice/harness.spice
 .include benches/macro.inc
-* The co-simulated sequencer runs on the harness's digital clock (gen/harness.tcl), and nothing
-* analog takes the bench clock, so the clock buffer of benches/macro.inc is held low.
-Vclk clk_s 0 0
+Vclk clk_s 0 pulse(0 {vdd} 0 50p 50p 575p 1250p)
 
-Xh e0 e1 e2 e3 e4 e5 e6 e7 e8 e9 e10 e11 e12 e13 e14 e15 done vdd vpp vio 0 harness_access
+Xh clk e0 e1 e2 e3 e4 e5 e6 e7 e8 e9 e10 e11 e12 e13 e14 e15 done vdd vpp vio 0 harness_access
 
 * PROBES
 * Row 15 holds 5555 and row 0 AAAA, so at the last read Q0 rises and Q1 falls.

@@ -1,4 +1,5 @@
 #!/usr/bin/env tclsh
+
 proc bus {name count} {
     set nets {}
     for {set i 0} {$i < $count} {incr i} { lappend nets "$name$i" }
@@ -29,57 +30,31 @@ puts $out ".include build/spice/edram16x16.spice"
 
 foreach entry [lrange $argv 1 end] {
     lassign [split $entry :] program flavour
-    # FLAVOURS
-    # transistor: the whole macro as transistors on the bench's analog clock. cosim: the gate
-    # netlist co-simulated on the analog clock through an adc bridge, the pins through kit buffers
-    # and read back. digital: the gate netlist on a d_osc clock, the pins joined to it inside the
-    # Icarus top (sim/bench.v with PINS_INSIDE), and no CLK port.
-    if {$flavour ni {transistor cosim digital}} {
-        puts stderr "gen/harness.tcl: $program: flavour '$flavour' is not transistor, cosim or digital"
-        exit 1
-    }
-    if {$flavour eq "digital"} {
-        puts $out "\n.subckt harness_$program [join [bus ERR 16]] DONE VDD VPP VIO VSS"
-    } else {
-        puts $out "\n.subckt harness_$program CLK [join [bus ERR 16]] DONE VDD VPP VIO VSS"
-    }
+    puts $out "\n.subckt harness_$program CLK [join [bus ERR 16]] DONE VDD VPP VIO VSS"
 
-    set analog_in [vector Q 16]
-    if {$flavour ne "digital"} {
-        set analog_in [concat CLK $analog_in]
-    }
+    set analog_in [concat CLK [vector Q 16]]
     if {$flavour eq "cosim"} {
         lappend analog_in {*}$pins
     }
     set digital_in [digital $analog_in]
-    if {$flavour eq "digital"} {
-        # The clock is digital from the start: no analog source, no breakpoints at its edges.
-        puts $out "Aclk VSS CLK_d harness_clock"
-        set digital_in [concat CLK_d $digital_in]
-    }
     # The driver's pin outputs and the pins read back for the sequencer are separate nodes.
-    set digital_out [digital $flags]
-    if {$flavour ne "digital"} {
-        set digital_out [concat [digital $pins _o] $digital_out]
-    }
-    if {$flavour ne "transistor"} {
+    set digital_out [concat [digital $pins _o] [digital $flags]]
+    if {$flavour eq "cosim"} {
         set digital_out [concat [digital $enables] $digital_out]
     }
-    puts $out "Ain \[[join $analog_in]\] \[[join [digital $analog_in]]\] harness_in"
+    puts $out "Ain \[[join $analog_in]\] \[[join $digital_in]\] harness_in"
     puts $out "Abench \[[join $digital_in]\] \[[join $digital_out]\] bench_$program"
 
     # Pins are driven by kit buffers on the testbench supply, so the macro sees real edges.
-    if {$flavour ne "digital"} {
-        set sources {}
-        foreach pin $pins { lappend sources "${pin}_s" }
-        puts $out "Apins \[[join [digital $pins _o]]\] \[[join $sources]\] harness_out"
-        foreach pin $pins {
-            puts $out "Xb$pin $pin ${pin}_s VIO VSS sg13g2_buf_2"
-        }
+    set sources {}
+    foreach pin $pins { lappend sources "${pin}_s" }
+    puts $out "Apins \[[join [digital $pins _o]]\] \[[join $sources]\] harness_out"
+    foreach pin $pins {
+        puts $out "Xb$pin $pin ${pin}_s VIO VSS sg13g2_buf_2"
     }
     puts $out "Aflags \[[join [digital $flags]]\] \[[join $flags]\] harness_flag"
 
-    if {$flavour ne "transistor"} {
+    if {$flavour eq "cosim"} {
         puts $out "Aenables \[[join [digital $enables]]\] \[[join $enables]\] harness_out"
         puts $out "Xcore [join $core_enables] [join [bus Q 16]] VDD VPP VSS edram_core"
     } else {
@@ -97,10 +72,6 @@ foreach entry [lrange $argv 1 end] {
 # The bridges switch at VDD/2. The gate netlist has no delays of its own, so its outputs
 # leave with a 150 ps edge in place of the cells' clock-to-output time. Unknown outputs
 # before the first clock edge are held low, so the operating point starts from a quiet macro.
-# The digital clock is the analog bench clock as the adc bridge saw it (kit-notes, ngspice): 800 MHz,
-# falling at 0.710 ns and rising at 1.344 ns, then every 1.25 ns. It starts high, so it has no
-# rising edge at 0.09 ns, which falls in reset. Its control input only selects the one frequency.
-puts $out ".model harness_clock d_osc cntl_array=\[-1 1\] freq_array=\[800e6 800e6\] duty_cycle=0.49288 init_phase=155.56 rise_delay=1p fall_delay=1p"
 puts $out "\n.model harness_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p"
 puts $out ".model harness_out dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=150p t_fall=150p"
 puts $out ".model harness_flag dac_bridge out_low=0 out_high=1 out_undef=0 t_rise=10p t_fall=10p"

@@ -4,13 +4,11 @@ module bench (
     input  wire        CLK,
     input  wire [15:0] Q,
 `ifdef WITH_SEQ
-`ifndef PINS_INSIDE
     input  wire        RST_N_PIN,
     input  wire        MODE_PIN,
     input  wire        WE_PIN,
     input  wire [3:0]  A_PIN,
     input  wire [15:0] D_PIN,
-`endif
     output wire [15:0] WWL_EN,
     output wire [15:0] RWL_EN,
     output wire        PRE,
@@ -21,28 +19,16 @@ module bench (
     output wire        SMP,
     output wire [15:0] DL,
 `endif
-`ifndef PINS_INSIDE
     output wire        RST_N,
     output wire        MODE,
     output wire        WE,
     output wire [3:0]  A,
     output wire [15:0] D,
-`endif
     output wire [15:0] ERRORS,
     output wire        DONE
 );
     // ngspice runs one Icarus simulation per process, so both parts share this top. d_cosim
-    // passes each port as one 32-bit word, so no port is wider than 32 bits. With PINS_INSIDE
-    // the driver's pins go straight to the sequencer and never leave this top; otherwise they
-    // leave for the analog pins and come back through the bridges as the _PIN inputs.
-`ifdef PINS_INSIDE
-    wire        RST_N, MODE, WE;
-    wire [3:0]  A;
-    wire [15:0] D;
-    wire        RST_N_PIN = RST_N, MODE_PIN = MODE, WE_PIN = WE;
-    wire [3:0]  A_PIN = A;
-    wire [15:0] D_PIN = D;
-`endif
+    // passes each port as one 32-bit word, so no port is wider than 32 bits.
     drive driver (.CLK(CLK), .Q(Q), .RST_N(RST_N), .MODE(MODE), .WE(WE), .A(A), .D(D),
                   .ERRORS(ERRORS), .DONE(DONE));
 `ifdef WITH_SEQ
