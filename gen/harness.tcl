@@ -1,6 +1,4 @@
 #!/usr/bin/env tclsh
-# Writes the testbench harness of each program: macro, co-simulated driver and checker, kit buffers on
-# the pins and loads on Q. Arguments: output file, then PROGRAM:cosim or PROGRAM:transistor.
 
 proc bus {name count} {
     set nets {}

@@ -205,3 +205,24 @@ The slices (hold, park_sweep, pfail, model, and write_level until commit 568fae1
 
   The step itself costs about 1% of these holds. The holds rose because they are projections from the SN change over the last fifth of the window, which is only 0.2 to 0.4 mV, about what the window's reltol of 1e-3 allows on a 1 V node. The projections moved by 24% (hold_fast) and 10% (hold_ret) with this change, far more than the step accounts for, so they carry a scatter of that size.
 - **Latch loads.** sa_latch now samples VREF onto VREFC while SMP is high and holds it through each read. One latch, measured at tt and 27 C by an AC analysis at 1 MHz with RBL and VREF biased at the fast tap (0.288 V) and SAE low, puts 34.5 fF on RBL, 51.0 fF on VREF while SMP is high and 0.49 fF while SMP is low. The retention tap gives 0.8% less. At 1 GHz the sampling path shows about 3.2 kOhm in series with VREFC. The slices that read (hold, pfail_read, model_read) put c_latch_rbl on each RBL, 16 held loads on VREF, and 16 sampling loads behind an ideal switch of 200 Ohm that opens with the read's word line and closes half a tick after SAE. RBL is compared with the sampled level. To measure the loads again, bias an sa_latch with SAE at 0 V, SMP at VDD or 0 V, and RBL and VREF at a tap, excite one of them with an AC source at 1 MHz, and take -Im(I)/(2 pi f).
+
+
+## Digital clock in the co-simulated benches
+
+- **The analog bench clock paced the co-simulated benches.** CI took 62 to 89 minutes on 8 cores, most of it in pattern_ret, pattern_fast, mode_switch and access. About half of a whole-macro bench's time points fell within 100 ps after an edge of the bench clock's pulse source, where ngspice restarts at order 1, although in these benches the clock reached only the sequencer's adc bridge. They now run the co-simulated sequencer on a d_osc clock (harness flavour `digital` in gen/harness.tcl): 800 MHz, duty 0.49288, initial phase 155.56 degrees and 1 ps delays, which put its edges where the adc bridge put the analog clock's (falling at 0.710 ns, rising at 1.344 ns, then every 1.25 ns). The driver's pins go straight to the sequencer inside the Icarus top (sim/bench.v built with PINS_INSIDE), with no dac bridge, kit buffer or adc bridge; the enables keep their bridges and kit buffers, and the bench clock's source is held at 0 V. The d_osc clock starts high, so the sequencer misses the analog clock's first rising edge (0.09 ns), which falls in reset. whole_tt, standby and powerup keep the analog clock.
+- **The same figures in fewer iterations.** Each bench at tt, before (commit af81dc7, analog clock) and after (commit 0345fa6, digital clock). `signoff sim signoff/edram.toml BENCH --corner tt` wrote each deck; its run folder was copied and run by hand with `ngspice -b`, with a closing control block that runs the deck's transient, adds the access probes below and prints `rusage`. The runs shared the machine with other simulations (load about 8 on 8 cores), so the seconds are slower than CI's alike and the iterations are the firmer comparison.
+
+| Bench at tt | Clock (commit) | errors | t_access_ns | Newton iterations | Accepted points | Analysis s |
+|---|---|---|---|---|---|---|
+| access | analog (af81dc7) | 0 | 2.8909 | 6286 | 1437 | 163.5 |
+| access | digital (0345fa6) | 0 | 2.8925 | 3491 | 756 | 101.8 |
+| mode_switch | analog (af81dc7) | 0 | | 25062 | 5726 | 747.4 |
+| mode_switch | digital (0345fa6) | 0 | | 11105 | 2192 | 305.6 |
+| pattern_fast | analog (af81dc7) | 0 | | 61803 | 13708 | 1665.2 |
+| pattern_fast | digital (0345fa6) | 0 | | 32885 | 6207 | 828.1 |
+| pattern_ret | analog (af81dc7) | 0 | | 95838 | 22205 | 2640.1 |
+| pattern_ret | digital (0345fa6) | 0 | | 34212 | 6763 | 886.6 |
+
+The digital clock cuts the Newton iterations by 44% (access), 56% (mode_switch), 47% (pattern_fast) and 64% (pattern_ret), and the four benches' analysis at tt from 5216 to 2122 s (59%). The same cut over five corners would take their 271 CPU minutes of CI (run of commit d97eda2) to about 110; the final CI run gives the real figure.
+
+- **Access levels at SAE.** In the access bench at tt, SAE_B (the core's buffered SAE) crossed VDD/2 for the last read 1.1 ps earlier with the digital clock, the word line fell 2.1 ps earlier and Q1 crossed 2.8 ps earlier. VREF at that crossing moved from 294.17 to 294.23 mV. The RBLs of stored 1s moved from 1133.3 to 1135.0 mV to 1131.0 to 1132.7 mV (2.3 mV), and those of stored 0s, kicked below VSS by the latch at that instant, from -91.6 to -93.4 mV to -95.1 to -97.0 mV (3.6 mV); RBL is moving with the kick there, so 1 ps of edge is a few mV.
