@@ -226,3 +226,4 @@ The slices (hold, park_sweep, pfail, model, and write_level until commit 568fae1
 The digital clock cuts the Newton iterations by 44% (access), 56% (mode_switch), 47% (pattern_fast) and 64% (pattern_ret), and the four benches' analysis at tt from 5216 to 2122 s (59%). The same cut over five corners would take their 271 CPU minutes of CI (run of commit d97eda2) to about 110; the final CI run gives the real figure.
 
 - **Access levels at SAE.** In the access bench at tt, SAE_B (the core's buffered SAE) crossed VDD/2 for the last read 1.1 ps earlier with the digital clock, the word line fell 2.1 ps earlier and Q1 crossed 2.8 ps earlier. VREF at that crossing moved from 294.17 to 294.23 mV. The RBLs of stored 1s moved from 1133.3 to 1135.0 mV to 1131.0 to 1132.7 mV (2.3 mV), and those of stored 0s, kicked below VSS by the latch at that instant, from -91.6 to -93.4 mV to -95.1 to -97.0 mV (3.6 mV); RBL is moving with the kick there, so 1 ps of edge is a few mV.
+- **The digital clock desynchronizes the co-simulation.** Every digital-clock run above also printed "XSPICE time is behind vtime" and "Error: time reversal ... in Icarus Shim VPI!" (access 4 times, mode_switch 30, pattern_ret 63, pattern_fast 132), which no analog-clock run printed. Icarus had already run to a clock edge (28.2099 ns in access) when ngspice rejected the step and went back to 28.162 ns, and Icarus cannot go back. The figures still agree with the analog clock's, but `signoff sim signoff/edram.toml access --corner tt` on commit 1b7547c counts the error lines and gives access_fast and access_errors no value. The digital clock is not usable under signoff until its edges stop landing inside rejected steps, so it was taken out again (commits fb8ef09 to 10e4e20) and the four benches run on the analog clock. The sense benches latch and latch_reads met the same errors with a d_osc clock.
