@@ -15,7 +15,7 @@ The cell is a mixed-oxide three-transistor gain cell: an sg13_hv NMOS write devi
  +-v-----v-----v-----v----v--------v---------------------+
  | seq: tick counter, capture, 4:16 decode, phase flops  |   rtl/seq.sv on sg13g2_stdcell
  +--+------------+-----------+-----+------+------+------+
-    |WWL_EN      |RWL_EN     |PRE  |WDRV  |SAE   |REFSEL, REF_EN, DL
+    |WWL_EN      |RWL_EN     |PRE  |WDRV  |SAE   |REFSEL, REF_EN, SMP, DL
  +--v--------+ +-v--------+  |   +-v------v--+   |
  |16 wwl_drv | |16 rwl_drv|  |   |16 wbl_drv |   |
  |VDD to VPP | |          |  |   |park at VDD|   |
@@ -26,9 +26,10 @@ The cell is a mixed-oxide three-transistor gain cell: an sg13_hv NMOS write devi
  +---------------------+----------------------+  |
                        |RBL                      |
  +---------------------v----------+  VREF  +-----v--------+
- | 16 sa_latch (StrongARM + SR)   |<-------| ref_ladder   |
- +---------------------+----------+        | rppd, cmim   |
-                       v Q[15:0]           +--------------+
+ | 16 sa_latch, each sampling its |<-------| ref_ladder   |
+ | own VREFC (sa_latch_array)     |        | rppd, cmim   |
+ +---------------------+----------+        +--------------+
+                       v Q[15:0]
 ```
 
 ## Results
@@ -80,9 +81,10 @@ What is not met stands in `signoff/pending` with its best figure: the standby st
 
 - **Cell.** MW is sg13_hv_nmos 0.3/0.45 um, MS is sg13_hv_pmos 3/0.5 um in two fingers sharing one drain, MR is sg13_lv_pmos 0.3/0.13 um. MW at the kit's shortest hv length already holds a high SN for milliseconds at tt and 70 C, so the length stays at 0.45 um unless the estimator asks for more. The write then has 68 mV to spare at the slowest pairing (ss, 0 C, VDD 1.32 V, VPP 2.25 V).
 - **Write.** wwl_drv shifts EN to VPP with an sg13_hv cross-coupled stage and feedback-gated pull-ups, and falls in 0.36 to 0.46 ns early in t2 while WBL is still driven. wbl_drv is a NAND of DL and WDRV. WBL parks at VDD whenever WDRV is low and is pulled low only while WDRV and DL are both high, so a column whose last word was a 1 does not fight the park through reads. A stored 1 is a low SN.
-- **Read.** rwl_drv pulls RWL_N low from t1 to the sense tick. RBL is pre-discharged to VSS and a low SN pulls it up through MS and MR. A PMOS-input StrongARM latch per column compares RBL with VREF at SAE, and an SR latch holds Q. The input pair is 12/0.2 um at low overdrive, so its gain divides the offset of the cross-coupled devices. Dummy input devices on RBL (7.95/0.2 um) and VREF (8.4/0.2 um) cancel most of the kickback. One latch puts about 34 fF on its RBL and the 16 latches about 0.54 pF on VREF.
-- **Reference.** ref_ladder is a 12.6 kOhm rppd string with a fast tap at 0.24 VDD and a retention tap at 0.32 VDD, each on cap_cmim, and a transmission gate per tap onto VREF. The low string resistance lets VREF settle within 2 mV by the first read that the mode rule allows. REF_EN turns the string off in reset.
-- **Sequencer.** rtl/seq.sv runs a tick counter, five phase flops and the capture gates' enable flop on the 800 MHz clock, and one flop on its falling edge that holds SAE into the next t0. A, WE and MODE are captured through a kit clock gate at t0, D on writes only; the gates' enable is registered on the edge into the last tick, because the clock tree leaves the gates early. Word-line enables are the decoded address ANDed with a phase flop, so they cannot glitch while the address changes. Yosys maps it onto 138 sg13g2_stdcell cells for the benches. flow/seq_flow.tcl routes it with the kit's stock OpenROAD flow (flow/config.mk, flow/seq.sdc) on one thread in about a minute, at the slow and fast Liberty corners with a 5% derate.
+- **Read.** rwl_drv pulls RWL_N low from t1 to the sense tick. RBL is pre-discharged to VSS and a low SN pulls it up through MS and MR. A PMOS-input StrongARM latch per column compares RBL with its own reference VREFC at SAE, and an SR latch holds Q. The input pair is 12/0.2 um at low overdrive, so its gain divides the offset of the cross-coupled devices. The sense row is generated as sa_latch_array by gen/sa_latch_array.tcl and used by the macro and by the sense benches.
+- **Sampled reference.** Each latch samples VREF onto VREFC through an NMOS switch while SMP is high and holds it from the read's word line to the second rising edge after its SAE has fallen. VREFC carries a 13.5 fF cap_cmim, so together with the pair's input it is loaded about as RBL is, and the latch's kick lands on its own two inputs only: the other columns' data move a latch's trip point by less than 1 mV. A half-size dummy switch on SMP_N takes back the switch's channel charge. The tail is held low between senses, so RBL does not couple into VREFC through it. Dummy input devices on RBL (9.25/0.2 um) and VREFC (8.4/0.2 um) take back most of the pair's kick, and two inverters hold their edge back until the pair's channels form, which keeps RBL above -0.1 V. One latch puts 34.5 fF on its RBL and 51 fF on VREF while it samples.
+- **Reference.** ref_ladder is a 12.6 kOhm rppd string with a fast tap at 0.24 VDD and a retention tap at 0.32 VDD, each on cap_cmim, and a transmission gate per tap onto VREF. The sixteen sampled references follow the ladder to a new tap within 2 mV by the first read that the MODE rule allows. REF_EN turns the string off in reset.
+- **Sequencer.** rtl/seq.sv runs a tick counter, six phase flops and the capture gates' enable flop on the 800 MHz clock, and one flop on its falling edge that holds SAE into the next t0. SMP is a phase flop that also counts the accesses that the MODE rule discards: a discarded read opens its word line but does not sense, so the latches sample through it. A, WE and MODE are captured through a kit clock gate at t0, D on writes only; the gates' enable is registered on the edge into the last tick, because the clock tree leaves the gates early. Word-line enables are the decoded address ANDed with a phase flop, so they cannot glitch while the address changes. Yosys maps it onto sg13g2_stdcell cells for the benches. flow/seq_flow.tcl routes it with the kit's stock OpenROAD flow (flow/config.mk, flow/seq.sdc) on one thread in about a minute, at the slow and fast Liberty corners with a 5% derate.
 - **Behavioural model.** rtl/edram16x16_model.sv is `edram16x16` with the macro's ports: the sequencer's RTL around a real-number core. Each storage node decays as dSN/dt = -I(SN)/C(SN), where I mixes the leakage at the park and at the opposite data by the write duty that the traffic gives its column, and C comes from the storage node's charge curve. Between grid levels the rate is linear in SN, so each step is an exact exponential. A read compares each bit's RBL level at SAE, in the column's worst case, with the tap of the mode, and gives X where it clears neither side by B or where the timing or the MODE rule is broken. The model bench (model/model.tcl) simulates the cell's leakage at both bit-line levels, its charge curve, its written levels and the read path's RBL and VREF at SAE in both modes, at the corner and 70 C, writes them to a parameter file in its run folder, and runs the model in Icarus.
 - **Banks.** gen/bank.tcl tiles the macro into banks of N words (N a multiple of 16, from 32): a SPICE netlist with a write decode and a read multiplexer of kit cells, a SystemVerilog view around the model, and a Magic script that places the drawn arrays in a row at a 61.13 um pitch (`make bank BANK_WORDS=64`). Each macro keeps its own sequencer, so each is refresh-free on its own. A macro that is not written reads the addressed row, or during writes the row of the last read, so its read word lines pulse on every access.
 - **Layout.** gen/gc_array_layout.tcl draws the array with its pre-discharge row in Magic, with the kit's own device generators for the four devices. The cell is 3.45 by 4.15 um (14.3 um2): MW at the bottom on the WBL edge, MS turned so that its gates run along the row, MR beside MS on the X line, and rows mirrored about the WBL and VDD edges that they share. WWL and RWL_N are poly lines, WBL and RBL run down each column on Metal2, and VDD runs along each pair of rows on Metal1. Tie columns at both ends and at mid-array (1.6 um wide) tie the NWell to VDD and the substrate to VSS, so no diffusion lies more than 14.6 um from a tie of its well. The cells span 60.0 by 68.6 um, and with the word-line and PRE contacts at the left edge and the via pads at the top the array's box is 60.95 by 68.88 um; signoff gives its area as 4200.7 um2 (gc_array.area_um2). The area, the tie distance and the line capacitances are from the CI run of commit 57363f1 and the layout script's own output. The build writes the GDS; doc/gc_array_layout.png and doc/gc3t_layout.png are rendered from it by gen/layout_png.py (`make plots`).
@@ -95,14 +97,15 @@ What is not met stands in `signoff/pending` with its best figure: the standby st
 
 | Bench | Circuit | Prints | Rows |
 |---|---|---|---|
-| whole_tt | whole macro, sequencer as kit transistors, checkerboard at 200 MHz | errors, power_mw | function_tt, power_active |
+| whole_tt | whole macro, sequencer as kit transistors, supplies ramped from 0 V, checkerboard at 200 MHz | errors, power_mw | function_tt, power_active |
 | pattern_fast, pattern_ret | whole macro, sequencer co-simulated, checkerboard then inverse at 200 MHz and 100 MHz | errors | pattern_fast, pattern_ret |
 | access | whole macro, far row read after a read of the opposite word, fast mode | t_access_ns, errors | access_fast, access_errors |
 | mode_switch | whole macro, retention-written words read in fast mode and fast-written words read in retention mode, on four rows each way | errors | mode_switch |
 | standby | whole macro, clock stopped, RST_N low | leak_pa_per_bit and each block's share | standby_leak |
 | hold_fast, hold_ret | two-by-two slice with the real drivers and ladder, victims at both levels, the latch's loads as capacitors | hold_us | hold_fast, hold_ret |
-| column | 16 columns and latches on the real VREF, mismatch | margin_mv, kick_diff_mv | sense_margin |
-| latch | 16 latches on the real VREF, mismatch | offset_sigma_mv, decide_margin_ns, vref_settle_mv | latch_decide, latch_vref_settle |
+| column | 16 read columns and the sense row on the ladder; every latch's trip point in both modes with the other columns at their failure levels, the weakest latch in fresh ones, fresh zeros and alternating data; in full runs (no mismatch) every latch B past its trip point with PRE rising under SAE | margin_mv, offset_sigma_mv, kick_diff_mv; in full runs trip_spread_mv, undecided, decide_margin_ns | sense_margin, trip_spread, latch_edge, latch_decide |
+| latch | the same slice through the sequencer's own reads (gate netlist co-simulated), four MODE changes with discarded reads of uniform and alternating words | vref_settle_mv | latch_vref_settle |
+| latch_reads | the same slice, 16 back-to-back fast reads of 0000, 16 of FFFF and one of 0000 | drift_mv, residue_mv, node_min_mv, data_step_mv, errors | sense_drift, latch_residue, sense_undershoot, sense_reads |
 | write_level | one column at the slowest pairing and at ff_hot | sn_high_mv, sn_low_mv, wbl_park_drop_mv | write_level_slow, write_level_fast, write_low_slow, write_low_fast, wbl_park |
 | park_sweep | one cell and its write driver, idle WBL swept | park_loss_pct, holds against the park level | park_level |
 | array_read | the extracted array alone (signoff/gc_array.toml), ideal drivers: row 15 read in two columns, a stored 1 among fifteen 0s and a stored 0 among fifteen 1s | margin_mv past the fast tap and B, 2.0 ns after RWL_N falls | array_read |
@@ -112,7 +115,7 @@ What is not met stands in `signoff/pending` with its best figure: the standby st
 | flow | command, no corner: the kit's OpenROAD flow on rtl/seq.sv, then OpenSTA on the routed block with its parasitics | setup_slack_ns, hold_slack_ns, route_violations | flow_setup, flow_hold, flow_route |
 | powerup | whole macro, VDD then VPP ramped with RST_N low and CLK running, then RST_N released | wwl_margin_mv, sn_change_mv, vref_settle_ns | powerup_wwl, powerup_sn, powerup_ref |
 
-In every whole-macro bench the testbench driver and read checker run in Icarus through ngspice's d_cosim (sim/drive.v), behind kit buffers on their own supply. The checker counts wrong bits and every bit it never got to check, so a run cut short reports errors. Every whole-macro bench except whole_tt co-simulates the sequencer's gate netlist, whose outputs enter the core through kit buffers. The slice benches (hold, column, write_level) drive the enables from sources through kit buffers on the timing above. Every bench that holds the array (whole_tt, pattern_fast, pattern_ret, access, mode_switch, standby) simulates its extraction, capacitance only: the array is a listed cell with its layout in signoff/edram.toml, so signoff extracts it and gives the extraction to the decks in place of the schematic. signoff does not say which netlist a deck got, so `make check` ends by looking in the cells that every such run was given and fails on any run that did not get the extraction; the CI log lists each one. The slice benches, which hold single cells, carry the extraction's line capacitances as capacitors (RBL 10.5, WBL 9.8, WWL 8.5 and RWL_N 10.1 fF, the worst column or row), and the global lines 12 fF for the array's 60 um. The drivers, latches, ladder and sequencer are not drawn and are simulated as schematics.
+In every whole-macro bench the testbench driver and read checker run in Icarus through ngspice's d_cosim (sim/drive.v), behind kit buffers on their own supply. The checker counts wrong bits and every bit it never got to check, so a run cut short reports errors. Every whole-macro bench except whole_tt co-simulates the sequencer's gate netlist, whose outputs enter the core through kit buffers. The slice benches (hold, column) drive the enables from sources through kit buffers on the timing above. Every bench that holds the array (whole_tt, pattern_fast, pattern_ret, access, mode_switch, standby) simulates its extraction, capacitance only: the array is a listed cell with its layout in signoff/edram.toml, so signoff extracts it and gives the extraction to the decks in place of the schematic. signoff does not say which netlist a deck got, so `make check` ends by looking in the cells that every such run was given and fails on any run that did not get the extraction; the CI log lists each one. The slice benches, which hold single cells, take the extraction's line capacitances (RBL 10.5, WBL 9.8, WWL 8.5 and RWL_N 10.1 fF, the worst column or row, and 21.5 aF between the storage nodes of paired rows) and the global lines' 12 fF for the array's 60 um from benches/lines.inc, which `make check` compares with the extraction of every run that holds the array; the latch loads there were measured on sa_latch at tt. write_level simulates the extracted array itself. The drivers, latches, ladder and sequencer are not drawn and are simulated as schematics.
 
 The model's hold is compared with transistors that are simulated in segments: the way of a high SN from its written level to its failure level is cut into steps of at most 100 mV, each step is simulated from a preset SN at its middle under the mode's write traffic (model_decay.sp), and its time is its step over the slope in that window. The times are added; no straight line is drawn through the whole hold. The segments cannot be simulated to their ends at the clock rate, because the holds are tens of milliseconds.
 
@@ -167,7 +170,8 @@ Ticks are 1.25 ns. Inputs are captured at the rising edge that starts t0 of each
 | capture A, WE, MODE (D on writes) | start of t0 | start of t0 |
 | PRE (RBL to VSS) | t0, and every tick of writes | same |
 | RWL_N low (read) | t1 to t3 | t1 to t6 |
-| SAE (read) | t3 and the first half of the next t0 | t6 and the first half of the next t0 |
+| SAE (read) | t3 and the first half of the next t0 | t6 and the first half of t7 |
+| SMP low (latches hold their reference) | t1 of a sensing read to t1 of the next access | t1 of a sensing read to t0 of the next access |
 | WWL high (write) | t1, falling early in t2 | same |
 | WBL driven (write) | t1, t2 | t1, t2 |
 
@@ -175,7 +179,8 @@ Ticks are 1.25 ns. Inputs are captured at the rising edge that starts t0 of each
 
 - A word keeps the hold of the mode in which the traffic runs while it ages: 8 us only if every access since its write was in retention mode, 2 us otherwise.
 - A read in fast mode is valid only within 2 us of the word's write, whichever mode wrote it. Older words must be read in retention mode.
-- After a MODE change, VREF settles on the newly selected tap. A read is valid from the third access after a change into fast mode and from the second access after a change into retention mode. The accesses before it may be writes or reads whose data is ignored.
+- After a MODE change, the latches' references settle on the newly selected tap. A read is valid from the third access after a change either way. The two accesses before it may be writes or reads; such a read does not sense, and Q keeps the last sensed word.
+- The two accesses after RST_N rises are discarded in the same way.
 - After RST_N rises, the ladder and its decoupling charge from VSS. Wait 16 ticks (20 ns) before the first read: the power-up bench gives 11.6 ns at tt, worst 13.0 ns at sf_cold to within 2 mV.
 - Power up VDD first, then VPP, with RST_N low and CLK running until VPP has settled. Contents are undefined after power-up, because the VDD ramp lifts every storage node through MS's gate capacitance.
 

@@ -67,7 +67,7 @@ Q            =============================X============   set by the latch while
 |---|---|---|
 | Access (cycle) time | 4 ticks, 5.0 ns | 8 ticks, 10.0 ns |
 | Read word line (RWL_N) low | t1 to t3 | t1 to t6 |
-| Sense enable | t3 and the first half of the next t0 | t6 and the first half of the next t0 |
+| Sense enable | t3 and the first half of the next t0 | t6 and the first half of t7 |
 | Word line to latched Q, read | 2.76 to 3.11 ns over the corners | not measured separately |
 | Write word line high | t1, falling early in t2 | t1, falling early in t2 |
 | Write bit line driven | t1 and t2 | t1 and t2 |
@@ -79,7 +79,7 @@ Q changes only in a read's sense tick and is held by the latch until the next re
 
 - A word is valid for its mode's hold after its write: 2 us if any access since the write was in fast mode, 8 us if every access since the write was in retention mode. The holds are guaranteed at 70 C with every other row written with opposite data at the clock rate.
 - A fast-mode read is valid only within 2 us of the word's write, whichever mode wrote it. Older words must be read in retention mode.
-- After a MODE change the reference settles on the newly selected tap. A read is valid from the third access after a change into fast mode and from the second access after a change into retention mode. The accesses before it may be writes, or reads whose data is ignored.
+- After a MODE change the latches' references settle on the newly selected tap. A read is valid from the third access after a change either way. The two accesses before it may be writes or reads; such a read does not sense, and Q keeps the last sensed word. The two accesses after RST_N rises are discarded in the same way.
 - Power up VDD first, then VPP, with RST_N low and CLK running until VPP has settled. Contents are undefined after power-up: the VDD ramp lifts every storage node through the storage device's gate capacitance, so words must be written before they are read.
 - Wait 16 ticks (20 ns) after RST_N rises before the first read, while the ladder reaches its taps.
 
@@ -148,6 +148,6 @@ rtl/edram16x16_model.sv holds `edram16x16`, with the macro's ports: the sequence
 ## Not met and not shown
 
 - Standby leakage misses its stretch limit at every corner, from 62 pA a bit at ss_cold to 3612 pA at ff_hot.
-- The plan's latch offset budget (6 mV at one sigma) and kick budget (10 mV) are missed, while the sense margin that counts both is met.
-- At the crossed corner ff (1.32 V, 70 C) with slow passives, which the locked corners leave out, the 3-sigma sense margin is -4.5 mV over 20 samples, outside CI.
+- The crossed corners, which the locked corners leave out, have not been run on the sampled references. On the shared reference the 3-sigma sense margin was -4.5 mV at ff (1.32 V, 70 C) with slow passives.
+- Standby still counts the sequencer's leakage out, because the macro's operating point with the sequencer as transistors does not converge there.
 - No bench writes at once after RST_N rises, and no bench holds a row being read at the clock rate.
