@@ -163,7 +163,7 @@ check: all test
 # CROSSED CORNERS
 # Each block's shortest bench at the pairings that the locked corners leave out; never run in CI.
 CROSSED_CORNERS := ss_cold_hv ff_hot_lv ss_fastrc ff_slowrc
-CROSSED_BENCHES := write_level park_sweep latch column hold_fast access
+CROSSED_BENCHES := write_level park_sweep latch latch_reads column hold_fast access
 crossed: all
 	@for corner in $(CROSSED_CORNERS); do for bench in $(CROSSED_BENCHES); do echo $$bench $$corner; done; done | \
 	  xargs -P 8 -n 2 sh -c 'signoff sim signoff/crossed/crossed.toml $$0 --corner $$1 \
