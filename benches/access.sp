@@ -13,7 +13,7 @@ Erise q_rise 0 xh.Q0 0 1
 Efall q_fall 0 xh.Q1 0 1
 
 .param tstop=33n
-.tran 0.1n 35n
+.tran 0.1n 35n uic
 .save v(e0) v(e1) v(e2) v(e3) v(e4) v(e5) v(e6) v(e7) v(e8) v(e9) v(e10) v(e11) v(e12) v(e13) v(e14) v(e15) v(done)
 + v(rwl_probe) v(q_rise) v(q_fall)
 .include benches/errors.inc

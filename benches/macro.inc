@@ -1,8 +1,11 @@
 * SUPPLIES
-* The testbench drivers and loads run on their own supply, so the macro's currents stay apart.
-Vdd vdd 0 {vdd}
-Vpp vpp 0 {vpp}
-Vio vio 0 {vdd}
+* The testbench drivers and loads run on their own supply, so the macro's currents stay apart. Each
+* run starts from every node at 0 V (the decks' .tran takes uic) and ramps VDD and the testbench
+* supply, then VPP, while RST_N is low: the operating point of the macro with its sampled
+* references did not converge at sf_cold, nor at tt with the sequencer as transistors.
+Vdd vdd 0 pwl(0 0 0.2n 0 1.2n {vdd})
+Vpp vpp 0 pwl(0 0 1.2n 0 2.2n {vpp})
+Vio vio 0 pwl(0 0 0.2n 0 1.2n {vdd})
 
 * CLOCK
 * 800 MHz through a kit buffer on the testbench supply

@@ -1,18 +1,8 @@
 whole_tt: checkerboard written and read at 200 MHz, fast mode, sequencer as transistors
 .include build/spice/harness.spice
 
-* SUPPLIES
-* The run starts from every node at 0 V and ramps VDD and the testbench supply, then VPP, while
-* RST_N is low: with the sequencer as transistors the macro's operating point does not converge.
-Vdd vdd 0 pwl(0 0 0.2n 0 1.2n {vdd})
-Vpp vpp 0 pwl(0 0 1.2n 0 2.2n {vpp})
-Vio vio 0 pwl(0 0 0.2n 0 1.2n {vdd})
-
-* CLOCK
-* 800 MHz through a kit buffer on the testbench supply
-Xbclk clk clk_s vio 0 sg13g2_buf_4
+.include benches/macro.inc
 Vclk clk_s 0 pulse(0 {vdd} 0 50p 50p 575p 1250p)
-.option reltol=1e-3
 
 Xh clk e0 e1 e2 e3 e4 e5 e6 e7 e8 e9 e10 e11 e12 e13 e14 e15 done vdd vpp vio 0 harness_whole_tt
 
