@@ -34,7 +34,9 @@ The cell is a mixed-oxide three-transistor gain cell: an sg13_hv NMOS write devi
 
 ## Results
 
-The array with its pre-discharge row is drawn, and every bench that holds it simulates its extraction (capacitance only); the drivers, latches, ladder and sequencer are schematics. Figures come from the CI run of commit d1b7474 (`bash .ci/run` on a clean clone, 2026-12-21), in which `signoff run signoff/edram.toml` ended SIGNOFF PASS and `signoff run signoff/gc_array.toml` ended SIGNOFF PASS. The corners are those of the locked table: tt; ss_cold (1.08 V, VPP 2.25 V, 0 C); ff_hot (1.32 V, 2.75 V, 70 C); sf_cold (1.08 V, 2.75 V, 0 C); fs_hot (1.08 V, 2.25 V, 70 C). The transistor holds are projections from a window of 1.25 times the limit, and the rows are judged on that window; the model gives the holds in full. In the Netlist column, "extracted array" is the whole macro with the array's extraction, "slice" a few cells with the extraction's line capacitances as capacitors, and "model" the behavioural model on block simulations of the same corner. doc/datasheet.md gives the same figures for a user of the macro.
+The array with its pre-discharge row is drawn, and every bench that holds it simulates its extraction (capacitance only); the drivers, latches, ladder and sequencer are schematics. The corners are those of the locked table: tt; ss_cold (1.08 V, VPP 2.25 V, 0 C); ff_hot (1.32 V, 2.75 V, 70 C); sf_cold (1.08 V, 2.75 V, 0 C); fs_hot (1.08 V, 2.25 V, 70 C).
+
+The table below is still the one that gen/results.tcl wrote from the CI run of commit d1b7474, the first version with one VREF shared by the 16 latches; it is not the design described here. The sampled references were run bench by bench while they were built (doc/notes.md, Sampled references), and a whole CI run of commit eb53d00 (`bash .ci/run` on a clean clone) had not finished when this was written. Its finished runs gave: pattern_fast 0 errors at every corner; pattern_ret 0 errors at tt and ss_cold; access_fast 2.898 ns at tt, 3.189 at ss_cold, 2.782 at ff_hot, 3.010 at sf_cold and 3.063 at fs_hot, with 0 errors. The sense benches' figures, each with the run that gave it, are in doc/notes.md. The transistor holds are projections from a window of 1.25 times the limit, and the rows are judged on that window; the model gives the holds in full. In the Netlist column, "extracted array" is the whole macro with the array's extraction, "slice" a few cells with the extraction's line capacitances as capacitors, and "model" the behavioural model on block simulations of the same corner.
 
 <!-- results table (all rows) from gen/results.tcl, run of commit d1b7474 -->
 | Row | Limit | Figure | Where | Netlist |
@@ -75,7 +77,7 @@ The array with its pre-discharge row is drawn, and every bench that holds it sim
 | powerup_ref: RST_N rising to VREF within 2 mV of its level | 20 ns or less | 11.6 ns at tt, worst 13.0 ns at sf_cold | every corner, project row | extracted array |
 <!-- end of results table from gen/results.tcl -->
 
-What is not met stands in `signoff/pending` with its best figure: the standby stretch row, two of the plan's budgets that the latch misses (offset 7.3 to 7.7 mV at one sigma at tt against 6 mV, kick difference 28 to 43 mV against 10 mV) while sense_margin is met, and a sense-margin miss of -4.5 mV at the crossed corner ff_slowrc, outside CI (doc/notes.md).
+What is not met or not built stands in `signoff/pending` with its reason: the standby stretch row, standby with the sequencer as transistors, the crossed corners on the sampled references, and the parts of the sleep mode and the drawn periphery that follow.
 
 ## Design
 
@@ -121,30 +123,7 @@ The model's hold is compared with transistors that are simulated in segments: th
 
 Four planted faults run in copies of the project: a word-line driver whose output stage is sourced from VDD (caught by write_level_slow), MW drawn in thin oxide (caught by model_hold_ret: the model's retention hold at ff_hot falls to about 2.4 us), a WDRV pulse one tick short (caught by access_errors), and in the layout an RBL jog that runs on onto the next column's WBL track (caught by LVS in signoff/gc_array.toml, which finds the ports shorted).
 
-CI runs every bench at every corner of its rows in one `signoff run` for the macro and one for the drawn array. The run of commit d1b7474 took 89.4 minutes on 8 cores, just within the 90 minutes that CI must hold and far over the 30-minute aim, which stays unmet while five corners of the two whole-macro pattern rows run in CI. That run was slow because the machine was: the same decks took 1.5 times the CPU of the run of commit d97eda2 an hour earlier (pattern_ret 214 against 140 CPU minutes), which finished in 62 minutes, and which differs only in the model's reference. CPU minutes of each bench, summed over its corners and samples, are ngspice's elapsed time where it prints one and the span of the run folder's files otherwise (hold, column, latch, write_level, park_sweep, pfail, model, logic, flow, powerup):
-
-| Bench | Runs | CPU minutes, run of d97eda2 | CPU minutes, run of d1b7474 |
-|---|---|---|---|
-| pattern_ret | 5 | 140.4 | 214.0 |
-| pattern_fast | 5 | 82.0 | 119.9 |
-| column | 60 | 44.1 | 90.6 |
-| mode_switch | 5 | 37.0 | 49.9 |
-| hold_ret | 5 | 34.6 | 35.8 |
-| model | 5 | 15.1 | 30.8 |
-| whole_tt | 1 | 16.9 | 23.7 |
-| hold_fast | 5 | 16.5 | 20.9 |
-| access | 5 | 11.7 | 18.5 |
-| powerup | 5 | 16.0 | 17.3 |
-| standby | 5 | 5.2 | 9.1 |
-| pfail | 1 | 3.6 | 7.1 |
-| latch | 4 | 3.4 | 5.7 |
-| flow | 1 | 1.1 | 2.1 |
-| array_read (signoff/gc_array.toml) | 5 | 1.3 | 1.3 |
-| write_level | 3 | 0.5 | 1.1 |
-| park_sweep | 2 | 0.2 | 0.3 |
-| logic | 1 | 0.1 | 0.1 |
-
-That is about 430 and 648 CPU minutes. In the run of commit d1b7474 the macro's spec group took 82 minutes of wall time and its three planted faults 7 more, rerunning access at every corner, write_level at ss_cold and the model at ff_hot in copies of the project. signoff/gc_array.toml took under a minute.
+CI runs every bench at every corner of its rows in one `signoff run` for the macro and one for the drawn array. It does not meet the 60-minute target on 8 cores. The first version's runs took 62 and 89.4 minutes (about 430 and 648 CPU minutes). This version adds the column bench at two more corners with a costlier search (105 runs), the latch benches on real read cells and write_level on the extracted array, and the whole-macro benches run longer than the first version's: in the run of commit eb53d00 each pattern_fast took 25.6 to 29.1 minutes (ngspice's elapsed time) and each pattern_ret 43.0 to 43.7, against 16 to 24 and 28 to 43 in the first version's runs. A digital clock into the co-simulated sequencer cut their Newton iterations by 44 to 64% at tt, but ngspice then stepped back past clock edges that Icarus had already taken and signoff voided every such run, so the analog clock stays (doc/notes.md, Digital clock in the co-simulated benches). The planted WDRV fault is now caught by the sequencer's own bench in seconds rather than by the access bench at every corner. The whole run of commit eb53d00 had not finished when this was written, so its CPU table is not given here.
 
 ## Ports
 
