@@ -36,7 +36,7 @@ The cell is a mixed-oxide three-transistor gain cell: an sg13_hv NMOS write devi
 
 The array with its pre-discharge row is drawn, and every bench that holds it simulates its extraction (capacitance only); the drivers, latches, ladder and sequencer are schematics. The corners are those of the locked table: tt; ss_cold (1.08 V, VPP 2.25 V, 0 C); ff_hot (1.32 V, 2.75 V, 70 C); sf_cold (1.08 V, 2.75 V, 0 C); fs_hot (1.08 V, 2.25 V, 70 C).
 
-The table below is still the one that gen/results.tcl wrote from the CI run of commit d1b7474, the first version with one VREF shared by the 16 latches; it is not the design described here. The sampled references were run bench by bench while they were built (doc/notes.md, Sampled references), and a whole CI run of commit eb53d00 (`bash .ci/run` on a clean clone) had not finished when this was written. Its finished runs gave: function_tt 0 errors and power_active 1.270 mW (whole_tt, 46 minutes); pattern_fast 0 errors at every corner; pattern_ret 0 errors at tt and ss_cold; access_fast 2.898 ns at tt, 3.189 at ss_cold, 2.782 at ff_hot, 3.010 at sf_cold and 3.063 at fs_hot, with 0 errors; sense_margin +6.2 mV at tt (20 samples, worst sample +7.7 mV); trip_spread 0.37 to 0.65 mV at tt, ss_cold, ff_hot and sf_cold; no latch undecided at the edge, and latch_decide 0.96 ns at ss_cold; latch_vref_settle 0.12 mV at tt and 0.35 mV at ss_cold; at every corner latch_reads gave drift 0.55 to 1.17 mV, residue 0.20 to 1.23 mV, lowest node -36 to -91 mV and no read error; standby 500.6 pA a bit at tt and 70 C. The sense benches' figures, each with the run that gave it, are in doc/notes.md. The transistor holds are projections from a window of 1.25 times the limit, and the rows are judged on that window; the model gives the holds in full. In the Netlist column, "extracted array" is the whole macro with the array's extraction, "slice" a few cells with the extraction's line capacitances as capacitors, and "model" the behavioural model on block simulations of the same corner.
+The table below is still the one that gen/results.tcl wrote from the CI run of commit d1b7474, the first version with one VREF shared by the 16 latches; it is not the design described here. The sampled references were run bench by bench while they were built (doc/notes.md, Sampled references), and a whole CI run of commit eb53d00 (`bash .ci/run` on a clean clone) had not finished when this was written. Its finished runs gave: function_tt 0 errors and power_active 1.270 mW (whole_tt, 46 minutes); pattern_fast 0 errors at every corner; pattern_ret 0 errors at tt and ss_cold; access_fast 2.898 ns at tt, 3.189 at ss_cold, 2.782 at ff_hot, 3.010 at sf_cold and 3.063 at fs_hot, with 0 errors; sense_margin +6.2 mV at tt (20 samples, worst sample +7.7 mV), and -3.65 mV at ff_hot in a separate run of the column bench at that corner (20 samples, doc/notes.md), which is unmet and listed in signoff/pending; trip_spread 0.37 to 0.65 mV at tt, ss_cold, ff_hot and sf_cold; no latch undecided at the edge, and latch_decide 0.96 ns at ss_cold; latch_vref_settle 0.12 mV at tt and 0.35 mV at ss_cold; at every corner latch_reads gave drift 0.55 to 1.17 mV, residue 0.20 to 1.23 mV, lowest node -36 to -91 mV and no read error; standby 500.6 pA a bit at tt and 70 C. The sense benches' figures, each with the run that gave it, are in doc/notes.md. The transistor holds are projections from a window of 1.25 times the limit, and the rows are judged on that window; the model gives the holds in full. In the Netlist column, "extracted array" is the whole macro with the array's extraction, "slice" a few cells with the extraction's line capacitances as capacitors, and "model" the behavioural model on block simulations of the same corner.
 
 <!-- results table (all rows) from gen/results.tcl, run of commit d1b7474 -->
 | Row | Limit | Figure | Where | Netlist |

@@ -96,6 +96,9 @@ The first version's latches shared one VREF node, and a latch's trip point moved
 | 10 | sampled reference, RBL dummy 9.2u, the weakest latch bounded in the three fresh patterns (working tree after commit cd37823) | 4 at ss_cold | +2.1 mV; one-sigma offset 2.4 to 3.0 mV, trip points -13.0 to -15.1 mV (fast) and -1.6 to -3.6 mV (retention) on average |
 | 11 | RBL dummy 9.25u; a fresh-pattern bound placed again once when the neighbours move RBL (working tree after commit 0d5ffe1) | 2 at ff_hot | the two samples' worst margins were +11.3 and +7.0 mV (one-sigma offset 7.0 and 5.0 mV, larger than at ss_cold); two samples give no useful 3-sigma figure |
 | 12 | the same design in the CI run of commit eb53d00 on a clean clone | 20 a corner | +6.2 mV at tt (worst sample +7.7 mV); the other corners had not finished when this was written |
+| 13 | the same design at ff_hot, the corner that attempt 11 showed weakest (signoff sim on commit c6b1f91) | 20 at ff_hot | -3.65 mV (mean +7.80, sample sigma 3.82, one sample at -2.68 mV); unmet and listed in signoff/pending |
+
+At ff_hot the one-sigma offset is about twice that at ss_cold, and the trip points' systematic range over the corners is about 24 mV, so B = 30 mV does not hold three sigma there. The architecture's fallback (B raised to at most 60 mV, set once from a separate run of 200 samples at the worst corner) was not taken: it needs that run and moves every hold and failure-probability bench, which did not fit this work.
 
 ## Behavioural model
 
