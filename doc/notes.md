@@ -89,7 +89,7 @@ The first version's latches shared one VREF node, and a latch's trip point moved
 
 - **The whole macro's operating point stopped converging.** With the sampled references, whole_tt (sequencer as transistors) failed dynamic and true gmin stepping, source stepping and the transient operating point at tt. The first version's latch in the same netlist converged (an operating-point copy of the whole_tt deck at commit af81dc7, run by hand). Removing the tail reset or the sampling capacitor, or holding the sampling switch on, each alone did not help, nor did .nodeset of the sequencer's outputs at their reset levels, 200 gmin and source steps, or gmin at 1e-10. The co-simulated benches then failed the same way at sf_cold in a CI run of commit 6fa2e5f (pattern_fast and access), and holding SMP high before the first clock edge did not help there. Every whole-macro bench now starts from every node at 0 V (uic) with VDD and the testbench supply ramped over 0.2 to 1.2 ns and VPP over 1.2 to 2.2 ns, while RST_N is low, as the power-up bench does (benches/macro.inc). access gives the same 2.8978 ns at tt as from its operating point, and 3.010 ns with no error at sf_cold; standby converges at sf_cold (818 pA a bit at 70 C).
 
-- **mode_switch ended before its checker.** With two discarded accesses into retention mode the program runs 10 ns longer, and in the CI run of commit eb53d00 mode_switch printed 131071 errors at every corner: DONE had not risen by 153 ns, so every bit counted as unchecked. The run is now 165 ns long (commit 42741e5).
+- **mode_switch ended before its checker.** With two discarded accesses into retention mode the program runs 10 ns longer, and in the CI run of commit eb53d00 mode_switch printed 131071 errors at every corner: DONE had not risen by 153 ns, so every bit counted as unchecked. The run is now 165 ns long (commit 42741e5), and gives 0 errors at tt (signoff sim on that commit); the other corners were not rerun.
 
 ### Sense margin on the sampled references
 
