@@ -105,7 +105,7 @@ let trip = vector(32)*0
 let trip_level = vector(32)*0
 let bracket_lo = vector(32)*0
 let bracket_hi = vector(32)*0
-let trip_slope = vector(32)*0 - 3
+let trip_slope = vector(32)*0 - 2
 let kick = vector(32)*0
 let pattern_trip = vector(8)*0
 let pattern_mode = vector(8)*0
@@ -129,8 +129,8 @@ while job < jobs
   set end_at = "$&tend"
   set stop_at = "$&stop"
   let tolerance = 2e-3
-  let reach = 0.02
-  let past = 0.01
+  let reach = 0.008
+  let past = 0.004
   let rounds = 12
   let mask = vector(16)*0 + 1
   let level = vector(16)*0 + vd - 0.62
@@ -231,9 +231,14 @@ while job < jobs
     let searched = searched + 1
 
     * brackets and the next levels
-    * A read cell's RBL falls as its level rises. Until a latch has read both ways, its next level
-    * is extrapolated to past beyond zero on the unseen side; then it is bisected. A fresh-pattern
-    * search tries its pattern-0 bracket first.
+    * A read cell's RBL falls as its level rises, by about 1.6 mV a mV far from the trip point and
+    * 2.4 near it (tt). Until a latch has read both ways, its next read aims reach beyond its
+    * nearest read, and at least past beyond zero, on the unseen side, placed by the slope of its
+    * last two reads that differ by more than 5 mV. Then its bracket is bisected, the level placed
+    * by interpolation between the bracket's ends; a bracket wider than four reach whose nearer end
+    * to zero lies within two reach of it is entered reach from that end, as a far first read
+    * leaves it. A fresh-pattern search tries its pattern-0 bracket first. Retention-mode reads
+    * start from 1.6 times the fast-mode slope (tt), as RBL falls for five ticks before SAE, not two.
     let open = 0
     let c = 0
     while c < 16
@@ -252,19 +257,45 @@ while job < jobs
         if pattern = 0
           let kick[16*mode + c] = kk[c]
         end
-        let slope = -3
-        if round > 0
-          if abs(level[c] - level_prev[c]) > 2e-4
-            let slope = (d[c] - d_prev[c])/(level[c] - level_prev[c])
+        let slope = -2
+        if round = 0
+          if mode > 0
+            let slope = 1.6*trip_slope[c]
+          end
+        else
+          if abs(d[c] - d_prev[c]) > 5e-3
+            if abs(level[c] - level_prev[c]) > 2e-4
+              let slope = (d[c] - d_prev[c])/(level[c] - level_prev[c])
+            end
+          else
+            let slope = trip_slope[16*mode + c]
           end
           if slope > -0.5
-            let slope = -3
+            let slope = -2
+          end
+          if pattern = 0
+            let trip_slope[16*mode + c] = slope
           end
         end
         let next = level[c]
         if d_hi[c] < 0.5
           if d_lo[c] > -0.5
-            let next = (level_lo[c] + level_hi[c])/2
+            let aim = (d_lo[c] + d_hi[c])/2
+            if d_hi[c] - d_lo[c] > 4*reach
+              if abs(d_hi[c]) < abs(d_lo[c])
+                if abs(d_hi[c]) < 2*reach
+                  let aim = d_hi[c] - reach
+                end
+              else
+                if abs(d_lo[c]) < 2*reach
+                  let aim = d_lo[c] + reach
+                end
+              end
+            end
+            let next = level_lo[c]
+            if d_hi[c] - d_lo[c] > 1e-4
+              let next = level_lo[c] + (aim - d_lo[c])*(level_hi[c] - level_lo[c])/(d_hi[c] - d_lo[c])
+            end
           else
             let aim = d_hi[c] - reach
             if aim > -past
@@ -279,21 +310,16 @@ while job < jobs
           end
           let next = level[c] + (aim - d[c])/slope
         end
-        if pattern = 0
-          if round = 1
-            let trip_slope[16*mode + c] = slope
-          end
-        end
         if pattern > 0
           if round = 0
             let next = bracket_hi[16*mode + c]
           end
         end
-        if next > level[c] + 0.1
-          let next = level[c] + 0.1
+        if next > level[c] + 0.25
+          let next = level[c] + 0.25
         end
-        if next < level[c] - 0.1
-          let next = level[c] - 0.1
+        if next < level[c] - 0.25
+          let next = level[c] - 0.25
         end
         if d_hi[c] - d_lo[c] > tolerance
           let open = open + 1
