@@ -72,7 +72,10 @@ foreach path [lrange $argv 1 end] {
         continue
     }
     set body [string range $text [lindex $where 0] end]
-    regexp {^(.*?)\n\.ends} $body -> body
+    set end [string first "\n.ends" $body]
+    if {$end >= 0} {
+        set body [string range $body 0 [expr {$end - 1}]]
+    }
 
     set total [dict create]
     set pair 0.0

@@ -236,3 +236,24 @@ The digital clock cuts the Newton iterations by 44% (access), 56% (mode_switch),
 
 - **Access levels at SAE.** In the access bench at tt, SAE_B (the core's buffered SAE) crossed VDD/2 for the last read 1.1 ps earlier with the digital clock, the word line fell 2.1 ps earlier and Q1 crossed 2.8 ps earlier. VREF at that crossing moved from 294.17 to 294.23 mV. The RBLs of stored 1s moved from 1133.3 to 1135.0 mV to 1131.0 to 1132.7 mV (2.3 mV), and those of stored 0s, kicked below VSS by the latch at that instant, from -91.6 to -93.4 mV to -95.1 to -97.0 mV (3.6 mV); RBL is moving with the kick there, so 1 ps of edge is a few mV.
 - **The digital clock desynchronizes the co-simulation.** Every digital-clock run above also printed "XSPICE time is behind vtime" and "Error: time reversal ... in Icarus Shim VPI!" (access 4 times, mode_switch 30, pattern_ret 63, pattern_fast 132), which no analog-clock run printed. Icarus had already run to a clock edge (28.2099 ns in access) when ngspice rejected the step and went back to 28.162 ns, and Icarus cannot go back. The figures still agree with the analog clock's, but `signoff sim signoff/edram.toml access --corner tt` on commit 1b7547c counts the error lines and gives access_fast and access_errors no value. The digital clock is not usable under signoff until its edges stop landing inside rejected steps, so it was taken out again (commits fb8ef09 to 10e4e20) and the four benches run on the analog clock. The sense benches latch and latch_reads met the same errors with a d_osc clock.
+
+## Word benches' numerics
+
+- **Options against a tighter reference.** The access deck of the CI run folder of commit eb53d00 at tt was run by hand with `ngspice -b` under its own .spiceinit, each copy changing only its option card or its clock source, on a machine shared with four to eight other simulations (so seconds compare only roughly). RBL - VREFC of latches 0, 1 and 5 at the two reads' SAE is compared with a copy at gear and reltol 1e-4.
+
+| Options | Clock | t_access_ns | RBL - VREFC at SAE against reltol 1e-4 | SAE shift | Seconds |
+|---|---|---|---|---|---|
+| gear, reltol 1e-4 | pulse | 2.9095 | (reference) | | 394 |
+| gear, reltol 1e-3 (macro.inc) | pulse | 2.8978 | 2.0 mV | 3 ps | 201 |
+| trap, reltol 1e-3 | pulse | 2.8954 | 4.9 mV | 26 ps | 168 |
+| trap, reltol 2e-3, abstol 1e-10, vntol 1e-5 | pulse | 2.9059 | 5.3 mV | 29 ps | 131 |
+| trap, reltol 2e-3, abstol 1e-10, vntol 1e-5 | tanh(10 sin) | 2.8828 | 9.8 mV | 52 ps | 104 |
+
+  RBL - VREFC at those instants is -287 to -296 mV for a stored 0 and +845 to +850 mV for a stored 1, so 10 mV is about 3% of the smaller margin. The SAE shift comes from the adc bridge, which sees the clock only at accepted time points, so any change of step control moves the sequencer's edges by tens of ps. A gear copy with the same loose tolerances and a tanh(4 sin) clock took 154 s; the tanh(4 sin) clock with trap took 96 s but crossed later and gave 2.9379 ns.
+- **What the word benches now run.** pattern_fast, pattern_ret and mode_switch judge only the words read back, so they take benches/macro_words.inc: trap, reltol 2e-3, abstol 1e-10, vntol 1e-5 and the tanh(10 sin) clock. access keeps gear at 1e-3, as its figure is a time. pattern_fast at tt then took 877 s against 1651 s in the CI run of commit eb53d00, with no error (`signoff sim signoff/edram.toml pattern_fast --corner tt`, commit 4e90c40).
+- **The same settings failed whole_tt.** With the sequencer as transistors, a 62 ns copy of whole_tt at tt stopped at 26.6 ns with "Timestep too small", so whole_tt keeps gear at 1e-3 and its pulse clock.
+- **A step passed over clock pulses.** On commit 4e90c40, pattern_ret at ss_cold and mode_switch at sf_cold and fs_hot (all at VDD 1.08 V) ended with every error flag set and the checker not done, while pattern_fast at tt and ff_hot and mode_switch at ff_hot read every word right. A 240 ns copy of pattern_ret at ss_cold showed the buffered clock with 186 rising edges where there are 192, and periods from 0.80 to 3.83 ns: with no breakpoint, the step control let single steps of up to 1 ns pass over a whole pulse. The decks now cap the step at 250 ps, under half of the clock's 625 ps half period, so every half period holds an accepted point.
+
+## CI time
+
+- **The line-load check ran for most of an hour.** The CI run of commit 8c2542a timed out at 7200 s inside `make check`, after both `signoff run`s, while benches/lines_check.tcl was reading the runs' cells.spice files: it had printed one file of about sixty. It cut each extracted gc_array out of its file with a non-greedy regular expression, `^(.*?)\n\.ends`, which Tcl's engine takes in time far beyond linear on 280 kB. It now finds `\n.ends` with `string first`: the sixty files of the CI run folder of commit eb53d00 take 6.9 s.
