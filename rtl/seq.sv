@@ -103,10 +103,11 @@ module seq (
         end
 
     // SAE STRETCH
-    // SAE stays high to the falling edge inside the next t0, so the latch has 1.5 ticks to set Q
-    // at the slow corner. PRE then already holds RBL low, and Q is held by the SR latch. The flop
-    // has no reset of its own, because its half-tick path leaves no room for one; it follows
-    // phase_sae, which is reset, from the first falling edge after the first rising edge in reset.
+    // SAE stays high to the falling edge inside the tick after the sense tick (t0 in fast mode,
+    // t7 in retention mode), so the latch has 1.5 ticks to set Q at the slow corner; Q is then
+    // held by the SR latch. The flop has no reset of its own, because its half-tick path leaves no
+    // room for one; it follows phase_sae, which is reset, from the first falling edge after the
+    // first rising edge in reset.
     always_ff @(negedge CLK)
         sae_late <= phase_sae;
 
