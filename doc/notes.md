@@ -102,6 +102,8 @@ The first version's latches shared one VREF node, and a latch's trip point moved
 
 At ff_hot the one-sigma offset is about twice that at ss_cold, and the trip points' systematic range over the corners is about 24 mV, so B = 30 mV does not hold three sigma there. The architecture's fallback (B raised to at most 60 mV, set once from a separate run of 200 samples at the worst corner) was not taken: it needs that run and moves every hold and failure-probability bench, which did not fit this work.
 
+- **A cheaper trip search.** The column bench's search aimed 10 to 20 mV past zero from a first read near -140 mV (tt) with a slope of -3, moved each level by 0.1 V at most and bisected brackets 30 to 50 mV wide; each sample took 19 to 22 reads at tt. It now takes -2 as its first slope (1.6 times the fast-mode slope for the retention-mode start), moves a level up to 0.25 V, aims 8 mV beyond its nearest read and at least 4 mV past zero, keeps the slope of the last two reads that differ by more than 5 mV, bisects in RBL - VREF by interpolating between the bracket's ends, and enters a bracket left wide by a far first read 8 mV from its end near zero. At tt (`signoff sim signoff/edram.toml column --corner tt --samples 2` on the column.sp of commit 4e90c40) the two samples took 17 and 21 reads (95 s each on a loaded machine, against 105 to 135 s before) with margins of +15.0 and +15.3 mV, and the full run 39 reads against 48, with trip_spread 0.85 mV, latch_decide 1.31 ns and no latch undecided. The reads are still bisections: each closes a bracket of 2 mV, and every latch's bracket must close before a job ends.
+
 ## Behavioural model
 
 The model bench (`model`) simulates the cell and its read path at the corner and at 70 C, writes their figures to a parameter file, and runs rtl/edram16x16_model.sv in Icarus. Figures below are from the CI run of commit d1b7474 unless they name another run.
