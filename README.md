@@ -121,7 +121,7 @@ In every whole-macro bench the testbench driver and read checker run in Icarus t
 
 The model's hold is compared with transistors that are simulated in segments: the way of a high SN from its written level to its failure level is cut into steps of at most 100 mV, each step is simulated from a preset SN at its middle under the mode's write traffic (model_decay.sp), and its time is its step over the slope in that window. The times are added; no straight line is drawn through the whole hold. The segments cannot be simulated to their ends at the clock rate, because the holds are tens of milliseconds.
 
-Four planted faults run in copies of the project: a word-line driver whose output stage is sourced from VDD (caught by write_level_slow), MW drawn in thin oxide (caught by model_hold_ret: the model's retention hold at ff_hot falls to about 2.4 us), a WDRV pulse one tick short (caught by access_errors), and in the layout an RBL jog that runs on onto the next column's WBL track (caught by LVS in signoff/gc_array.toml, which finds the ports shorted).
+Four planted faults run in copies of the project: a word-line driver whose output stage is sourced from VDD (caught by write_level_slow), MW drawn in thin oxide (caught by model_hold_ret: the model's retention hold at ff_hot falls to about 2.4 us), a WDRV pulse one tick short (caught by the sequencer's self-checking bench, logic_bench), and in the layout an RBL jog that runs on onto the next column's WBL track (caught by LVS in signoff/gc_array.toml, which finds the ports shorted).
 
 CI runs every bench at every corner of its rows in one `signoff run` for the macro and one for the drawn array. It does not meet the 60-minute target on 8 cores. The first version's runs took 62 and 89.4 minutes (about 430 and 648 CPU minutes). This version adds the column bench at two more corners with a costlier search (105 runs), the latch benches on real read cells and write_level on the extracted array, and the whole-macro benches run longer than the first version's: in the run of commit eb53d00 each pattern_fast took 25.6 to 29.1 minutes (ngspice's elapsed time) and each pattern_ret 43.0 to 43.7, against 16 to 24 and 28 to 43 in the first version's runs. A digital clock into the co-simulated sequencer cut their Newton iterations by 44 to 64% at tt, but ngspice then stepped back past clock edges that Icarus had already taken and signoff voided every such run, so the analog clock stays (doc/notes.md, Digital clock in the co-simulated benches). The planted WDRV fault is now caught by the sequencer's own bench in seconds rather than by the access bench at every corner. The whole run of commit eb53d00 had not finished when this was written, so its CPU table is not given here.
 

@@ -251,10 +251,9 @@ The digital clock cuts the Newton iterations by 44% (access), 56% (mode_switch),
 | trap, reltol 2e-3, abstol 1e-10, vntol 1e-5 | pulse | 2.9059 | 5.3 mV | 29 ps | 131 |
 | trap, reltol 2e-3, abstol 1e-10, vntol 1e-5 | tanh(10 sin) | 2.8828 | 9.8 mV | 52 ps | 104 |
 
-  RBL - VREFC at those instants is -287 to -296 mV for a stored 0 and +845 to +850 mV for a stored 1, so 10 mV is about 3% of the smaller margin. The SAE shift comes from the adc bridge, which sees the clock only at accepted time points, so any change of step control moves the sequencer's edges by tens of ps. A gear copy with the same loose tolerances and a tanh(4 sin) clock took 154 s; the tanh(4 sin) clock with trap took 96 s but crossed later and gave 2.9379 ns.
-- **What the word benches now run.** pattern_fast, pattern_ret and mode_switch judge only the words read back, so they take benches/macro_words.inc: trap, reltol 2e-3, abstol 1e-10, vntol 1e-5 and the tanh(10 sin) clock. access keeps gear at 1e-3, as its figure is a time. pattern_fast at tt then took 877 s against 1651 s in the CI run of commit eb53d00, with no error (`signoff sim signoff/edram.toml pattern_fast --corner tt`, commit 4e90c40).
-- **The same settings failed whole_tt.** With the sequencer as transistors, a 62 ns copy of whole_tt at tt stopped at 26.6 ns with "Timestep too small", so whole_tt keeps gear at 1e-3 and its pulse clock.
-- **A step passed over clock pulses.** On commit 4e90c40, pattern_ret at ss_cold and mode_switch at sf_cold and fs_hot (all at VDD 1.08 V) ended with every error flag set and the checker not done, while pattern_fast at tt and ff_hot and mode_switch at ff_hot read every word right. A 240 ns copy of pattern_ret at ss_cold showed the buffered clock with 186 rising edges where there are 192, and periods from 0.80 to 3.83 ns: with no breakpoint, the step control let single steps of up to 1 ns pass over a whole pulse. The decks now cap the step at 250 ps, under half of the clock's 625 ps half period, so every half period holds an accepted point.
+  RBL - VREFC at those instants is -287 to -296 mV for a stored 0 and +845 to +850 mV for a stored 1, so 5 to 10 mV is 2 to 3% of the smaller margin. The SAE shift comes from the adc bridge, which sees the clock only at accepted time points, so any change of step control moves the sequencer's edges. On an 85 ns copy of pattern_fast at tt (writes only) the Newton iterations were 15568 at gear 1e-3, 13171 at gear 2e-3, 10874 with the fourth row's options and 7796 with the fifth's.
+- **The same settings failed whole_tt.** With the sequencer as transistors, a 62 ns copy of whole_tt at tt with the fifth row's settings stopped at 26.6 ns with "Timestep too small", so whole_tt keeps gear at 1e-3.
+- **A clock with no breakpoint lost edges and then a write.** The tanh(10 sin) clock first went into pattern_fast, pattern_ret and mode_switch (commit 4e90c40). pattern_fast at tt took 877 s against 1651 s in the CI run of commit eb53d00, but pattern_ret at ss_cold and mode_switch at sf_cold and fs_hot (all at VDD 1.08 V) ended with the checker not done: a 240 ns copy of pattern_ret at ss_cold showed 186 rising clock edges where there are 192, as single steps of up to 1 ns passed over whole pulses. With the step capped at 250 ps (commit f2a66ce) every corner of pattern_ret and mode_switch read right, but pattern_fast at ss_cold read one word wrong (16 bits): in a copy with the lines saved, the write of row 2 in the second pass never raised its word line. The buffered clock's edges there came 1.09 to 1.44 ns apart in place of 1.25 ns, because the adc bridge sees the clock only at accepted points, up to a step apart; the driver changes A and WE half a tick before the capturing edge, so an edge that moves by a few hundred ps can meet the inputs mid-change. Which edge did so was not traced. The word benches now keep the pulse clock, whose breakpoints put a time point on every edge, with the fourth row's options (benches/macro_words.inc); access keeps gear at 1e-3, as its figure is a time.
 
 ## CI time
 
