@@ -254,7 +254,8 @@ The digital clock cuts the Newton iterations by 44% (access), 56% (mode_switch),
   RBL - VREFC at those instants is -287 to -296 mV for a stored 0 and +845 to +850 mV for a stored 1, so 5 to 10 mV is 2 to 3% of the smaller margin. The SAE shift comes from the adc bridge, which sees the clock only at accepted time points, so any change of step control moves the sequencer's edges. On an 85 ns copy of pattern_fast at tt (writes only) the Newton iterations were 15568 at gear 1e-3, 13171 at gear 2e-3, 10874 with the fourth row's options and 7796 with the fifth's.
 - **The same settings failed whole_tt.** With the sequencer as transistors, a 62 ns copy of whole_tt at tt with the fifth row's settings stopped at 26.6 ns with "Timestep too small", so whole_tt keeps gear at 1e-3.
 - **A clock with no breakpoint lost edges and then a write.** The tanh(10 sin) clock first went into pattern_fast, pattern_ret and mode_switch (commit 4e90c40). pattern_fast at tt took 877 s against 1651 s in the CI run of commit eb53d00, but pattern_ret at ss_cold and mode_switch at sf_cold and fs_hot (all at VDD 1.08 V) ended with the checker not done: a 240 ns copy of pattern_ret at ss_cold showed 186 rising clock edges where there are 192, as single steps of up to 1 ns passed over whole pulses. With the step capped at 250 ps (commit f2a66ce) every corner of pattern_ret and mode_switch read right, but pattern_fast at ss_cold read one word wrong (16 bits): in a copy with the lines saved, the write of row 2 in the second pass never raised its word line. The buffered clock's edges there came 1.09 to 1.44 ns apart in place of 1.25 ns, because the adc bridge sees the clock only at accepted points, up to a step apart; the driver changes A and WE half a tick before the capturing edge, so an edge that moves by a few hundred ps can meet the inputs mid-change. Which edge did so was not traced. The word benches now keep the pulse clock, whose breakpoints put a time point on every edge, with the fourth row's options (benches/macro_words.inc); access keeps gear at 1e-3, as its figure is a time.
+- **The settings at every corner.** With the pulse clock and the fourth row's options (`signoff sim signoff/edram.toml BENCH --corner CORNER` on commit f586f3b, eight to sixteen simulations sharing 8 cores): pattern_fast read every word right at ss_cold, sf_cold and fs_hot (1268 to 1331 s of ngspice time against 1534 to 1619 s in the CI run of commit eb53d00), pattern_ret at ss_cold, sf_cold and fs_hot (2518 to 2664 s, under twice the load), and mode_switch at ss_cold, sf_cold, fs_hot and ff_hot (558 to 600 s against 668 to 725 s). The CI run of the same commit gives the rest.
 
 ## CI time
 
-- **The line-load check ran for most of an hour.** The CI run of commit 8c2542a timed out at 7200 s inside `make check`, after both `signoff run`s, while benches/lines_check.tcl was reading the runs' cells.spice files: it had printed one file of about sixty. It cut each extracted gc_array out of its file with a non-greedy regular expression, `^(.*?)\n\.ends`, which Tcl's engine takes in time far beyond linear on 280 kB. It now finds `\n.ends` with `string first`: the sixty files of the CI run folder of commit eb53d00 take 6.9 s.
+- **The line-load check did not finish.** The CI run of commit 8c2542a timed out at 7200 s inside `make check`, after both `signoff run`s, while benches/lines_check.tcl was reading the runs' cells.spice files: it had printed one file of about sixty. It cut each extracted gc_array out of its file with a non-greedy regular expression, `^(.*?)\n\.ends`, which Tcl's engine takes in time far beyond linear on 280 kB; run by hand on the sixty files of the CI run folder of commit eb53d00 it was stopped after more than ten minutes. It now finds `\n.ends` with `string first`, and the same files take 6.9 s.
