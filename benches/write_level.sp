@@ -1,5 +1,12 @@
 Write level of a high storage node after the word-line fall
 
+* OPERATING POINT
+* With the extracted array's 256 cells beside the drivers, the operating point failed gmin and
+* source stepping at ff_hot. 1 TOhm from every node to ground lets it converge, and puts at most
+* 1.3 pA on a node: 0.6 uV a ns on a storage node's 2 fF. rshunt 1e11 gave the same SN levels
+* within 0.01 mV at ff_hot.
+.option rshunt=1e12
+
 * SUPPLIES
 Vdd vdd 0 {vdd}
 Vpp vpp 0 {vpp}
