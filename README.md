@@ -36,48 +36,55 @@ The cell is a mixed-oxide three-transistor gain cell: an sg13_hv NMOS write devi
 
 The array with its pre-discharge row is drawn, and every bench that holds it simulates its extraction (capacitance only); the drivers, latches, ladder and sequencer are schematics. The corners are those of the locked table: tt; ss_cold (1.08 V, VPP 2.25 V, 0 C); ff_hot (1.32 V, 2.75 V, 70 C); sf_cold (1.08 V, 2.75 V, 0 C); fs_hot (1.08 V, 2.25 V, 70 C).
 
-The table below is still the one that gen/results.tcl wrote from the CI run of commit d1b7474, the first version with one VREF shared by the 16 latches; it is not the design described here. The sampled references were run bench by bench while they were built (doc/notes.md, Sampled references), and a whole CI run of commit eb53d00 (`bash .ci/run` on a clean clone) had not finished when this was written. Its finished runs gave: function_tt 0 errors and power_active 1.270 mW (whole_tt, 46 minutes); pattern_fast 0 errors at every corner; pattern_ret 0 errors at tt and ss_cold; access_fast 2.898 ns at tt, 3.189 at ss_cold, 2.782 at ff_hot, 3.010 at sf_cold and 3.063 at fs_hot, with 0 errors; sense_margin +6.2 mV at tt (20 samples, worst sample +7.7 mV), and -3.65 mV at ff_hot in a separate run of the column bench at that corner (20 samples, doc/notes.md), which is unmet and listed in signoff/pending; trip_spread 0.37 to 0.65 mV at tt, ss_cold, ff_hot and sf_cold; no latch undecided at the edge, and latch_decide 0.96 ns at ss_cold; latch_vref_settle 0.12 mV at tt and 0.35 mV at ss_cold; at every corner latch_reads gave drift 0.55 to 1.17 mV, residue 0.20 to 1.23 mV, lowest node -36 to -91 mV and no read error; standby 500.6 pA a bit at tt and 70 C. The sense benches' figures, each with the run that gave it, are in doc/notes.md. The transistor holds are projections from a window of 1.25 times the limit, and the rows are judged on that window; the model gives the holds in full. In the Netlist column, "extracted array" is the whole macro with the array's extraction, "slice" a few cells with the extraction's line capacitances as capacitors, and "model" the behavioural model on block simulations of the same corner.
+The table below is written by gen/results.tcl from the CI run of commit f586f3b (`bash .ci/run` on a clean clone), except the five write_level rows: in that run write_level's operating point failed at ff_hot, and their figures come from `signoff sim signoff/edram.toml write_level` on commit 56e0b2a, whose deck adds only `.option rshunt=1e12` (doc/notes.md, CI time). signoff labels every run "schematic", as the drivers, latches, ladder and sequencer are schematics; every run that holds the array (whole_tt, pattern_fast, pattern_ret, access, mode_switch, standby, powerup, write_level) simulated its extraction, which `make check` confirms in the CI log. signoff judges sense_margin at tt alone, where its 20 samples run; at ff_hot a separate run of the same bench gives -3.65 mV, unmet and listed in signoff/pending with its attempts (doc/notes.md, Sense margin on the sampled references). The transistor holds are projections from a window of 1.25 times the limit, and the rows are judged on that window; the model gives the holds in full.
 
-<!-- results table (all rows) from gen/results.tcl, run of commit d1b7474 -->
-| Row | Limit | Figure | Where | Netlist |
-|---|---|---|---|---|
-| function_tt: checkerboard at 200 MHz, sequencer as transistors | 0 errors | 0 errors | tt | extracted array |
-| power_active: VDD and VPP, 200 MHz checkerboard | 1.5 mW or less | 1.162 mW (the registered capture enable added 21 uW to 1.141 mW) | tt | extracted array |
-| pattern_fast: checkerboard and inverse at 200 MHz | 0 errors | 0 errors | every corner | extracted array |
-| pattern_ret: checkerboard and inverse at 100 MHz | 0 errors | 0 errors | every corner | extracted array |
-| access_fast: word line to latched data, fast mode | 4 ns or less | 2.86 ns at tt, 3.11 at ss_cold, 2.76 at ff_hot, 2.94 at sf_cold, 2.99 at fs_hot | every corner | extracted array |
-| access_errors: the access bench's reads | 0 errors | 0 errors | every corner | extracted array |
-| mode_switch: words read across MODE changes | 0 errors | 0 errors | every corner | extracted array |
-| standby_leak at 70 C (stretch) | 20 pA a bit or less | 501 pA at tt, 62 at ss_cold, 3612 at ff_hot | every corner | extracted array |
-| array_read: far-row read on the array alone, both data, past the fast tap by B, 2.0 ns after RWL_N falls | 0 mV or more | 244.5 mV at tt, worst 215.9 mV at fs_hot | every corner, project row | extracted array alone |
-| hold_fast at 70 C | 2 us or more | 896 us at tt, worst 414 us at ss_cold (projected) | every corner | slice |
-| hold_ret at 70 C | 8 us or more | 2841 us at tt, worst 741 us at ff_hot (projected) | every corner | slice |
-| pfail_8us: failure probability at 8 us, retention mode, 70 C, worst-leakage supply (1.32 V) | 1e-6 or less | below 6.2e-16, the 8-sigma tail, because no failing point lies within 8 sigma | ff_hot | slice |
-| pfail_8us_stretch | 1e-9 or less | below 6.2e-16 | ff_hot | slice |
-| sense_margin: 3-sigma margin past the latch offset, 20 samples | 0 mV or more | 5.0 mV at tt, 6.5 mV at ss_cold, 8.1 mV at fs_hot | tt, ss_cold, fs_hot | slice |
-| write_level_slow: SN high 1 ns after WWL falls, ss, 0 C, 1.32 V, 2.25 V | 1120 mV or more | 1187.8 mV | project row | slice |
-| write_level_fast: the same at ff_hot | 1120 mV or more | 1202.0 mV | project row | slice |
-| write_low_slow, write_low_fast: SN low 1 ns after WBL returns to the park | -300 to 100 mV | -36.4 mV at ss_cold, -44.7 mV at ff_hot | project rows | slice |
-| wbl_park: WBL below VDD in t3 with DL = 1 | 0 to 20 mV | 0.33 mV at ss_cold, 0.19 mV at ff_hot | project row | slice |
-| park_level: shorter hold given up by the park in use against the best swept level | 0 to 5% | 0% at ff_hot and fs_hot | project row | slice |
-| latch_decide: time left before SAE falls, 16 latches | 0.2 ns or more | 0.64 and 0.74 ns, 2 samples | ss_cold, project row | 16 latches, extracted RBL loads |
-| latch_vref_settle: VREF error at the first read allowed after a MODE change | 2 mV or less | 0.79 to 0.82 mV at tt, 1.69 to 1.72 mV at ss_cold | project row | 16 latches, extracted RBL loads |
-| pfail_mc: importance sampling against plain Monte Carlo near 1e-2 | 0.5 to 2 | 0.961 | ff_hot, project row | slice |
-| pfail_slope: estimator's SN slope against a transient of the same cell | 20% or less | 15.5% | ff_hot, project row | slice |
-| model_hold: the model's hold against a segment-wise transistor reference, 70 C | 20% or less | 1.98% (model 15.83 ms against 16.15 ms in fast mode; 25.42 against 25.75 ms in retention, 1.28%) | tt | model and slice |
-| model_array: full-array hold patterns, both modes, 70 C | 0 errors | 0 errors at every corner; worst margin past B at the read 231 mV (fast) and 319 mV (retention) | every corner, project row | model |
-| model_hold_ret: the model's retention hold of one cell, 70 C | 8 us or more | 2854 us at ff_hot; 25.4 ms at tt, 212 ms at ss_cold, 66.6 ms at sf_cold, 10.7 ms at fs_hot | ff_hot, project row | model |
-| logic_bench: the sequencer's self-checking bench around the model | 0 failures | 0 failures, 1493 reads checked | tt (no corner) | RTL and model |
-| logic_reset: sequencer outputs unknown after reset | 0 | 0 unknown bits on the RTL and on the gate netlist | tt (no corner) | RTL and gate netlist |
-| bank_pattern: a 64-word bank from gen/bank.tcl, every word written and read | 0 failures | 0 of 128 reads wrong | tt (no corner), project row | model |
-| flow_setup, flow_hold: worst slack of the routed sequencer, slow and fast Liberty corners, 5% derate | 0 ns or more | setup +0.042 ns, hold +0.102 ns | the flow's own corners | routed gates |
-| flow_route: routing and DRC violations | 0 | 0 (282 cells, 3915.5 um2) | | routed gates |
-| powerup_wwl: MW's threshold less the worst WWL peak while VDD and then VPP ramp | 0 mV or more | 207.9 mV at tt, worst 98.1 mV at ff_hot | every corner, project row | extracted array |
-| powerup_sn: storage-node change over the VPP ramp | 50 mV or less | 4.9 mV at tt, worst 4.9 mV at ff_hot | every corner, project row | extracted array |
-| powerup_ref: RST_N rising to VREF within 2 mV of its level | 20 ns or less | 11.6 ns at tt, worst 13.0 ns at sf_cold | every corner, project row | extracted array |
+<!-- results table (all rows) from gen/results.tcl, run of commit f586f3b -->
+| Row | Limit | Figure | Netlist |
+|---|---|---|---|
+| function_tt: Checkerboard written and read at 200 MHz, fast mode, logic as transistors, typical corner | 0 bits or less | 0 bits at tt | schematic |
+| pattern_fast: Checkerboard and inverse written and read at 200 MHz, fast mode | 0 bits or less | 0 bits at tt, ss_cold, ff_hot, sf_cold, fs_hot | schematic |
+| pattern_ret: Checkerboard and inverse written and read at 100 MHz, retention mode | 0 bits or less | 0 bits at tt, ss_cold, ff_hot, sf_cold, fs_hot | schematic |
+| access_fast: Read access from word line to latched data, fast mode, extracted array | 4 ns or less | worst 3.189 ns at ss_cold; 3.063 at fs_hot; 3.01 at sf_cold; 2.898 at tt; 2.782 at ff_hot | schematic |
+| hold_ret: Retention-mode hold of one cell, its write driver giving opposite data at 100 MHz | 8 us or more | worst 793.4 us at ff_hot temp=70; 931 at fs_hot temp=70; 3133 at tt temp=70; 5649 at ss_cold temp=70; 6624 at sf_cold temp=70 | schematic |
+| hold_fast: Fast-mode hold of one cell, its write driver giving opposite data at 200 MHz | 2 us or more | worst 432 us at ss_cold temp=70; 496.7 at fs_hot temp=70; 549.1 at ff_hot temp=70; 1112 at tt temp=70; 5383 at sf_cold temp=70 | schematic |
+| pfail_8us: Cell failure probability at 8 us hold, retention mode, by importance sampling | 1e-6 or less | 6.221e-16 at ff_hot | schematic |
+| pfail_8us_stretch: Cell failure probability at 8 us hold, stretch | 1e-9 or less (stretch) | 6.221e-16 at ff_hot | schematic |
+| sense_margin: Read margin past the latch offset, 16 columns, both modes, under mismatch, in the worst pattern of the other columns' data | 0 mV or more | 6.2 mV at tt, 3sigma of 20 samples | schematic |
+| power_active: Macro active power from VDD and VPP, 200 MHz checkerboard | 1.5 mW or less | 1.27 mW at tt | schematic |
+| standby_leak: Standby leakage a bit at 70 C, stretch | 20 pA or less (stretch) | worst 3319 pA at ff_hot temp=70 (unmet); 818 at sf_cold temp=70 (unmet); 500.6 at tt temp=70 (unmet); 392.4 at fs_hot temp=70 (unmet); 67.9 at ss_cold temp=70 (unmet) | schematic |
+| model_hold: Behavioural model hold time against transistors | 20 % or less | 1.94 % at tt temp=70 | schematic |
+| logic_bench: Sequencer self-checking bench around the model | 0 or less | 0 at tt | configured |
+| logic_reset: Sequencer outputs left unknown after reset | 0 or less | 0 at tt | configured |
+| flow_setup: Worst setup slack of the routed sequencer, slow and fast corners | 0 ns or more | 0.025 ns at tt | configured |
+| flow_hold: Worst hold slack of the routed sequencer, slow and fast corners | 0 ns or more | 0.145 ns at tt | configured |
+| flow_route: Routing and DRC violations of the routed sequencer | 0 or less | 0 at tt | configured |
+| write_level_slow: SN high level 1 ns after WWL falls, at least VDD - 0.2 V | 1120 mV or more | 1228 mV at ss_cold vdd=1.32 vpp=2.25 | schematic |
+| write_level_fast: SN high level 1 ns after WWL falls, at least VDD - 0.2 V | 1120 mV or more | 1232 mV at ff_hot | schematic |
+| write_low_slow: SN low level 1 ns after WBL returns to the park | -300 to 100 mV | -19.12 mV at ss_cold | schematic |
+| write_low_fast: SN low level 1 ns after WBL returns to the park | -300 to 100 mV | -25.88 mV at ff_hot | schematic |
+| wbl_park: WBL below VDD in t3 after a data-1 write, DL still 1 | 0 to 20 mV | worst 0.187 mV at ff_hot; 0.347 at ss_cold | schematic |
+| latch_decide: Time left between Q settling within 10% of its rail and SAE falling, 16 latches with RBL B past each trip point | 0.2 ns or more | 0.9638 ns at ss_cold full=1 | schematic |
+| latch_edge: Latches given B past their trip point whose outputs have not split by half the supply at the edge that raises PRE under SAE | 0 latches or less | 0 latches at tt full=1, ss_cold full=1, ff_hot full=1, sf_cold full=1, fs_hot full=1 | schematic |
+| trip_spread: Trip point of the weakest latch over the four patterns of the other columns' data, both modes, no mismatch | 5 mV or less | worst 1.185 mV at sf_cold full=1; 0.9037 at fs_hot full=1; 0.8459 at tt full=1; 0.8111 at ss_cold full=1; 0.3719 at ff_hot full=1 | schematic |
+| latch_vref_settle: Each latch's VREFC at the first read that the MODE rule allows against its level four reads later, discarded accesses being reads of uniform and alternating words, both directions | 2 mV or less | worst 0.3506 mV at ss_cold; 0.1209 at tt | schematic |
+| latch_residue: Each latch's VREFC at a read of FFFF after 0000 and of 0000 after FFFF, against the same read after the same word | 2 mV or less | worst 1.228 mV at ss_cold; 0.599 at tt; 0.548 at fs_hot; 0.2397 at ff_hot; 0.2006 at sf_cold | schematic |
+| sense_drift: Each latch's VREFC through 16 back-to-back fast-mode reads of 0000 and 16 of FFFF, against its level at the first read of each | 2 mV or less | worst 1.165 mV at ss_cold; 0.7604 at ff_hot; 0.5638 at fs_hot; 0.5476 at sf_cold; 0.546 at tt | schematic |
+| sense_undershoot: Lowest RBL or VREFC through 33 back-to-back fast-mode reads of uniform words | -200 mV or more | worst -91.1 mV at ss_cold; -76.68 at sf_cold; -58.76 at ff_hot; -53.16 at fs_hot; -36.1 at tt | schematic |
+| sense_reads: Words read wrong through the back-to-back reads of the sense slice | 0 bits or less | 0 bits at tt, ss_cold, ff_hot, sf_cold, fs_hot | schematic |
+| park_level: Shorter hold given up by the park in use against the best swept level | 0 to 5 % | 0 % at ff_hot, fs_hot | schematic |
+| mode_switch: Words read across MODE changes, under the datasheet's mode rule | 0 bits or less | 0 bits at tt, ss_cold, ff_hot, sf_cold, fs_hot | schematic |
+| access_errors: The access bench's writes and reads return the written words | 0 bits or less | 0 bits at tt, ss_cold, ff_hot, sf_cold, fs_hot | schematic |
+| pfail_mc: Importance sampling over plain Monte Carlo of the same cell, at a relaxed hold with failures near 1e-2 | 0.5 to 2 | 0.961 at ff_hot | schematic |
+| pfail_slope: SN slope of the zero-shift cell, leakage over capacitance, against a transient under the retention-mode write duty | 20 % or less | 15.45 % at ff_hot | schematic |
+| model_array: Full-array hold patterns on the model: every row aged for its mode's hold while every other row is written with opposite data, both modes | 0 bits or less | 0 bits at tt temp=70, ss_cold temp=70, ff_hot temp=70, sf_cold temp=70, fs_hot temp=70 | schematic |
+| model_hold_ret: The model's retention-mode hold of one cell, its column written with opposite data at 100 MHz | 8 us or more | 2866 us at ff_hot temp=70 | schematic |
+| powerup_wwl: MW's threshold (100 nA x W/L) less the worst WWL peak while VDD and then VPP ramp with RST_N low | 0 mV or more | worst 98.1 mV at ff_hot; 162.2 at fs_hot; 207.9 at tt; 296 at sf_cold; 325.4 at ss_cold | schematic |
+| powerup_sn: Worst storage-node change from the start of the VPP ramp to RST_N rising, one row of high and one of low SN | 50 mV or less | worst 4.906 mV at ff_hot; 4.887 at tt; 4.436 at sf_cold; 4.403 at fs_hot; 4.333 at ss_cold | schematic |
+| powerup_ref: RST_N rising to VREF within 2 mV of its level, the datasheet's wait before the first read | 20 ns or less | worst 16.85 ns at sf_cold; 16.76 at ss_cold; 14.75 at tt; 13.08 at ff_hot; 12.87 at fs_hot | schematic |
+| bank_pattern: A 64-word bank from gen/bank.tcl on four models: every word written and read back, both modes | 0 reads or less | 0 reads at tt | configured |
 <!-- end of results table from gen/results.tcl -->
 
-What is not met or not built stands in `signoff/pending` with its reason: the standby stretch row, standby with the sequencer as transistors, the crossed corners on the sampled references, and the parts of the sleep mode and the drawn periphery that follow.
+What is not met or not built stands in `signoff/pending` with its reason: the standby stretch row, standby with the sequencer as transistors, sense_margin at ff_hot, the crossed corners on the sampled references, CI time, and the sleep mode, the estimator's search and reader, and the drawn periphery, which follow.
 
 ## Design
 
@@ -123,7 +130,7 @@ The model's hold is compared with transistors that are simulated in segments: th
 
 Four planted faults run in copies of the project: a word-line driver whose output stage is sourced from VDD (caught by write_level_slow), MW drawn in thin oxide (caught by model_hold_ret: the model's retention hold at ff_hot falls to about 2.4 us), a WDRV pulse one tick short (caught by the sequencer's self-checking bench, logic_bench), and in the layout an RBL jog that runs on onto the next column's WBL track (caught by LVS in signoff/gc_array.toml, which finds the ports shorted).
 
-CI runs every bench at every corner of its rows in one `signoff run` for the macro and one for the drawn array. It does not meet the 60-minute target on 8 cores. The first version's runs took 62 and 89.4 minutes (about 430 and 648 CPU minutes). This version adds the column bench at two more corners with a costlier search (105 runs), the latch benches on real read cells and write_level on the extracted array, and the whole-macro benches run longer than the first version's: in the run of commit eb53d00 each pattern_fast took 25.6 to 29.1 minutes (ngspice's elapsed time) and each pattern_ret 43.0 to 43.7, against 16 to 24 and 28 to 43 in the first version's runs. A digital clock into the co-simulated sequencer cut their Newton iterations by 44 to 64% at tt, but ngspice then stepped back past clock edges that Icarus had already taken and signoff voided every such run, so the analog clock stays (doc/notes.md, Digital clock in the co-simulated benches). The planted WDRV fault is now caught by the sequencer's own bench in seconds rather than by the access bench at every corner. The whole run of commit eb53d00 had not finished when this was written, so its CPU table is not given here.
+CI runs every bench at every corner of its rows in one `signoff run` for the macro and one for the drawn array. It does not meet the 60-minute target on 8 cores: the CI run of commit f586f3b took 98.0 minutes, of which about the first 35 shared the machine with eight other simulations. The run before it (commit 8c2542a) timed out at 120 minutes in benches/lines_check.tcl, whose regular expression took most of that time over the runs' netlists; it now reads them in seconds. pattern_fast, pattern_ret and mode_switch now run trapezoidal integration at reltol 2e-3 (benches/macro_words.inc), about 20% faster than gear at 1e-3, and the column bench's search takes 17 to 22 reads a sample (19 to 22 before). In that run each pattern_ret took about 37 minutes of wall time under the shared load, each pattern_fast about 32, whole_tt 57, and the twenty column samples at tt 1.3 to 2.2 minutes each (doc/notes.md, CI time). A digital clock, and a clock with no breakpoints, each cut the co-simulated benches' time further but moved the sequencer's edges with the simulator's steps (doc/notes.md, Digital clock in the co-simulated benches; Word benches' numerics), so the pulse clock stays. The planted WDRV fault is caught by the sequencer's own bench in seconds rather than by the access bench at every corner.
 
 ## Ports
 

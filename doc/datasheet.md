@@ -85,24 +85,26 @@ Q changes only in a read's sense tick and is held by the latch until the next re
 
 ## Characteristics
 
-<!-- results table (specification rows) from gen/results.tcl, run of commit d1b7474 -->
-| Row | Limit | Figure | Corner | Source |
-|---|---|---|---|---|
-| Read access, word line to latched data, fast mode | 4 ns or less | 2.86 at tt, 3.11 at ss_cold, 2.76 at ff_hot, 2.94 at sf_cold, 2.99 at fs_hot ns | every corner | extracted |
-| Checkerboard and inverse, 200 MHz fast mode | 0 errors | 0 errors | every corner | extracted |
-| Checkerboard and inverse, 100 MHz retention mode | 0 errors | 0 errors | every corner | extracted |
-| Checkerboard at 200 MHz with the sequencer as transistors | 0 errors | 0 errors | tt | extracted |
-| Words read across MODE changes under the rules above | 0 errors | 0 errors | every corner | extracted |
-| Retention-mode hold of one cell, 70 C | 8 us or more | 2841 us at tt, worst 741 us at ff_hot | every corner | schematic (projection from a 10 us window) |
-| Fast-mode hold of one cell, 70 C | 2 us or more | 896 us at tt, worst 414 us at ss_cold | every corner | schematic (projection from a 2.5 us window) |
-| Retention-mode hold of one cell, 70 C, from the model | 8 us or more | 2854 us at ff_hot; 25.4 ms at tt, 212 ms at ss_cold, 66.6 ms at sf_cold, 10.7 ms at fs_hot | every corner | model |
-| Full-array hold patterns, both modes, 70 C | 0 errors | 0 errors at every corner; worst margin past B at the read 231 mV (fast) and 319 mV (retention) | every corner | model |
-| Model hold against transistor segments, 70 C | 20% or less | 1.98% (model 15.83 ms against 16.15 ms in fast mode; 25.42 against 25.75 ms in retention, 1.28%) | tt | model and schematic |
-| Cell failure probability at 8 us, retention mode, 70 C | 1e-6 or less (stretch 1e-9) | below 6.2e-16, the 8-sigma tail | ff_hot, 1.08 and 1.32 V | schematic |
-| Sense margin past the latch offset, 3 sigma over 20 samples | 0 mV or more | 5.0 mV at tt, 6.5 mV at ss_cold, 8.1 mV at fs_hot | tt, ss_cold, fs_hot | schematic |
-| Active power, VDD and VPP, 200 MHz checkerboard | 1.5 mW or less | 1.162 mW | tt | extracted |
-| Standby leakage a bit, 70 C, CLK stopped, RST_N low (stretch) | 20 pA or less | 501 pA at tt, 62 at ss_cold, 3612 at ff_hot (unmet) | every corner | extracted |
-| Area of the drawn array with its pre-discharge row | | 4200.7 um2 (60.95 by 68.88 um) | | layout |
+<!-- results table (specification rows) from gen/results.tcl, run of commit f586f3b -->
+| Row | Limit | Figure | Netlist |
+|---|---|---|---|
+| Checkerboard written and read at 200 MHz, fast mode, logic as transistors, typical corner | 0 bits or less | 0 bits at tt | schematic |
+| Checkerboard and inverse written and read at 200 MHz, fast mode | 0 bits or less | 0 bits at tt, ss_cold, ff_hot, sf_cold, fs_hot | schematic |
+| Checkerboard and inverse written and read at 100 MHz, retention mode | 0 bits or less | 0 bits at tt, ss_cold, ff_hot, sf_cold, fs_hot | schematic |
+| Read access from word line to latched data, fast mode, extracted array | 4 ns or less | worst 3.189 ns at ss_cold; 3.063 at fs_hot; 3.01 at sf_cold; 2.898 at tt; 2.782 at ff_hot | schematic |
+| Retention-mode hold of one cell, its write driver giving opposite data at 100 MHz | 8 us or more | worst 793.4 us at ff_hot temp=70; 931 at fs_hot temp=70; 3133 at tt temp=70; 5649 at ss_cold temp=70; 6624 at sf_cold temp=70 | schematic |
+| Fast-mode hold of one cell, its write driver giving opposite data at 200 MHz | 2 us or more | worst 432 us at ss_cold temp=70; 496.7 at fs_hot temp=70; 549.1 at ff_hot temp=70; 1112 at tt temp=70; 5383 at sf_cold temp=70 | schematic |
+| Cell failure probability at 8 us hold, retention mode, by importance sampling | 1e-6 or less | 6.221e-16 at ff_hot | schematic |
+| Cell failure probability at 8 us hold, stretch | 1e-9 or less (stretch) | 6.221e-16 at ff_hot | schematic |
+| Read margin past the latch offset, 16 columns, both modes, under mismatch, in the worst pattern of the other columns' data | 0 mV or more | 6.2 mV at tt, 3sigma of 20 samples | schematic |
+| Macro active power from VDD and VPP, 200 MHz checkerboard | 1.5 mW or less | 1.27 mW at tt | schematic |
+| Standby leakage a bit at 70 C, stretch | 20 pA or less (stretch) | worst 3319 pA at ff_hot temp=70 (unmet); 818 at sf_cold temp=70 (unmet); 500.6 at tt temp=70 (unmet); 392.4 at fs_hot temp=70 (unmet); 67.9 at ss_cold temp=70 (unmet) | schematic |
+| Behavioural model hold time against transistors | 20 % or less | 1.94 % at tt temp=70 | schematic |
+| Sequencer self-checking bench around the model | 0 or less | 0 at tt | configured |
+| Sequencer outputs left unknown after reset | 0 or less | 0 at tt | configured |
+| Worst setup slack of the routed sequencer, slow and fast corners | 0 ns or more | 0.025 ns at tt | configured |
+| Worst hold slack of the routed sequencer, slow and fast corners | 0 ns or more | 0.145 ns at tt | configured |
+| Routing and DRC violations of the routed sequencer | 0 or less | 0 at tt | configured |
 <!-- end of results table from gen/results.tcl -->
 
 The macro's own project rows (write levels, park level, latch decision time, reference settling, the array read on its extraction, the estimator's checks) are listed with their figures in the README.
