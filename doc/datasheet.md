@@ -2,7 +2,7 @@
 
 abandonrefresh is a 256-bit memory macro, 16 words of 16 bits, built from mixed-oxide three-transistor gain cells. A word stays readable for its mode's hold time after it is written, while every other row is rewritten with opposite data at the clock rate, so the macro needs no refresh. It runs a random cycle of 200 MHz in fast mode and 100 MHz in retention mode from an 800 MHz bench clock. Nothing is trimmed.
 
-Every figure below names its source: the transistor netlist with the drawn array's extraction ("extracted"), transistor schematics of a few cells with the extraction's line capacitances ("schematic"), or the behavioural model on block simulations of the same corner ("model"). The Characteristics table and the three plots are from the CI run of commit f586f3b (`bash .ci/run` on a clean clone), drawn from that run's folders by gen/results.tcl and gen/datasheet_plots.py (`make results`, `make datasheet_plots`), except the write_level rows, which come from `signoff sim signoff/edram.toml write_level` on commit 56e0b2a because that run's write_level failed its operating point at ff_hot (README, Results). Figures elsewhere in the text that name no run are from the CI run of commit d1b7474, of the first version, whose latches shared one VREF; where the sampled references changed them, the line names the later run.
+Every figure below names its source: the transistor netlist with the drawn array's extraction ("extracted"), transistor schematics of a few cells with the extraction's line capacitances ("schematic"), or the behavioural model on block simulations of the same corner ("model"). The Characteristics table and the three plots are from the CI run of commit f586f3b (`bash .ci/run` on a clean clone), drawn from that run's folders by gen/results.tcl and gen/datasheet_plots.py (`make results`, `make datasheet_plots`), except the write_level rows, which come from `signoff sim signoff/edram.toml write_level` on commit 56e0b2a because that run's write_level failed its operating point at ff_hot (README, Results). Figures elsewhere in the text that name no run are from the CI run of commit d1b7474, of the first version, whose latches shared one VREF, and have not all been checked against the later run.
 
 | Name | Size | Ports | Cycle | Array area |
 |---|---|---|---|---|
