@@ -192,6 +192,8 @@ Results, run one bench at a time with `signoff sim signoff/crossed/crossed.toml 
 - latch, column, hold_fast and access (commit b427ed9, the final latch with SAE stretched into t0). Each block works at every crossing. latch_decide leaves 0.67 to 1.47 ns and VREF settles within 0.41 to 1.42 mV. hold_fast gives 336 us (ff_hot_lv), 401 us (ss_fastrc), 429 us (ss_cold_hv) and 464 us (ff_slowrc), all projections. access gives 2.76 to 3.11 ns with no error.
 - sense_margin misses at ff_slowrc (ff, 1.32 V, 70 C, slow passives): the 3-sigma margin over 20 samples is -4.6 mV, with one sample at -2.2 mV (its worst latch in fast mode). The other crossings meet it, at 2.0 mV (ff_hot_lv), 7.3 mV (ss_cold_hv) and 11.0 mV (ss_fastrc). The case is listed in signoff/pending as crossed_sense_ff_slowrc. It has not been mended.
 
+- **Again on the sampled references** (commit 56e0b2a, `signoff sim signoff/crossed/crossed.toml BENCH --corner CORNER` for column, latch, latch_reads, hold_fast, access, write_level and park_sweep at the four crossings; the column bench at ff_slowrc alone with its 20 samples and full run). sense_margin at ff_slowrc is -1.20 mV over 20 samples (mean +9.09, sample sigma 3.43, worst sample +0.11 mV), against -4.6 mV on the shared reference: still unmet, the same ff offset that misses at ff_hot. The column bench was not run at the other three crossings. At ff_slowrc trip_spread is 0.55 mV, latch_decide 1.48 ns, and no latch is undecided at the edge. latch_vref_settle is 0.10 to 0.59 mV, latch_residue 0.19 to 0.93 mV (at ff_hot_lv signoff gave 0.0042 mV no value, as a figure that small looks to it like a unit slip), sense_drift 0.11 to 1.23 mV, the lowest node -40 to -89 mV and no read wrong, at all four. access is 2.78 to 3.19 ns with no error, and hold_fast 365 to 523 us. write_level keeps the high SN within 0.1 V of VDD (990.5 mV at ff_hot_lv and 1020.7 mV at ss_fastrc, both at VDD 1.08 V, where the 1120 mV row, VDD - 0.2 V at 1.32 V, does not apply), and park_sweep gives up 10.2% (ss_cold_hv) and 12.6% (ss_fastrc) as before.
+
 ## Slices against the extraction
 
 The slices (hold, park_sweep, pfail, model, and write_level until commit 568fae1) simulate a few gc3t cells with the array's loads as capacitors. They now take every line load from benches/lines.inc, and `make check` compares that file with the extraction of every run of signoff/edram.toml that holds gc_array (benches/lines_check.tcl). Each line's capacitance is the sum of every extracted capacitor on the net, and the worst column or row is taken. A value more than 5% from the extraction, an unextracted gc_array or no extraction at all fails the check. On the extraction of `signoff sim signoff/gc_array.toml array_read --corner tt` (commit af81dc7) the file is within 0.4% on every line:
