@@ -177,7 +177,7 @@ The project needs the tools of this machine image: ngspice 45 with d_cosim and I
 ```
 make whole     # builds everything, then runs whole_tt at tt and prints its figures
 make check     # builds everything, runs the project's own tests, then signoff run on each configuration
-make crossed   # each block's shortest bench at the crossed corners, outside CI (about an hour on 8 cores, most of it the column bench's samples)
+make crossed   # each block's shortest bench at the crossed corners, outside CI (the column bench alone took 54.5 CPU minutes at one crossing)
 make flow      # the sequencer through the kit's OpenROAD flow, into build/flow
 make bank      # a bank of BANK_WORDS words (default 64) into build/bank, with its layout
 make datasheet_plots SPEC=build/signoff/edram/spec   # the datasheet's curves from a whole run
