@@ -132,6 +132,30 @@ Four planted faults run in copies of the project: a word-line driver whose outpu
 
 CI runs every bench at every corner of its rows in one `signoff run` for the macro and one for the drawn array. It does not meet the 60-minute target on 8 cores: the CI run of commit f586f3b took 98.0 minutes, of which about the first 35 shared the machine with eight other simulations. The run before it (commit 8c2542a) timed out at 120 minutes in benches/lines_check.tcl, whose regular expression took most of that time over the runs' netlists; it now reads them in seconds. pattern_fast, pattern_ret and mode_switch now run trapezoidal integration at reltol 2e-3 (benches/macro_words.inc), about 20% faster than gear at 1e-3, and the column bench's search takes 17 to 22 reads a sample (19 to 22 before). In that run each pattern_ret took about 37 minutes of wall time under the shared load, each pattern_fast about 32, whole_tt 57, and the twenty column samples at tt 1.3 to 2.2 minutes each (doc/notes.md, CI time). A digital clock, and a clock with no breakpoints, each cut the co-simulated benches' time further but moved the sequencer's edges with the simulator's steps (doc/notes.md, Digital clock in the co-simulated benches; Word benches' numerics), so the pulse clock stays. The planted WDRV fault is caught by the sequencer's own bench in seconds rather than by the access bench at every corner.
 
+Minutes of each bench in the CI run of commit f586f3b, summed over its runs (each run from its first file to its last, in signoff's run folders), with up to eight runs sharing 8 cores and, for about the first 35 minutes, eight more simulations beside them; a run is single-threaded, so these are close to CPU minutes where the machine was not oversubscribed and above them where it was (pattern_fast, pattern_ret, whole_tt, access). The faults (441 s) and signoff/gc_array.toml are not in it.
+
+| Bench | Runs | Minutes |
+|---|---|---|
+| pattern_ret | 5 | 187.1 |
+| pattern_fast | 5 | 159.0 |
+| column | 25 | 58.8 |
+| whole_tt | 1 | 57.1 |
+| mode_switch | 5 | 44.3 |
+| model | 5 | 40.3 |
+| hold_ret | 5 | 35.9 |
+| hold_fast | 5 | 23.4 |
+| latch_reads | 5 | 21.1 |
+| powerup | 5 | 19.8 |
+| access | 5 | 14.0 |
+| standby | 5 | 9.3 |
+| latch | 2 | 8.3 |
+| pfail | 1 | 7.7 |
+| write_level | 3 | 4.5 |
+| flow | 1 | 3.2 |
+| park_sweep | 2 | 0.4 |
+| logic | 1 | 0.2 |
+| all | | 694.4 |
+
 ## Ports
 
 | Port | Direction | Level | Function |
