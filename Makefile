@@ -6,6 +6,8 @@ CELL_V     := $(KIT)/libs.ref/sg13g2_stdcell/verilog
 CELLS      := gc3t rbl_pre wwl_drv rwl_drv wbl_drv sa_latch ref_ladder
 LEAVES     := $(foreach c,$(CELLS),$(if $(wildcard xschem/$(c).sch),build/xschem/$(c).spice))
 DRIVES     := pattern_fast pattern_ret whole_tt access mode_switch standby powerup
+# the co-simulated benches whose sequencer takes the vertex clock (gen/harness.tcl)
+VERTEX     := pattern_fast pattern_ret access mode_switch
 SENSE      := latch_mode latch_reads
 
 export TMPDIR := /tmp
@@ -43,7 +45,7 @@ build/spice/edram16x16.spice: gen/edram16x16.tcl build/spice/gc_array.spice buil
 
 build/spice/harness.spice: gen/harness.tcl build/spice/edram16x16.spice Makefile
 	@mkdir -p build/spice
-	tclsh $< $@ $(foreach d,$(DRIVES),$(d):$(if $(filter whole_tt,$(d)),transistor,cosim))
+	tclsh $< $@ $(foreach d,$(DRIVES),$(d):$(if $(filter whole_tt,$(d)),transistor,$(if $(filter $(VERTEX),$(d)),vertex,cosim)))
 
 build/spice/seq.spice: gen/seq_spice.tcl build/seq/seq_gates.v
 	@mkdir -p build/spice

@@ -7,10 +7,6 @@ Vdd vdd 0 pwl(0 0 0.2n 0 1.2n {vdd})
 Vpp vpp 0 pwl(0 0 1.2n 0 2.2n {vpp})
 Vio vio 0 pwl(0 0 0.2n 0 1.2n {vdd})
 
-* CLOCK
-* 800 MHz through a kit buffer on the testbench supply
-Xbclk clk clk_s vio 0 sg13g2_buf_4
-
 * RELTOL
 * The whole-macro benches run at reltol 1e-3, not at the 1e-4 of signoff/edram.toml's [spice]: this
 * card comes after those options, and the later card wins. 1e-4 more than doubles the time points,

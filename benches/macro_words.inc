@@ -7,7 +7,7 @@
 * 29 ps against a run at gear and reltol 1e-4; access itself keeps the gear settings of macro.inc,
 * as its figure is a time. whole_tt keeps them too: with the sequencer as transistors these
 * settings stopped at 26.6 ns on a time step too small.
-* The decks keep the pulse clock of the other whole-macro benches. A clock with no breakpoint ran
-* faster but reaches the sequencer's adc bridge only at accepted time points, so its edges moved
-* by up to the step, and at ss_cold a write was lost (doc/notes.md).
+* The decks' clock is a triangle wave whose vertices carry the sequencer's edges (gen/harness.tcl).
+* A clock with no breakpoint reached the sequencer's bridge only at accepted time points, so its
+* edges moved by up to the step, and at ss_cold a write was lost (doc/notes.md).
 .option method=trap reltol=2e-3 abstol=1e-10 vntol=1e-5

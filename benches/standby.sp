@@ -4,6 +4,8 @@ standby: leakage with the clock stopped and RST_N low
 
 * The clock runs for a write and the closing access, then stops low.
 Vclk clk_s 0 pulse(0 {vdd} 0 50p 50p 575p 1250p 14)
+* 800 MHz through a kit buffer on the testbench supply
+Xbclk clk clk_s vio 0 sg13g2_buf_4
 
 Xh clk e0 e1 e2 e3 e4 e5 e6 e7 e8 e9 e10 e11 e12 e13 e14 e15 done vdd vpp vio 0 harness_standby
 
