@@ -1,8 +1,9 @@
 access: far row read after a write and a read of the opposite word, fast mode
 .include build/spice/harness.spice
 .include benches/macro.inc
-* 800 MHz as a triangle wave: the harness takes the sequencer's rising edges at its peaks and its
-* falling edges at its troughs (gen/harness.tcl), a first rise at 94 ps in reset, then every 1.25 ns.
+* 800 MHz as a triangle wave, whose peaks are the sequencer's rising edges and its troughs the
+* falling ones (benches/vertex_clock.inc): a first rise at 94 ps, in reset, then every 1.25 ns.
+.include benches/vertex_clock.inc
 Vclk clk 0 pwl(0 0 0.094n {vdd} 0.719n 0 1.344n {vdd} 1.969n 0 r=0.719n)
 
 Xh clk e0 e1 e2 e3 e4 e5 e6 e7 e8 e9 e10 e11 e12 e13 e14 e15 done vdd vpp vio 0 harness_access

@@ -1,8 +1,9 @@
 pattern_fast: checkerboard and inverse written and read at 200 MHz, fast mode
 .include build/spice/harness.spice
 .include benches/macro.inc
-* 800 MHz as a triangle wave: the harness takes the sequencer's rising edges at its peaks and its
-* falling edges at its troughs (gen/harness.tcl), a first rise at 94 ps in reset, then every 1.25 ns.
+* 800 MHz as a triangle wave, whose peaks are the sequencer's rising edges and its troughs the
+* falling ones (benches/vertex_clock.inc): a first rise at 94 ps, in reset, then every 1.25 ns.
+.include benches/vertex_clock.inc
 Vclk clk 0 pwl(0 0 0.094n {vdd} 0.719n 0 1.344n {vdd} 1.969n 0 r=0.719n)
 .include benches/macro_words.inc
 

@@ -1,11 +1,17 @@
 * CO-SIMULATION
-* The driver and the sequencer's gate netlist run in Icarus on an 800 MHz clock that reaches
-* them, as Q does, through bridges at VDD/2. A digital clock source here made ngspice step back
-* past clock edges that Icarus had already taken. The gate netlist has no delays of its own, so
-* its outputs leave with a 150 ps edge, and unknown outputs before the first clock edge are held
-* low.
-Vclock clock 0 pulse(0 {vdd} 0 50p 50p 575p 1250p)
-Aclock [clock] [clock_d] sense_in
+* The driver and the sequencer's gate netlist run in Icarus on an 800 MHz clock, a triangle wave
+* whose peaks are its rising edges and its troughs the falling ones (benches/vertex_clock.inc),
+* at 25 ps and then every 1.25 ns; Q reaches them through bridges at VDD/2. A digital clock
+* source here made ngspice step back past clock edges that Icarus had already taken. The gate
+* netlist has no delays of its own, so its outputs leave with a 150 ps edge, and unknown outputs
+* before the first clock edge are held low.
+.include benches/vertex_clock.inc
+Vclock clock 0 pwl(0 0 0.025n {vdd} 0.65n 0 1.275n {vdd} r=0.025n)
+Aclock_top [clock] [clock_top_d] vertex_top
+Aclock_bottom [clock] [clock_bottom_d] vertex_bottom
+Aclock_reset clock_bottom_d clock_reset_d vertex_not
+Aclock_enable clock_enable_d vertex_one
+Aclock clock_top_d clock_reset_d clock_enable_d NULL NULL clock_d clock_n_d vertex_latch
 Aq [Q15 Q14 Q13 Q12 Q11 Q10 Q9 Q8 Q7 Q6 Q5 Q4 Q3 Q2 Q1 Q0]
 + [q15_d q14_d q13_d q12_d q11_d q10_d q9_d q8_d q7_d q6_d q5_d q4_d q3_d q2_d q1_d q0_d] sense_in
 Abench [clock_d q15_d q14_d q13_d q12_d q11_d q10_d q9_d q8_d q7_d q6_d q5_d q4_d q3_d q2_d q1_d q0_d]

@@ -32,8 +32,8 @@ foreach entry [lrange $argv 1 end] {
     lassign [split $entry :] program flavour
     puts $out "\n.subckt harness_$program CLK [join [bus ERR 16]] DONE VDD VPP VIO VSS"
 
-    # A "vertex" harness takes the clock at the vertices of a triangle wave (below), so the
-    # clock's own breakpoints carry its edges; the others take it through the bridge at VDD/2.
+    # A "vertex" harness takes the clock at the vertices of a triangle wave (the models in
+    # benches/vertex_clock.inc, which its decks include); the others through the bridge at VDD/2.
     set cosim [expr {$flavour in {cosim vertex}}]
     set analog_in [vector Q 16]
     if {$flavour ne "vertex"} {
@@ -52,13 +52,13 @@ foreach entry [lrange $argv 1 end] {
         set digital_out [concat [digital $enables] $digital_out]
     }
     if {$flavour eq "vertex"} {
-        puts $out "Aclk_top \[CLK\] \[CLK_top_d\] harness_clk_top"
-        puts $out "Aclk_bottom \[CLK\] \[CLK_bottom_d\] harness_clk_bottom"
-        puts $out "Aclk_reset CLK_bottom_d CLK_reset_d harness_clk_not"
-        puts $out "Aclk_enable CLK_enable_d harness_clk_one"
-        puts $out "Aclk CLK_top_d CLK_reset_d CLK_enable_d NULL NULL CLK_d CLK_n_d harness_clk_latch"
+        puts $out "Aclk_top \[CLK\] \[CLK_top_d\] vertex_top"
+        puts $out "Aclk_bottom \[CLK\] \[CLK_bottom_d\] vertex_bottom"
+        puts $out "Aclk_reset CLK_bottom_d CLK_reset_d vertex_not"
+        puts $out "Aclk_enable CLK_enable_d vertex_one"
+        puts $out "Aclk CLK_top_d CLK_reset_d CLK_enable_d NULL NULL CLK_d CLK_n_d vertex_latch"
     }
-    puts $out "Ain \[[join $analog_in]\] \[[join $digital_in]\] harness_in"
+    puts $out "Ain \[[join $analog_in]\] \[[join [digital $analog_in]]\] harness_in"
     puts $out "Abench \[[join $digital_in]\] \[[join $digital_out]\] bench_$program"
 
     # Pins are driven by kit buffers on the testbench supply, so the macro sees real edges.
@@ -91,15 +91,4 @@ foreach entry [lrange $argv 1 end] {
 puts $out "\n.model harness_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p"
 puts $out ".model harness_out dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=150p t_fall=150p"
 puts $out ".model harness_flag dac_bridge out_low=0 out_high=1 out_undef=0 t_rise=10p t_fall=10p"
-# The vertex clock: the deck's CLK is a triangle wave from 0 to VDD whose vertices are the
-# source's breakpoints. A rise is taken where CLK reaches 99% of VDD and a fall where it reaches
-# 1%, which is at the vertex itself, so the sequencer's edges fall on time points that the
-# source places and the analog steps between edges stay long. (The bridge at VDD/2 saw a pulse's
-# edge only at the first accepted point past it, and a pulse's four breakpoints a tick cut every
-# step that follows them tenfold.)
-puts $out ".model harness_clk_top adc_bridge in_low={0.99*vdd} in_high={0.99*vdd} rise_delay=1p fall_delay=1p"
-puts $out ".model harness_clk_bottom adc_bridge in_low={0.01*vdd} in_high={0.01*vdd} rise_delay=1p fall_delay=1p"
-puts $out ".model harness_clk_not d_inverter rise_delay=1e-13 fall_delay=1e-13"
-puts $out ".model harness_clk_one d_pullup"
-puts $out ".model harness_clk_latch d_srlatch sr_delay=1e-13 enable_delay=1e-13 set_delay=1e-13 reset_delay=1e-13 rise_delay=1e-13 fall_delay=1e-13 ic=0"
 close $out
