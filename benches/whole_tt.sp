@@ -2,8 +2,11 @@ whole_tt: checkerboard written and read at 200 MHz, fast mode, sequencer as tran
 .include build/spice/harness.spice
 
 .include benches/macro.inc
-Vclk clk_s 0 pulse(0 {vdd} 0 50p 50p 575p 1250p)
-* 800 MHz through a kit buffer on the testbench supply
+* 800 MHz through a kit buffer on the testbench supply. The source is a triangle wave crossing
+* VDD/2 where the pulse of the other benches does (rising at 25 ps, falling at 650 ps); the buffer
+* squares it, about 0.1 ns later than a 50 ps edge. Its two breakpoints a tick, in place of a
+* pulse's four, halve the analysis time (doc/notes.md, Vertex clock).
+Vclk clk_s 0 pwl(0 {0.46*vdd} 0.3375n {vdd} 0.9625n 0 1.5875n {vdd} r=0.3375n)
 Xbclk clk clk_s vio 0 sg13g2_buf_4
 
 Xh clk e0 e1 e2 e3 e4 e5 e6 e7 e8 e9 e10 e11 e12 e13 e14 e15 done vdd vpp vio 0 harness_whole_tt

@@ -85,7 +85,7 @@ The first version's latches shared one VREF node, and a latch's trip point moved
 - **A read's own RBL shows on VREFC.** Through 16 reads of FFFF after 16 of 0000 at ss_cold (latch_reads, working tree after commit cd37823), each latch's VREFC at SAE sat 3.1 mV above its level in the reads of 0000, and stayed within 1.2 mV through the reads of FFFF. The step comes from the rising RBL through the input pair before SAE and is part of every trip point that the column bench measures. latch_reads prints it as data_step_mv and judges the drift through each run of one word.
 - **Trip points across corners.** Without mismatch, in the 16-column bench, the trip points at 9.1u were (fast, retention): tt -4.6 and +3.8 mV, ss_cold -15.7 and -2.9, ff_hot +0.6 and +7.0, fs_hot -8.2 and -0.3, sf_cold -7.8 and +1.4. The fast mode's trip point sits lower because RBL still rises steeply at SAE, most at ss_cold, where the latch also decides slowest. The one-latch deck was run over a grid of the two dummies (8.4u to 11.4u) and the sampling capacitor (2 to 4 um square) at tt, ss_cold and ff_hot. Equal dummies leave about -12 mV, a larger VREFC dummy narrows the spread over corners to 12 mV but moves every trip point to about -25 mV, and a smaller capacitor widens it to 24 mV. Driving the dummies from TAIL through one inverter gave 23 to 25 mV, and a twice-as-wide clock inverter changed nothing. The dummies stay at 9.25u and 8.4u, with the capacitor 3 um square, which centres the range of 20 to 22 mV.
 - **The column bench cost 9 s a read.** Of that, 3.3 s went to re-parsing the deck after each alterparam (working tree after commit 978dc93). The bench now writes row A through its write word line during the operating point and moves each cell by altering its bit line's source, so a read needs no reset.
-- **A digital clock in the sense benches stepped Icarus backwards.** With a d_osc clock straight into the co-simulated sequencer, latch_reads printed "time reversal in Icarus Shim VPI" at 35 clock edges (working tree after commit 978dc93), which voids a run. The sense benches keep an analog clock through an adc bridge.
+- **A digital clock in the sense benches stepped Icarus backwards.** With a d_osc clock straight into the co-simulated sequencer, latch_reads printed "time reversal in Icarus Shim VPI" at 35 clock edges (working tree after commit 978dc93), which voids a run. The sense benches keep an analog clock, now taken at the vertices of a triangle wave (Vertex clock, below).
 
 - **The whole macro's operating point stopped converging.** With the sampled references, whole_tt (sequencer as transistors) failed dynamic and true gmin stepping, source stepping and the transient operating point at tt. The first version's latch in the same netlist converged (an operating-point copy of the whole_tt deck at commit af81dc7, run by hand). Removing the tail reset or the sampling capacitor, or holding the sampling switch on, each alone did not help, nor did .nodeset of the sequencer's outputs at their reset levels, 200 gmin and source steps, or gmin at 1e-10. The co-simulated benches then failed the same way at sf_cold in a CI run of commit 6fa2e5f (pattern_fast and access), and holding SMP high before the first clock edge did not help there. Every whole-macro bench now starts from every node at 0 V (uic) with VDD and the testbench supply ramped over 0.2 to 1.2 ns and VPP over 1.2 to 2.2 ns, while RST_N is low, as the power-up bench does (benches/macro.inc). access gives the same 2.8978 ns at tt as from its operating point, and 3.010 ns with no error at sf_cold; standby converges at sf_cold (818 pA a bit at 70 C).
 
@@ -263,3 +263,11 @@ The digital clock cuts the Newton iterations by 44% (access), 56% (mode_switch),
 - **The line-load check did not finish.** The CI run of commit 8c2542a timed out at 7200 s inside `make check`, after both `signoff run`s, while benches/lines_check.tcl was reading the runs' cells.spice files: it had printed one file of about sixty. It cut each extracted gc_array out of its file with a non-greedy regular expression, `^(.*?)\n\.ends`, which Tcl's engine takes in time far beyond linear on 280 kB; run by hand on the sixty files of the CI run folder of commit eb53d00 it was stopped after more than ten minutes. It now finds `\n.ends` with `string first`, and the same files take 6.9 s.
 - **write_level's operating point failed at ff_hot.** In the CI run of commit f586f3b, write_level at ff_hot stopped before its transient: dynamic and true gmin stepping and source stepping all failed on the extracted array with its 48 drivers, and the run of commit eb53d00 had failed the same way unnoticed, as that CI run never finished. Starting from 0 V with ramped supplies gave the same SN levels but left the measures, which read the supplies at 1 ns, wrong. The deck now puts 1 TOhm from every node to ground (`.option rshunt=1e12`, at most 1.3 pA a node): the operating point converges, and `signoff sim signoff/edram.toml write_level` on the fixed deck gave sn_high_mv 1232.5 at ff_hot and 1228.04 at ss_cold with 1.32 V and 2.25 V (1228.0 before), sn_low_mv -25.88 and -19.12, and wbl_park_drop_mv 0.187 and 0.347. rshunt of 1e11 gave the same levels within 0.01 mV, and 1e9 moved sn_high_mv by 1.6 mV.
 - **The CI run of commit f586f3b** (`bash .ci/run` on a clean clone, empty HOME) took 98.0 minutes on 8 cores, of which about the first 35 shared the machine with eight simulations of the word benches' checks above. `signoff run signoff/gc_array.toml` ended SIGNOFF PASS, and `signoff run signoff/edram.toml` SIGNOFF FAIL on write_level at ff_hot alone (36 of 39 spec items, faults 3 of 3); lines_check read the run's netlists in seconds.
+
+## Vertex clock
+
+- **A pulse clock's breakpoints set the co-simulated benches' pace.** A pulse with 50 ps edges puts four breakpoints in each 1.25 ns tick, and ngspice starts the step after each at a tenth of the shorter of the last step and the gap to the next breakpoint: after the 50 ps edge that is a few ps, from which the step doubles back over eight to ten points, in ticks where the macro itself is idle. The bridge at VDD/2 took the edge at the first accepted point past it.
+- **The clock taken at the vertices of a triangle wave.** The source is now a triangle from 0 to VDD, whose only breakpoints are its peaks and troughs, and the harness takes a rising edge where the wave reaches 99% of VDD and a falling edge where it reaches 1% (two bridges into a set-reset latch, benches/vertex_clock.inc): the edges land on the source's own breakpoints, so they do not move with the step, and no step is cut inside a ramp. In a 100 ns copy of pattern_fast at tt (the CI run folder of commit f586f3b, run by hand with `ngspice -b` and `.option acct`), the Newton iterations fell from 12753 to 7724, the accepted points from 3141 to 1774 and the analysis from 326 to 210 s; every edge of SAE, the word-line enables, PRE, SMP and WDRV came 13 to 19 ps earlier (the clock's kit buffer is gone from these benches) and Q within -12.7 to +3.4 ps; no run printed a time reversal of the Icarus shim, here or in any run below (a search of every run.log).
+- **One column read wrong at every corner.** The first cut of the harness (commit bc3c606) gave the input bridge the clock's digital node among its outputs while its inputs no longer held CLK, so each input drove the next input's node. pattern_fast and pattern_ret flagged column 8 at all five corners (errors 256). The input bridge now takes the digital nodes of its own inputs only.
+- **The benches on the vertex clock** (`signoff sim signoff/edram.toml BENCH --corner C` on commit 5a1abfb, eight runs sharing 8 cores): every word read right at every corner in pattern_fast (692 to 754 s a run), pattern_ret (901 to 941 s), mode_switch (253 to 268 s) and access (107 to 124 s), against about 1900, 2200, 530 and 170 s a run in the CI run of commit f586f3b. access_fast moved by at most 11 ps (2.9037 ns at tt against 2.8978; 3.1829 at ss_cold against 3.1886). The sense benches take the same clock: latch_vref_settle 0.279 and 0.291 mV at tt and ss_cold (0.121 and 0.351 before), latch_reads 160 to 194 s a run with latch_residue 0.014 to 0.667 mV and sense_drift 0.29 to 1.03 mV. At ff_hot the residue was 0.0135 mV, which signoff refused as a figure that seems to lack its unit's prefix, so latch_reads lists residue_mv as printed.
+- **whole_tt's clock.** With the sequencer as transistors the clock must be a real edge, so whole_tt keeps the kit buffer and feeds it the triangle wave, crossing VDD/2 where the pulse did; the buffer squares it. In a 40 ns copy of whole_tt at tt (the same CI run folder), the iterations fell from 16899 to 7307 and the analysis from 794 to 349 s; the sequencer's edges came about 0.1 ns later than with the pulse, through the buffer's slower input. standby and powerup keep the pulse: standby stops its clock after 14 ticks, and powerup's clock must pass the buffer on the ramping supply.
