@@ -10,8 +10,9 @@ Vio vio 0 pwl(0 0 1n 0 21n {vdd})
 
 * CLOCK
 * RST_N is synchronous, so the sequencer takes its reset state only on clock edges, and the clock
-* runs from the start. Its edges reach the sequencer once the buffer's output passes VDD/2.
-Vclk clk_s 0 pulse(0 {vdd} 0 50p 50p 575p 1250p)
+* runs from the start. Its edges reach the sequencer once the buffer's output passes VDD/2. The
+* source is the triangle wave of whole_tt, which the buffer squares (doc/notes.md, Vertex clock).
+Vclk clk_s 0 pwl(0 {0.46*vdd} 0.3375n {vdd} 0.9625n 0 1.5875n {vdd} r=0.3375n)
 Xbclk clk clk_s vio 0 sg13g2_buf_4
 
 * MACRO

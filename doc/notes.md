@@ -271,3 +271,4 @@ The digital clock cuts the Newton iterations by 44% (access), 56% (mode_switch),
 - **One column read wrong at every corner.** The first cut of the harness (commit bc3c606) gave the input bridge the clock's digital node among its outputs while its inputs no longer held CLK, so each input drove the next input's node. pattern_fast and pattern_ret flagged column 8 at all five corners (errors 256). The input bridge now takes the digital nodes of its own inputs only.
 - **The benches on the vertex clock** (`signoff sim signoff/edram.toml BENCH --corner C` on commit 5a1abfb, eight runs sharing 8 cores): every word read right at every corner in pattern_fast (692 to 754 s a run), pattern_ret (901 to 941 s), mode_switch (253 to 268 s) and access (107 to 124 s), against about 1900, 2200, 530 and 170 s a run in the CI run of commit f586f3b. access_fast moved by at most 11 ps (2.9037 ns at tt against 2.8978; 3.1829 at ss_cold against 3.1886). The sense benches take the same clock: latch_vref_settle 0.279 and 0.291 mV at tt and ss_cold (0.121 and 0.351 before), latch_reads 160 to 194 s a run with latch_residue 0.014 to 0.667 mV and sense_drift 0.29 to 1.03 mV. At ff_hot the residue was 0.0135 mV, which signoff refused as a figure that seems to lack its unit's prefix, so latch_reads lists residue_mv as printed.
 - **whole_tt's clock.** With the sequencer as transistors the clock must be a real edge, so whole_tt keeps the kit buffer and feeds it the triangle wave, crossing VDD/2 where the pulse did; the buffer squares it. In a 40 ns copy of whole_tt at tt (the same CI run folder), the iterations fell from 16899 to 7307 and the analysis from 794 to 349 s; the sequencer's edges came about 0.1 ns later than with the pulse, through the buffer's slower input. standby and powerup keep the pulse: standby stops its clock after 14 ticks, and powerup's clock must pass the buffer on the ramping supply.
+- **powerup's clock.** powerup takes the same triangle wave into its buffer on the ramping supply. On commit 69f45b7 with that change (`signoff sim signoff/edram.toml powerup --corner C`, five runs at once) the rows moved by at most 0.7 ns and 0.2 mV: powerup_wwl 98.13 mV at ff_hot (98.10 in the CI run of commit f586f3b), powerup_sn 4.34 to 4.93 mV, powerup_ref 12.86 to 16.57 ns (12.87 to 16.85); 169 to 215 s a run.
