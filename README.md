@@ -124,7 +124,7 @@ What is not met or not built stands in `signoff/pending` with its reason: the st
 | flow | command, no corner: the kit's OpenROAD flow on rtl/seq.sv, then OpenSTA on the routed block with its parasitics | setup_slack_ns, hold_slack_ns, route_violations | flow_setup, flow_hold, flow_route |
 | powerup | whole macro, VDD then VPP ramped with RST_N low and CLK running, then RST_N released | wwl_margin_mv, sn_change_mv, vref_settle_ns | powerup_wwl, powerup_sn, powerup_ref |
 
-In every whole-macro bench the testbench driver and read checker run in Icarus through ngspice's d_cosim (sim/drive.v), behind kit buffers on their own supply. The checker counts wrong bits and every bit it never got to check, so a run cut short reports errors. The whole-macro benches run gear integration at reltol 1e-3 (benches/macro.inc), except pattern_fast, pattern_ret and mode_switch, which judge only the words read back and run trapezoidal integration at reltol 2e-3 (benches/macro_words.inc); on the access deck at tt those settings moved RBL - VREFC at SAE by at most 5.3 mV against a run at reltol 1e-4, where a read clears its latch's reference by about 290 mV (doc/notes.md, Word benches' numerics). Every whole-macro bench except whole_tt co-simulates the sequencer's gate netlist, whose outputs enter the core through kit buffers. The slice benches (hold, column) drive the enables from sources through kit buffers on the timing above. Every bench that holds the array (whole_tt, pattern_fast, pattern_ret, access, mode_switch, standby) simulates its extraction, capacitance only: the array is a listed cell with its layout in signoff/edram.toml, so signoff extracts it and gives the extraction to the decks in place of the schematic. signoff does not say which netlist a deck got, so `make check` ends by looking in the cells that every such run was given and fails on any run that did not get the extraction; the CI log lists each one. The slice benches, which hold single cells, take the extraction's line capacitances (RBL 10.5, WBL 9.8, WWL 8.5 and RWL_N 10.1 fF, the worst column or row, and 21.5 aF between the storage nodes of paired rows) and the global lines' 12 fF for the array's 60 um from benches/lines.inc, which `make check` compares with the extraction of every run that holds the array; the latch loads there were measured on sa_latch at tt. write_level simulates the extracted array itself. The drivers, latches, ladder and sequencer are not drawn and are simulated as schematics.
+In every whole-macro bench the testbench driver and read checker run in Icarus through ngspice's d_cosim (sim/drive.v), behind kit buffers on their own supply. The checker counts wrong bits and every bit it never got to check, so a run cut short reports errors. The clock is a triangle wave from 0 to VDD. pattern_fast, pattern_ret, access, mode_switch and the sense benches take the sequencer's rising edges at its peaks and its falling edges at its troughs (benches/vertex_clock.inc), which are the source's own breakpoints, so the edges do not move with the simulator's step and the steps between them stay long; whole_tt and powerup feed the wave to a kit buffer, which squares it for the sequencer. standby keeps a pulse, which stops after 14 ticks (doc/notes.md, Vertex clock). The whole-macro benches run gear integration at reltol 1e-3 (benches/macro.inc), except pattern_fast, pattern_ret and mode_switch, which judge only the words read back and run trapezoidal integration at reltol 2e-3 (benches/macro_words.inc); on the access deck at tt those settings moved RBL - VREFC at SAE by at most 5.3 mV against a run at reltol 1e-4, where a read clears its latch's reference by about 290 mV (doc/notes.md, Word benches' numerics). Every whole-macro bench except whole_tt co-simulates the sequencer's gate netlist, whose outputs enter the core through kit buffers. The slice benches (hold, column) drive the enables from sources through kit buffers on the timing above. Every bench that holds the array (whole_tt, pattern_fast, pattern_ret, access, mode_switch, standby) simulates its extraction, capacitance only: the array is a listed cell with its layout in signoff/edram.toml, so signoff extracts it and gives the extraction to the decks in place of the schematic. signoff does not say which netlist a deck got, so `make check` ends by looking in the cells that every such run was given and fails on any run that did not get the extraction; the CI log lists each one. The slice benches, which hold single cells, take the extraction's line capacitances (RBL 10.5, WBL 9.8, WWL 8.5 and RWL_N 10.1 fF, the worst column or row, and 21.5 aF between the storage nodes of paired rows) and the global lines' 12 fF for the array's 60 um from benches/lines.inc, which `make check` compares with the extraction of every run that holds the array; the latch loads there were measured on sa_latch at tt. write_level simulates the extracted array itself. The drivers, latches, ladder and sequencer are not drawn and are simulated as schematics.
 
 The model's hold is compared with transistors that are simulated in segments: the way of a high SN from its written level to its failure level is cut into steps of at most 100 mV, each step is simulated from a preset SN at its middle under the mode's write traffic (model_decay.sp), and its time is its step over the slope in that window. The times are added; no straight line is drawn through the whole hold. The segments cannot be simulated to their ends at the clock rate, because the holds are tens of milliseconds.
 
