@@ -102,6 +102,18 @@ The first version's latches shared one VREF node, and a latch's trip point moved
 
 At ff_hot the one-sigma offset is about twice that at ss_cold, and the trip points' systematic range over the corners is about 24 mV, so B = 30 mV does not hold three sigma there. The architecture's fallback (B raised to at most 60 mV, set once from a separate run of 200 samples at the worst corner) was not taken: it needs that run and moves every hold and failure-probability bench, which did not fit this work.
 
+Attempts 14 to 16 were made at the crossed corner ff_slowrc (ff, 1.32 V, 70 C, wcs passives), where the design of attempts 12 and 13 gave -1.20 mV over 20 samples (mean +9.09, sample sigma 3.43; commit 56e0b2a), with the same ff offset as at ff_hot. Each is `signoff sim signoff/crossed/crossed.toml column --corner ff_slowrc --samples 20` in a copy of commit 69f45b7 with sa_latch changed as listed, the three run side by side.
+
+| Attempt | Change | Samples | 3-sigma margin |
+|---|---|---|---|
+| 14 | input pair 18u/0.3u in place of 12u/0.2u (2.25 times the area, the same W/L), both dummies scaled by the same area (13.875u and 12.6u at 0.3u) | 20 at ff_slowrc | +2.21 mV (mean +12.45, sample sigma 3.41, worst sample +2.44 mV); the full run's trip points were unmoved (margin 22.97 mV against 22.9), trip_spread 0.71 mV, latch_decide 1.42 ns. One sample first stopped on a time step too small in its RWL buffer; with rshunt (below) it gave +13.92 mV, which the figure includes |
+| 15 | cross-coupled pmos 8u/0.4u in place of 4u/0.2u (four times the area, the same W/L) | 8 of 20 at ff_slowrc, then stopped | the eight margins were -16.3 to +0.2 mV and the one-sigma offsets 12.5 to 19.2 mV: the larger devices slowed regeneration and their load on P1 and P2 raised the offset |
+| 16 | attempts 14 and 15 together | 8 of 20 at ff_slowrc, then stopped | margins -9.8 to +4.5 mV, one-sigma offsets 10.6 to 16.0 mV |
+
+Attempt 14 was taken (commit after 6799c3e). At ff_hot it gives +1.35 mV over 20 samples (mean +11.33, sample sigma 3.33, worst sample +2.07 mV; trip_spread 0.57 mV, latch_decide 1.42 ns) against -3.65 mV before, and at tt +9.9 mV over 19 samples (mean 16.25, sample sigma 2.13); the twentieth tt sample stopped on the same time step too small and gave +17.67 mV with rshunt. Those ff_hot and tt runs were made in the copy before rshunt was added. The larger pair puts 78.2 fF on RBL and 89.2 fF on VREF while sampling (37.8 and 51.5 fF before, measured the same way at tt and 27 C on this latch and the last), which benches/lines.inc now gives the slices.
+
+- **A time step too small in the column bench.** With the larger pair, two of sixty column runs (a sample at ff_slowrc and one at tt) stopped at about 6.9 ns of a read on "Timestep too small" at the inner node of the RWL buffer of row A, and a run that stops gives no figure. With `.option rshunt=1e12` (1 TOhm from every node to ground) both samples ran through; capping the step at 50 ps did too and gave a margin within 0.01 mV of the rshunt run's, at 15% more time. The column deck now sets rshunt.
+
 - **A cheaper trip search.** The column bench's search aimed 10 to 20 mV past zero from a first read near -140 mV (tt) with a slope of -3, moved each level by 0.1 V at most and bisected brackets 30 to 50 mV wide; each sample took 19 to 22 reads at tt. It now takes -2 as its first slope (1.6 times the fast-mode slope for the retention-mode start), moves a level up to 0.25 V, aims 8 mV beyond its nearest read and at least 4 mV past zero, keeps the slope of the last two reads that differ by more than 5 mV, bisects in RBL - VREF by interpolating between the bracket's ends, and enters a bracket left wide by a far first read 8 mV from its end near zero. At tt (`signoff sim signoff/edram.toml column --corner tt --samples 2` on the column.sp of commit 4e90c40) the two samples took 17 and 21 reads (95 s each on a loaded machine, against 105 to 135 s before) with margins of +15.0 and +15.3 mV, and the full run 39 reads against 48, with trip_spread 0.85 mV, latch_decide 1.31 ns and no latch undecided. The reads are still bisections: each closes a bracket of 2 mV, and every latch's bracket must close before a job ends.
 
 ## Behavioural model
