@@ -110,7 +110,7 @@ Attempts 14 to 16 were made at the crossed corner ff_slowrc (ff, 1.32 V, 70 C, w
 | 15 | cross-coupled pmos 8u/0.4u in place of 4u/0.2u (four times the area, the same W/L) | 8 of 20 at ff_slowrc, then stopped | the eight margins were -16.3 to +0.2 mV and the one-sigma offsets 12.5 to 19.2 mV: the larger devices slowed regeneration and their load on P1 and P2 raised the offset |
 | 16 | attempts 14 and 15 together | 8 of 20 at ff_slowrc, then stopped | margins -9.8 to +4.5 mV, one-sigma offsets 10.6 to 16.0 mV |
 
-Attempt 14 was taken (commit after 6799c3e). At ff_hot it gives +1.35 mV over 20 samples (mean +11.33, sample sigma 3.33, worst sample +2.07 mV; trip_spread 0.57 mV, latch_decide 1.42 ns) against -3.65 mV before, and at tt +9.9 mV over 19 samples (mean 16.25, sample sigma 2.13); the twentieth tt sample stopped on the same time step too small and gave +17.67 mV with rshunt. Those ff_hot and tt runs were made in the copy before rshunt was added. The larger pair puts 78.2 fF on RBL and 89.2 fF on VREF while sampling (37.8 and 51.5 fF before, measured the same way at tt and 27 C on this latch and the last), which benches/lines.inc now gives the slices.
+Attempt 14 was taken in commit f326fe8. At ff_hot it gives +1.35 mV over 20 samples (mean +11.33, sample sigma 3.33, worst sample +2.07 mV; trip_spread 0.57 mV, latch_decide 1.42 ns) against -3.65 mV before, and at tt +9.9 mV over 19 samples (mean 16.25, sample sigma 2.13); the twentieth tt sample stopped on the same time step too small and gave +17.67 mV with rshunt. Those ff_hot and tt runs were made in the copy before rshunt was added. The larger pair puts 78.2 fF on RBL and 89.2 fF on VREF while sampling (37.8 and 51.5 fF before, measured the same way at tt and 27 C on this latch and the last), which benches/lines.inc now gives the slices.
 
 - **A time step too small in the column bench.** With the larger pair, two of sixty column runs (a sample at ff_slowrc and one at tt) stopped at about 6.9 ns of a read on "Timestep too small" at the inner node of the RWL buffer of row A, and a run that stops gives no figure. With `.option rshunt=1e12` (1 TOhm from every node to ground) both samples ran through; capping the step at 50 ps did too and gave a margin within 0.01 mV of the rshunt run's, at 15% more time. The column deck now sets rshunt.
 
