@@ -113,6 +113,7 @@ Attempts 14 to 16 were made at the crossed corner ff_slowrc (ff, 1.32 V, 70 C, w
 Attempt 14 was taken in commit f326fe8. At ff_hot it gives +1.35 mV over 20 samples (mean +11.33, sample sigma 3.33, worst sample +2.07 mV; trip_spread 0.57 mV, latch_decide 1.42 ns) against -3.65 mV before, and at tt +9.9 mV over 19 samples (mean 16.25, sample sigma 2.13); the twentieth tt sample stopped on the same time step too small and gave +17.67 mV with rshunt. Those ff_hot and tt runs were made in the copy before rshunt was added. The larger pair puts 78.2 fF on RBL and 89.2 fF on VREF while sampling (37.8 and 51.5 fF before, measured the same way at tt and 27 C on this latch and the last), which benches/lines.inc now gives the slices.
 
 - **A time step too small in the column bench.** With the larger pair, two of sixty column runs (a sample at ff_slowrc and one at tt) stopped at about 6.9 ns of a read on "Timestep too small" at the inner node of the RWL buffer of row A, and a run that stops gives no figure. With `.option rshunt=1e12` (1 TOhm from every node to ground) both samples ran through; capping the step at 50 ps did too and gave a margin within 0.01 mV of the rshunt run's, at 15% more time. The column deck now sets rshunt.
+- **VREF settled too late after reset with the larger pair.** With attempt 14's latch, powerup (`signoff sim signoff/edram.toml powerup --corner C` in the copy of attempt 14) gave powerup_ref 21.3 ns at tt and 22.7 ns at ss_cold against the 20 ns that the datasheet asks before the first read (19.4 and 19.6 ns at fs_hot and ff_hot), and at sf_cold VREF had not settled 5 ns before the run's end: the sixteen sampling references, 89.2 fF each, load the selected tap with 1.4 pF behind the 12.6 kOhm string. The string is now 6.3 kOhm (every rppd 2 um wide in place of 1 um, the top switch and the tap gates twice as wide), which draws 192 uA in place of 96 at tt: powerup_ref 12.16 ns at tt and 13.80 ns at ss_cold (the same bench on commit a43b9d9 with that ladder). A string 1.5 times as wide gave 15.57 ns at tt, but at ss_cold its VREF had not settled 5 ns before the end of the run, so the wider string was taken. The CI run gives the other corners.
 
 - **A cheaper trip search.** The column bench's search aimed 10 to 20 mV past zero from a first read near -140 mV (tt) with a slope of -3, moved each level by 0.1 V at most and bisected brackets 30 to 50 mV wide; each sample took 19 to 22 reads at tt. It now takes -2 as its first slope (1.6 times the fast-mode slope for the retention-mode start), moves a level up to 0.25 V, aims 8 mV beyond its nearest read and at least 4 mV past zero, keeps the slope of the last two reads that differ by more than 5 mV, bisects in RBL - VREF by interpolating between the bracket's ends, and enters a bracket left wide by a far first read 8 mV from its end near zero. At tt (`signoff sim signoff/edram.toml column --corner tt --samples 2` on the column.sp of commit 4e90c40) the two samples took 17 and 21 reads (95 s each on a loaded machine, against 105 to 135 s before) with margins of +15.0 and +15.3 mV, and the full run 39 reads against 48, with trip_spread 0.85 mV, latch_decide 1.31 ns and no latch undecided. The reads are still bisections: each closes a bracket of 2 mV, and every latch's bracket must close before a job ends.
 
