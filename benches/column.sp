@@ -2,10 +2,8 @@ column: trip point of each sense latch on its own read cell, in four patterns of
 
 * The operating point fails its direct Newton attempt, so go straight to gmin stepping. A search
 * read keeps its steps under 100 ps and ends 0.7 ns after SAE, where the outputs have split; the
-* decision check keeps them under 50 ps. 1 TOhm from every node to ground (rshunt) lets one
-* mismatch sample at ff_slowrc pass a read where its RWL buffer's inner node stopped on a time step
-* too small; the margin of that sample moved by 0.01 mV against a 50 ps step cap (doc/notes.md).
-.option reltol=1e-3 noopiter noinit rshunt=1e12
+* decision check keeps them under 50 ps.
+.option reltol=1e-3 noopiter noinit
 .include benches/lines.inc
 .include build/spice/sa_latch_array.spice
 .include benches/sense_slice.inc

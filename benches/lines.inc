@@ -13,7 +13,6 @@
 * One sa_latch at tt and 27 C, from the imaginary part of the input current of an AC analysis at
 * 1 MHz with RBL and VREF biased at the fast tap (0.288 V of 1.2 V), SAE low. The retention tap
 * (0.384 V) gives 0.8% less. VREF sees the sampling capacitor and the input devices while SMP is
-* high, and only the sampling switch while it is low. Measured on the latch with its 18u/0.3u input
-* pair (37.8 and 51.5 fF with the 12u/0.2u pair of the first cut, doc/notes.md).
-.param c_latch_rbl=78.2f
-.param c_latch_vref_sampling=89.2f c_latch_vref_held=0.49f
+* high, and only the sampling switch while it is low.
+.param c_latch_rbl=34.5f
+.param c_latch_vref_sampling=51.0f c_latch_vref_held=0.49f

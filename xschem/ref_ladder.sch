@@ -16,22 +16,22 @@ C {lab_pin.sym} 40 -60 0 0 {name=l5 lab=REF_EN}
 C {lab_pin.sym} 80 -60 0 0 {name=l6 lab=VSS}
 C {lab_pin.sym} 80 -90 0 0 {name=l7 lab=EN_N}
 C {lab_pin.sym} 80 -30 0 0 {name=l8 lab=VSS}
-T {switch: off while REF_EN is low; 16u keeps its drop near 2% of the string} 260 -170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 -60 0 0 {name=MSW l=0.13u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {switch: off while REF_EN is low; 8u keeps its drop near 2% of the string} 260 -170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 -60 0 0 {name=MSW l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 300 -60 0 0 {name=l9 lab=EN_N}
 C {lab_pin.sym} 340 -60 0 0 {name=l10 lab=VDD}
 C {lab_pin.sym} 340 -90 0 0 {name=l11 lab=VDD}
 C {lab_pin.sym} 340 -30 0 0 {name=l12 lab=TOP}
-T {string of 6.3 kOhm (192 uA at tt): VREF, loaded by the 16 latches' sampling references (1.4 pF), settles within 2 mV 13.8 ns after RST_N rises at ss_cold, where 12.6 kOhm took 22.7 ns, and by the first read that the mode rule allows} 520 -170 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 580 -60 0 0 {name=RT w=2u l=9.7u model=rppd body=VSS spiceprefix=X b=2 m=1}
+T {string of 12.6 kOhm (96 uA at tt): VREF then settles within 2 mV by the first read that the mode rule allows} 520 -170 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 580 -60 0 0 {name=RT w=1u l=9.7u model=rppd body=VSS spiceprefix=X b=2 m=1}
 C {lab_pin.sym} 580 -90 0 0 {name=l13 lab=TOP}
 C {lab_pin.sym} 580 -30 0 0 {name=l14 lab=TAPR}
 T {retention tap near 0.32 VDD} -260 -430 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -200 -320 0 0 {name=RM w=2u l=3.75u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -200 -320 0 0 {name=RM w=1u l=3.75u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -200 -350 0 0 {name=l15 lab=TAPR}
 C {lab_pin.sym} -200 -290 0 0 {name=l16 lab=TAPF}
 T {fast tap near 0.24 VDD} 0 -430 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 60 -320 0 0 {name=RB w=2u l=11.7u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 60 -320 0 0 {name=RB w=1u l=11.7u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 60 -350 0 0 {name=l17 lab=TAPF}
 C {lab_pin.sym} 60 -290 0 0 {name=l18 lab=VSS}
 T {0.1 pF: small, so VREF settles quickly after a MODE change} 260 -430 0 0 0.2 0.2 {}
@@ -55,25 +55,25 @@ C {lab_pin.sym} 80 -580 0 0 {name=l28 lab=VSS}
 C {lab_pin.sym} 80 -610 0 0 {name=l29 lab=SEL_N}
 C {lab_pin.sym} 80 -550 0 0 {name=l30 lab=VSS}
 T {fast gate: nmos carries the low tap; wide against the short string} 260 -690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 -580 0 0 {name=MFN l=0.13u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 -580 0 0 {name=MFN l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 300 -580 0 0 {name=l31 lab=SEL_N}
 C {lab_pin.sym} 340 -580 0 0 {name=l32 lab=VSS}
 C {lab_pin.sym} 340 -610 0 0 {name=l33 lab=TAPF}
 C {lab_pin.sym} 340 -550 0 0 {name=l34 lab=VREF}
 T {fast gate, pmos half} 520 -690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 580 -580 0 0 {name=MFP l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 580 -580 0 0 {name=MFP l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 560 -580 0 0 {name=l35 lab=REFSEL}
 C {lab_pin.sym} 600 -580 0 0 {name=l36 lab=VDD}
 C {lab_pin.sym} 600 -610 0 0 {name=l37 lab=VREF}
 C {lab_pin.sym} 600 -550 0 0 {name=l38 lab=TAPF}
 T {retention gate: nmos carries the low tap; as the fast gate} -260 -950 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -200 -840 0 0 {name=MRN l=0.13u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 -840 0 0 {name=MRN l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -220 -840 0 0 {name=l39 lab=REFSEL}
 C {lab_pin.sym} -180 -840 0 0 {name=l40 lab=VSS}
 C {lab_pin.sym} -180 -870 0 0 {name=l41 lab=TAPR}
 C {lab_pin.sym} -180 -810 0 0 {name=l42 lab=VREF}
 T {retention gate, pmos half} 0 -950 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 60 -840 0 0 {name=MRP l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 60 -840 0 0 {name=MRP l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 40 -840 0 0 {name=l43 lab=SEL_N}
 C {lab_pin.sym} 80 -840 0 0 {name=l44 lab=VDD}
 C {lab_pin.sym} 80 -870 0 0 {name=l45 lab=VREF}

@@ -22,26 +22,26 @@ C {lab_pin.sym} 300 -60 0 0 {name=l9 lab=SAE_N}
 C {lab_pin.sym} 340 -60 0 0 {name=l10 lab=VDD}
 C {lab_pin.sym} 340 -90 0 0 {name=l11 lab=VDD}
 C {lab_pin.sym} 340 -30 0 0 {name=l12 lab=TAIL}
-T {input pair: 5.4 um2 at W/L 60, so its gain divides the offset of the latch devices and its own mismatch no longer sets the margin at ff; 2.4 um2 missed sense_margin at ff_hot by 3.7 mV} 520 -170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 580 -60 0 0 {name=MIR l=0.3u w=18u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {input pair: 2.4 um2 and W/L 60, so its gain divides the offset of the latch devices} 520 -170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 580 -60 0 0 {name=MIR l=0.2u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 560 -60 0 0 {name=l13 lab=RBL}
 C {lab_pin.sym} 600 -60 0 0 {name=l14 lab=VDD}
 C {lab_pin.sym} 600 -90 0 0 {name=l15 lab=TAIL}
 C {lab_pin.sym} 600 -30 0 0 {name=l16 lab=P1}
 T {input pair: matches MIR} -260 -430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -200 -320 0 0 {name=MIV l=0.3u w=18u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -200 -320 0 0 {name=MIV l=0.2u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -220 -320 0 0 {name=l17 lab=VREFC}
 C {lab_pin.sym} -180 -320 0 0 {name=l18 lab=VDD}
 C {lab_pin.sym} -180 -350 0 0 {name=l19 lab=TAIL}
 C {lab_pin.sym} -180 -290 0 0 {name=l20 lab=P2}
-T {dummy: its channel collapses as SAE_DN falls, cancelling most of the pair's kick on RBL; 13.875u at 0.3u, the 9.25u at 0.2u that centred the trip points over the corners scaled with the pair's area, which keeps them where they were (the trip point moves about 29 mV per um of that 9.25u)} 0 -430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 60 -320 0 0 {name=MDR l=0.3u w=13.875u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {dummy: its channel collapses as SAE_DN falls, cancelling most of the pair's kick on RBL; the trip point moves about 29 mV per um, and 9.25u centres the trip points over the corners' trip points, which the RBL slope at SAE sets about 8 mV apart} 0 -430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 60 -320 0 0 {name=MDR l=0.2u w=9.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 40 -320 0 0 {name=l21 lab=RBL}
 C {lab_pin.sym} 80 -320 0 0 {name=l22 lab=VDD}
 C {lab_pin.sym} 80 -350 0 0 {name=l23 lab=SAE_DN}
 C {lab_pin.sym} 80 -290 0 0 {name=l24 lab=SAE_DN}
 T {dummy: the same on VREFC, 0.7 of the pair's width} 260 -430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 -320 0 0 {name=MDV l=0.3u w=12.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 -320 0 0 {name=MDV l=0.2u w=8.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 300 -320 0 0 {name=l25 lab=VREFC}
 C {lab_pin.sym} 340 -320 0 0 {name=l26 lab=VDD}
 C {lab_pin.sym} 340 -350 0 0 {name=l27 lab=SAE_DN}

@@ -90,9 +90,9 @@ What is not met or not built stands in `signoff/pending` with its reason: the st
 
 - **Cell.** MW is sg13_hv_nmos 0.3/0.45 um, MS is sg13_hv_pmos 3/0.5 um in two fingers sharing one drain, MR is sg13_lv_pmos 0.3/0.13 um. MW at the kit's shortest hv length already holds a high SN for milliseconds at tt and 70 C, so the length stays at 0.45 um unless the estimator asks for more. The write then has 68 mV to spare at the slowest pairing (ss, 0 C, VDD 1.32 V, VPP 2.25 V).
 - **Write.** wwl_drv shifts EN to VPP with an sg13_hv cross-coupled stage and feedback-gated pull-ups, and falls in 0.36 to 0.46 ns early in t2 while WBL is still driven. wbl_drv is a NAND of DL and WDRV. WBL parks at VDD whenever WDRV is low and is pulled low only while WDRV and DL are both high, so a column whose last word was a 1 does not fight the park through reads. A stored 1 is a low SN.
-- **Read.** rwl_drv pulls RWL_N low from t1 to the sense tick. RBL is pre-discharged to VSS and a low SN pulls it up through MS and MR. A PMOS-input StrongARM latch per column compares RBL with its own reference VREFC at SAE, and an SR latch holds Q. The input pair is 18/0.3 um at low overdrive, so its gain divides the offset of the cross-coupled devices. The sense row is generated as sa_latch_array by gen/sa_latch_array.tcl and used by the macro and by the sense benches.
-- **Sampled reference.** Each latch samples VREF onto VREFC through an NMOS switch while SMP is high and holds it from the read's word line to the second rising edge after its SAE has fallen. VREFC carries a 13.5 fF cap_cmim, so together with the pair's input it is loaded about as RBL is, and the latch's kick lands on its own two inputs only: the other columns' data move a latch's trip point by less than 1 mV. A half-size dummy switch on SMP_N takes back the switch's channel charge. The tail is held low between senses, so RBL does not couple into VREFC through it. The input pair's area (5.4 um2 a device) keeps the latch's offset within the margin at the fast corners. Dummy input devices on RBL (13.875/0.3 um) and VREFC (12.6/0.3 um) take back most of the pair's kick, and two inverters hold their edge back until the pair's channels form, which keeps RBL above -0.1 V. One latch puts 78.2 fF on its RBL and 89.2 fF on VREF while it samples (tt, 27 C).
-- **Reference.** ref_ladder is a 6.3 kOhm rppd string with a fast tap at 0.24 VDD and a retention tap at 0.32 VDD, each on cap_cmim, and a transmission gate per tap onto VREF. The sixteen sampled references follow the ladder to a new tap within 2 mV by the first read that the MODE rule allows. REF_EN turns the string off in reset.
+- **Read.** rwl_drv pulls RWL_N low from t1 to the sense tick. RBL is pre-discharged to VSS and a low SN pulls it up through MS and MR. A PMOS-input StrongARM latch per column compares RBL with its own reference VREFC at SAE, and an SR latch holds Q. The input pair is 12/0.2 um at low overdrive, so its gain divides the offset of the cross-coupled devices. The sense row is generated as sa_latch_array by gen/sa_latch_array.tcl and used by the macro and by the sense benches.
+- **Sampled reference.** Each latch samples VREF onto VREFC through an NMOS switch while SMP is high and holds it from the read's word line to the second rising edge after its SAE has fallen. VREFC carries a 13.5 fF cap_cmim, so together with the pair's input it is loaded about as RBL is, and the latch's kick lands on its own two inputs only: the other columns' data move a latch's trip point by less than 1 mV. A half-size dummy switch on SMP_N takes back the switch's channel charge. The tail is held low between senses, so RBL does not couple into VREFC through it. Dummy input devices on RBL (9.25/0.2 um) and VREFC (8.4/0.2 um) take back most of the pair's kick, and two inverters hold their edge back until the pair's channels form, which keeps RBL above -0.1 V. One latch puts 34.5 fF on its RBL and 51 fF on VREF while it samples.
+- **Reference.** ref_ladder is a 12.6 kOhm rppd string with a fast tap at 0.24 VDD and a retention tap at 0.32 VDD, each on cap_cmim, and a transmission gate per tap onto VREF. The sixteen sampled references follow the ladder to a new tap within 2 mV by the first read that the MODE rule allows. REF_EN turns the string off in reset.
 - **Sequencer.** rtl/seq.sv runs a tick counter, six phase flops and the capture gates' enable flop on the 800 MHz clock, and one flop on its falling edge that holds SAE into the next t0. SMP is a phase flop that also counts the accesses that the MODE rule discards: a discarded read opens its word line but does not sense, so the latches sample through it. A, WE and MODE are captured through a kit clock gate at t0, D on writes only; the gates' enable is registered on the edge into the last tick, because the clock tree leaves the gates early. Word-line enables are the decoded address ANDed with a phase flop, so they cannot glitch while the address changes. Yosys maps it onto sg13g2_stdcell cells for the benches. flow/seq_flow.tcl routes it with the kit's stock OpenROAD flow (flow/config.mk, flow/seq.sdc) on one thread in about a minute, at the slow and fast Liberty corners with a 5% derate.
 - **Behavioural model.** rtl/edram16x16_model.sv is `edram16x16` with the macro's ports: the sequencer's RTL around a real-number core. Each storage node decays as dSN/dt = -I(SN)/C(SN), where I mixes the leakage at the park and at the opposite data by the write duty that the traffic gives its column, and C comes from the storage node's charge curve. Between grid levels the rate is linear in SN, so each step is an exact exponential. A read compares each bit's RBL level at SAE, in the column's worst case, with the tap of the mode, and gives X where it clears neither side by B or where the timing or the MODE rule is broken. The model bench (model/model.tcl) simulates the cell's leakage at both bit-line levels, its charge curve, its written levels and the read path's RBL and VREF at SAE in both modes, at the corner and 70 C, writes them to a parameter file in its run folder, and runs the model in Icarus.
 - **Banks.** gen/bank.tcl tiles the macro into banks of N words (N a multiple of 16, from 32): a SPICE netlist with a write decode and a read multiplexer of kit cells, a SystemVerilog view around the model, and a Magic script that places the drawn arrays in a row at a 61.13 um pitch (`make bank BANK_WORDS=64`). Each macro keeps its own sequencer, so each is refresh-free on its own. A macro that is not written reads the addressed row, or during writes the row of the last read, so its read word lines pulse on every access.

@@ -110,10 +110,10 @@ Attempts 14 to 16 were made at the crossed corner ff_slowrc (ff, 1.32 V, 70 C, w
 | 15 | cross-coupled pmos 8u/0.4u in place of 4u/0.2u (four times the area, the same W/L) | 8 of 20 at ff_slowrc, then stopped | the eight margins were -16.3 to +0.2 mV and the one-sigma offsets 12.5 to 19.2 mV: the larger devices slowed regeneration and their load on P1 and P2 raised the offset |
 | 16 | attempts 14 and 15 together | 8 of 20 at ff_slowrc, then stopped | margins -9.8 to +4.5 mV, one-sigma offsets 10.6 to 16.0 mV |
 
-Attempt 14 was taken in commit f326fe8. At ff_hot it gives +1.35 mV over 20 samples (mean +11.33, sample sigma 3.33, worst sample +2.07 mV; trip_spread 0.57 mV, latch_decide 1.42 ns) against -3.65 mV before, and at tt +9.9 mV over 19 samples (mean 16.25, sample sigma 2.13); the twentieth tt sample stopped on the same time step too small and gave +17.67 mV with rshunt. Those ff_hot and tt runs were made in the copy before rshunt was added. The larger pair puts 78.2 fF on RBL and 89.2 fF on VREF while sampling (37.8 and 51.5 fF before, measured the same way at tt and 27 C on this latch and the last), which benches/lines.inc now gives the slices.
+Attempt 14 was made in commit f326fe8 and taken out again. At ff_hot it gave +1.35 mV over 20 samples (mean +11.33, sample sigma 3.33; trip_spread 0.57 mV, latch_decide 1.42 ns) against -3.65 mV before, and at tt +9.9 mV over 19 samples. But the larger pair puts 78.2 fF on RBL and 89.2 fF on VREF while sampling (37.8 and 51.5 fF before, measured at tt and 27 C), and the CI run of commit 63e0d42 (with the ladder below; `bash .ci/run` on a clean clone, 62.9 minutes, 420 CPU minutes in the spec runs) failed power_active (1.572 mW against 1.5 at tt), sense_drift (2.17 mV against 2 at fs_hot) and sense_margin at tt (sample 10 stopped on a time step too small in the RWL buffer even with rshunt). The circuit is back to the 12u/0.2u pair and the 12.6 kOhm ladder; attempt 14's pair would need its loads cut before it can be taken.
 
-- **A time step too small in the column bench.** With the larger pair, two of sixty column runs (a sample at ff_slowrc and one at tt) stopped at about 6.9 ns of a read on "Timestep too small" at the inner node of the RWL buffer of row A, and a run that stops gives no figure. With `.option rshunt=1e12` (1 TOhm from every node to ground) both samples ran through; capping the step at 50 ps did too and gave a margin within 0.01 mV of the rshunt run's, at 15% more time. The column deck now sets rshunt.
-- **VREF settled too late after reset with the larger pair.** With attempt 14's latch, powerup (`signoff sim signoff/edram.toml powerup --corner C` in the copy of attempt 14) gave powerup_ref 21.3 ns at tt and 22.7 ns at ss_cold against the 20 ns that the datasheet asks before the first read (19.4 and 19.6 ns at fs_hot and ff_hot), and at sf_cold VREF had not settled 5 ns before the run's end: the sixteen sampling references, 89.2 fF each, load the selected tap with 1.4 pF behind the 12.6 kOhm string. The string is now 6.3 kOhm (every rppd 2 um wide in place of 1 um, the top switch and the tap gates twice as wide), which draws 192 uA in place of 96 at tt: powerup_ref 12.16 ns at tt and 13.80 ns at ss_cold (the same bench on commit a43b9d9 with that ladder). A string 1.5 times as wide gave 15.57 ns at tt, but at ss_cold its VREF had not settled 5 ns before the end of the run, so the wider string was taken. The CI run gives the other corners.
+- **A time step too small in the column bench.** With the larger pair, two of sixty column runs (a sample at ff_slowrc and one at tt) stopped at about 6.9 ns of a read on "Timestep too small" at the inner node of the RWL buffer of row A, and a run that stops gives no figure. With `.option rshunt=1e12` (1 TOhm from every node to ground) both samples ran through; capping the step at 50 ps did too and gave a margin within 0.01 mV of the rshunt run's, at 15% more time. rshunt did not stop the same failure at a tt sample in the CI run of commit 63e0d42, and left with attempt 14.
+- **VREF settled too late after reset with the larger pair.** With attempt 14's latch, powerup (`signoff sim signoff/edram.toml powerup --corner C` in the copy of attempt 14) gave powerup_ref 21.3 ns at tt and 22.7 ns at ss_cold against the 20 ns that the datasheet asks before the first read (19.4 and 19.6 ns at fs_hot and ff_hot), and at sf_cold VREF had not settled 5 ns before the run's end: the sixteen sampling references, 89.2 fF each, load the selected tap with 1.4 pF behind the 12.6 kOhm string. A 6.3 kOhm string (every rppd 2 um wide in place of 1 um, the top switch and the tap gates twice as wide), which draws 192 uA in place of 96 at tt, gave powerup_ref 12.16 ns at tt and 13.80 ns at ss_cold (the same bench on commit a43b9d9 with that ladder). A string 1.5 times as wide gave 15.57 ns at tt, but at ss_cold its VREF had not settled 5 ns before the end of the run, so the wider string went into commit 63e0d42; it left with attempt 14.
 
 - **A cheaper trip search.** The column bench's search aimed 10 to 20 mV past zero from a first read near -140 mV (tt) with a slope of -3, moved each level by 0.1 V at most and bisected brackets 30 to 50 mV wide; each sample took 19 to 22 reads at tt. It now takes -2 as its first slope (1.6 times the fast-mode slope for the retention-mode start), moves a level up to 0.25 V, aims 8 mV beyond its nearest read and at least 4 mV past zero, keeps the slope of the last two reads that differ by more than 5 mV, bisects in RBL - VREF by interpolating between the bracket's ends, and enters a bracket left wide by a far first read 8 mV from its end near zero. At tt (`signoff sim signoff/edram.toml column --corner tt --samples 2` on the column.sp of commit 4e90c40) the two samples took 17 and 21 reads (95 s each on a loaded machine, against 105 to 135 s before) with margins of +15.0 and +15.3 mV, and the full run 39 reads against 48, with trip_spread 0.85 mV, latch_decide 1.31 ns and no latch undecided. The reads are still bisections: each closes a bracket of 2 mV, and every latch's bracket must close before a job ends.
 
