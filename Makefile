@@ -12,7 +12,7 @@ SENSE      := latch_mode latch_reads
 
 export TMPDIR := /tmp
 
-.PHONY: all netlists spice rtl sim layout plots datasheet_plots results bank flow test whole check crossed clean
+.PHONY: all netlists spice rtl sim layout plots datasheet_plots model_corners results bank flow test whole check crossed clean
 all: netlists spice rtl sim layout
 
 netlists: $(LEAVES)
@@ -68,11 +68,16 @@ PYTHON_EXE ?= python3
 plots: build/gds/gc_array.gds
 	$(PYTHON_EXE) gen/layout_png.py $< doc
 
-# The datasheet's curves from the run folders of a whole `signoff run signoff/edram.toml`; needs
-# matplotlib and is not run in CI.
+# The datasheet's curves from the run folders of a whole `signoff run signoff/edram.toml` and of
+# `make model_corners`; needs matplotlib and is not run in CI.
 SPEC ?= build/signoff/edram/spec
 datasheet_plots:
-	python3 gen/datasheet_plots.py $(SPEC) doc
+	python3 gen/datasheet_plots.py $(SPEC) build/signoff/model_corners/spec doc
+
+# The model bench with its transistor reference at every corner, which CI runs at tt alone.
+model_corners: all
+	MODEL_REFERENCE_CORNERS="tt ss_cold ff_hot sf_cold fs_hot" \
+	  signoff sim signoff/edram.toml model --out build/signoff/model_corners
 
 # RESULTS
 # The results tables of README.md and doc/datasheet.md, rewritten between their markers from a run's

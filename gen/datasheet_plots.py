@@ -1,7 +1,3 @@
-"""Draws the datasheet's curves from the run folders of one `signoff run signoff/edram.toml`.
-
-Run by `make datasheet_plots SPEC=build/signoff/edram/spec`: python3 gen/datasheet_plots.py SPEC DIR
-"""
 import csv
 import glob
 import os
@@ -15,7 +11,7 @@ import matplotlib.pyplot as plt
 CORNERS = ["tt", "ss_cold", "ff_hot", "sf_cold", "fs_hot"]
 COLOURS = dict(zip(CORNERS, ["black", "tab:blue", "tab:red", "tab:green", "tab:orange"]))
 
-spec, folder = sys.argv[1], sys.argv[2]
+spec, model_spec, folder = sys.argv[1:4]
 
 
 def corner_of(path):
@@ -33,10 +29,11 @@ def save(figure, name):
 
 
 # SN DECAY
-# The model's curve against the transistor segments, from each corner's model run at 70 C.
-paths = sorted(glob.glob(os.path.join(spec, "model", "*", "decay.csv")))
-if not paths:
-    raise SystemExit(f"no model run with decay.csv under {spec}")
+# The model's curve against the transistor segments, from each corner's model run at 70 C with
+# the reference at every corner (make model_corners).
+paths = sorted(glob.glob(os.path.join(model_spec, "model", "*", "decay.csv")))
+if len(paths) != len(CORNERS):
+    raise SystemExit(f"{len(paths)} model runs with decay.csv under {model_spec}, not {len(CORNERS)}")
 figure, axes = plt.subplots(1, 2, figsize=(8, 3.4), sharey=True)
 for path in paths:
     corner = corner_of(path)

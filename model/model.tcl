@@ -12,6 +12,10 @@ set duty {fast 0.5 retention 0.25}
 set access_ticks {fast 4 retention 8}
 set window_accesses {fast 50 retention 25}
 
+# The model is judged against the transistor reference at the typical corner alone, and the
+# reference is most of the bench's time; `make model_corners` runs it at every corner.
+set reference_corners [expr {[info exists env(MODEL_REFERENCE_CORNERS)] ? $env(MODEL_REFERENCE_CORNERS) : "tt"}]
+
 proc supply_tag {} {
     global env
     return [format %.2f $env(SIGNOFF_VDD)]
@@ -171,7 +175,7 @@ proc reference_hold {supply mode start fail} {
 }
 
 proc main {} {
-    global env grid_low grid_step
+    global env grid_low grid_step reference_corners
     set supply [supply_tag]
     set dir $env(SIGNOFF_DIR)
 
@@ -196,18 +200,22 @@ proc main {} {
         if {$model_s <= 0} {
             error "the model's high SN never reaches its failure level in $mode mode"
         }
+        lappend figures hold_model_${tag}_us [expr {1e6 * $model_s}] fail_${tag}_mv [expr {1000 * $fail}] duty_${tag} $duty
+        foreach {- level time} [regexp -all -line -inline "^curve $bit (\\S+) (\\S+)\$" $output] {
+            lappend curves "$mode,model,$level,[expr {1e6 * $time}]"
+        }
+        if {$env(SIGNOFF_CORNER) ni $reference_corners} {
+            continue
+        }
+
+        # TRANSISTOR REFERENCE
         set reference [reference_hold $supply $mode $start $fail]
         set reference_s [dict get $reference hold]
         set error_pct [expr {100.0 * abs($model_s / $reference_s - 1.0)}]
         set worst [expr {max($worst, $error_pct)}]
         lassign [lindex [dict get $reference segments] 0] - first_slope
-        lappend figures hold_model_${tag}_us [expr {1e6 * $model_s}] hold_ref_${tag}_us [expr {1e6 * $reference_s}] \
-            hold_error_${tag}_pct $error_pct hold_line_${tag}_us [expr {1e6 * ($start - $fail) / $first_slope}] \
-            fail_${tag}_mv [expr {1000 * $fail}] duty_${tag} $duty
-
-        foreach {- level time} [regexp -all -line -inline "^curve $bit (\\S+) (\\S+)\$" $output] {
-            lappend curves "$mode,model,$level,[expr {1e6 * $time}]"
-        }
+        lappend figures hold_ref_${tag}_us [expr {1e6 * $reference_s}] hold_error_${tag}_pct $error_pct \
+            hold_line_${tag}_us [expr {1e6 * ($start - $fail) / $first_slope}]
         set time 0.0
         set step [dict get $reference step]
         lappend curves "$mode,transistors,$start,0"
@@ -234,7 +242,9 @@ proc main {} {
     }
 
     # FIGURES
-    puts "hold_error_pct = [format %.2f $worst]"
+    if {$env(SIGNOFF_CORNER) in $reference_corners} {
+        puts "hold_error_pct = [format %.2f $worst]"
+    }
     foreach {name value} $figures {
         puts "$name = [format %.4g $value]"
     }
@@ -242,6 +252,9 @@ proc main {} {
     puts "start_high_mv = [format %.1f [expr {1000 * $start_high}]]"
     puts "start_low_mv = [format %.1f [expr {1000 * $start_low}]]"
     puts "note: every figure here is from the behavioural model on this corner's block benches, except hold_ref_*, hold_line_* and the start levels, which are transistor simulations"
+    if {$env(SIGNOFF_CORNER) ni $reference_corners} {
+        puts "note: no transistor reference at $env(SIGNOFF_CORNER), so no hold_error_pct; it runs at [join $reference_corners {, }]"
+    }
 }
 
 if {[file normalize [info script]] eq [file normalize $argv0]} {

@@ -119,7 +119,7 @@ What is not met or not built stands in `signoff/pending` with its reason: the st
 | park_sweep | one cell and its write driver, idle WBL swept | park_loss_pct, holds against the park level | park_level |
 | array_read | the extracted array alone (signoff/gc_array.toml), ideal drivers: row 15 read in two columns, a stored 1 among fifteen 0s and a stored 0 among fifteen 1s | margin_mv past the fast tap and B, 2.0 ns after RWL_N falls | array_read |
 | pfail | command: importance sampling of the cell's operating points at VDD 1.08 and 1.32 V | p_fail, worst_vdd, mc_ratio, slope_error_pct | pfail_8us, pfail_8us_stretch, pfail_mc, pfail_slope |
-| model | command: block benches of the cell and read path at the corner and 70 C, the segment-wise transistor reference, then the model in Icarus (its hold in both modes and the full-array hold patterns) | hold_error_pct, hold_model_ret_us, array_errors | model_hold, model_hold_ret, model_array |
+| model | command: block benches of the cell and read path at the corner and 70 C, the segment-wise transistor reference (at tt alone), then the model in Icarus (its hold in both modes and the full-array hold patterns) | hold_error_pct, hold_model_ret_us, array_errors | model_hold, model_hold_ret, model_array |
 | logic | command, no corner: the sequencer's RTL around the model under 3,000 random accesses with phase checks, the reset test on the RTL and the gate netlist, and a 64-word bank pattern | failures, unknown_outputs, bank_failures | logic_bench, logic_reset, bank_pattern |
 | flow | command, no corner: the kit's OpenROAD flow on rtl/seq.sv, then OpenSTA on the routed block with its parasitics | setup_slack_ns, hold_slack_ns, route_violations | flow_setup, flow_hold, flow_route |
 | powerup | whole macro, VDD then VPP ramped with RST_N low and CLK running, then RST_N released | wwl_margin_mv, sn_change_mv, vref_settle_ns | powerup_wwl, powerup_sn, powerup_ref |
@@ -204,7 +204,8 @@ make check     # builds everything, runs the project's own tests, then signoff r
 make crossed   # each block's shortest bench at the crossed corners, outside CI (the column bench alone took 54.5 CPU minutes at one crossing)
 make flow      # the sequencer through the kit's OpenROAD flow, into build/flow
 make bank      # a bank of BANK_WORDS words (default 64) into build/bank, with its layout
-make datasheet_plots SPEC=build/signoff/edram/spec   # the datasheet's curves from a whole run
+make model_corners   # the model bench with its transistor reference at every corner, outside CI (CI runs it at tt)
+make datasheet_plots SPEC=build/signoff/edram/spec   # the datasheet's curves from a whole run and from make model_corners
 ```
 
 `bash .ci/run` installs what is missing and runs `make check`; CI calls it on every landing. While designing, one bench runs at one corner with `signoff sim signoff/edram.toml BENCH --corner tt`.
