@@ -45,7 +45,7 @@ build/spice/edram16x16.spice: gen/edram16x16.tcl build/spice/gc_array.spice buil
 
 build/spice/harness.spice: gen/harness.tcl build/spice/edram16x16.spice Makefile
 	@mkdir -p build/spice
-	tclsh $< $@ $(foreach d,$(DRIVES),$(d):$(if $(filter whole_tt,$(d)),transistor,$(if $(filter $(VERTEX),$(d)),vertex,cosim)))
+	tclsh $< $@ $(foreach d,$(DRIVES),$(d):$(if $(filter whole_tt,$(d)),transistor,$(if $(filter $(VERTEX),$(d)),vertex,$(if $(filter standby,$(d)),leak,cosim))))
 
 build/spice/seq.spice: gen/seq_spice.tcl build/seq/seq_gates.v
 	@mkdir -p build/spice

@@ -13,7 +13,7 @@ Xh clk e0 e1 e2 e3 e4 e5 e6 e7 e8 e9 e10 e11 e12 e13 e14 e15 done vdd vpp vio 0 
 .tran 1n 400n uic
 .save v(e0) v(e1) v(e2) v(e3) v(e4) v(e5) v(e6) v(e7) v(e8) v(e9) v(e10) v(e11) v(e12) v(e13) v(e14) v(e15) v(done)
 + i(Vdd) i(Vpp) i(v.xh.xcore.vmarray) i(v.xh.xcore.vmwwl) i(v.xh.xcore.vmrwl) i(v.xh.xcore.vmwbl)
-+ i(v.xh.xcore.vmsense) i(v.xh.xcore.vmref)
++ i(v.xh.xcore.vmsense) i(v.xh.xcore.vmref) i(v.xh.vmseq)
 .include benches/errors.inc
 
 * LEAKAGE
@@ -23,7 +23,11 @@ Xh clk e0 e1 e2 e3 e4 e5 e6 e7 e8 e9 e10 e11 e12 e13 e14 e15 done vdd vpp vio 0 
 .meas tran leak_pa_per_bit param='-(i_vdd + i_vpp) / 256 * 1e12'
 
 * BREAKDOWN
-* Each block's share, a bit; the rest of VDD is the kit buffers between sequencer and core.
+* Each block's share, a bit; the rest of VDD is the kit buffers between sequencer and core. The
+* sequencer is the transistor copy of its gate netlist that the harness puts beside the
+* co-simulated one (gen/harness.tcl).
+.meas tran i_seq avg i(v.xh.vmseq) from=300n to=400n
+.meas tran leak_seq_pa param='i_seq / 256 * 1e12'
 .meas tran i_array avg i(v.xh.xcore.vmarray) from=300n to=400n
 .meas tran i_wwl avg i(v.xh.xcore.vmwwl) from=300n to=400n
 .meas tran i_rwl avg i(v.xh.xcore.vmrwl) from=300n to=400n
@@ -36,5 +40,5 @@ Xh clk e0 e1 e2 e3 e4 e5 e6 e7 e8 e9 e10 e11 e12 e13 e14 e15 done vdd vpp vio 0 
 .meas tran leak_wbl_pa param='i_wbl / 256 * 1e12'
 .meas tran leak_sense_pa param='i_sense / 256 * 1e12'
 .meas tran leak_ref_pa param='i_ref / 256 * 1e12'
-.meas tran leak_rest_pa param='leak_pa_per_bit - leak_array_pa - leak_wwl_pa - leak_rwl_pa - leak_wbl_pa - leak_sense_pa - leak_ref_pa'
+.meas tran leak_rest_pa param='leak_pa_per_bit - leak_array_pa - leak_wwl_pa - leak_rwl_pa - leak_wbl_pa - leak_sense_pa - leak_ref_pa - leak_seq_pa'
 .end

@@ -332,9 +332,11 @@ run.
        overrode the configuration's.
      - minor
      - The configuration states the reltol that each deck runs at. With the sequencer as
-       transistors the macro's operating point did not converge.
-     - [spice] in signoff/edram.toml. standby with the sequencer as transistors is not built
-       (signoff/pending, standby_sequencer).
+       transistors driving the core, the standby deck took about 47 Newton iterations a step once
+       the clock had stopped, so a transistor copy of the sequencer now sits beside the
+       co-simulated one on the same clock and pins, on a metered supply.
+     - [spice] in signoff/edram.toml; standby prints leak_seq_pa and counts it in
+       leak_pa_per_bit (doc/notes.md, Standby).
    * - F7
      - Half of a co-simulated bench's time points followed the analog bench clock's edges.
      - minor

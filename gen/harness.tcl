@@ -34,7 +34,7 @@ foreach entry [lrange $argv 1 end] {
 
     # A "vertex" harness takes the clock at the vertices of a triangle wave (the models in
     # benches/vertex_clock.inc, which its decks include); the others through the bridge at VDD/2.
-    set cosim [expr {$flavour in {cosim vertex}}]
+    set cosim [expr {$flavour in {cosim vertex leak}}]
     set analog_in [vector Q 16]
     if {$flavour ne "vertex"} {
         set analog_in [concat CLK $analog_in]
@@ -75,6 +75,17 @@ foreach entry [lrange $argv 1 end] {
         puts $out "Xcore [join $core_enables] [join [bus Q 16]] VDD VPP VSS edram_core"
     } else {
         puts $out "Xtop [join $top_pins] [join [bus Q 16]] VDD VPP VSS edram16x16"
+    }
+
+    # The co-simulated sequencer draws no current. A "leak" harness adds its gate netlist as
+    # transistors on the same clock and pins, outputs open, on a supply of its own, so the standby
+    # bench counts its cells' leakage. With these cells driving the core, the standby deck took
+    # about 47 Newton iterations a step once the clock had stopped (doc/notes.md).
+    if {$flavour eq "leak"} {
+        set open_outputs {}
+        foreach enable $core_enables { lappend open_outputs "${enable}_copy" }
+        puts $out "Vmseq VDD VDD_SEQ 0"
+        puts $out "Xseq_copy [join $top_pins] [join $open_outputs] VDD_SEQ VSS seq"
     }
 
     # Each Q is loaded by the gate that would take it.

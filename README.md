@@ -84,7 +84,7 @@ The table below is written by gen/results.tcl from the CI run of commit f586f3b 
 | bank_pattern: A 64-word bank from gen/bank.tcl on four models: every word written and read back, both modes | 0 reads or less | 0 reads at tt | configured |
 <!-- end of results table from gen/results.tcl -->
 
-What is not met or not built stands in `signoff/pending` with its reason: the standby stretch row, standby with the sequencer as transistors, sense_margin at ff_hot, the crossed corners on the sampled references, CI time, and the sleep mode, the estimator's search and reader, and the drawn periphery, which follow.
+What is not met or not built stands in `signoff/pending` with its reason: the standby stretch row, sense_margin at ff_hot, the crossed corners on the sampled references, CI time, and the sleep mode, the estimator's search and reader, and the drawn periphery, which follow.
 
 ## Design
 

@@ -115,7 +115,7 @@ The holds of the transistor benches are projections from short windows, and the 
 
 ![SN decay at 70 C, model and transistor segments](sn_decay.png)
 
-The transistor points come from segments of at most 100 mV between the written level and the failure level. Each segment is simulated from a preset storage node under the mode's write traffic, and its time is its step over the slope over the window; the times are added. The model agrees within 2.0% at tt, within 5% at ff_hot, sf_cold and fs_hot, and within 1% (fast) and 9.6% (retention) at ss_cold, where a window moves SN by only about 1 uV.
+The transistor points come from segments of at most 100 mV between the written level and the failure level. Each segment is simulated from a preset storage node under the mode's write traffic, and its time is its step over the slope over the window; the times are added. CI compares the model with these segments at tt, where it agrees within 1.94%. `make model_corners` on commit f601745 drew the plot and gave the other corners: within 5% at ff_hot, sf_cold and fs_hot, and within 1% (fast) and 9.6% (retention) at ss_cold, where a window moves SN by only about 1 uV.
 
 ![Failure probability against the retention hold, ff_hot](pfail_hold.png)
 
@@ -151,5 +151,4 @@ rtl/edram16x16_model.sv holds `edram16x16`, with the macro's ports: the sequence
 
 - Standby leakage misses its stretch limit at every corner, from 62 pA a bit at ss_cold to 3612 pA at ff_hot.
 - The crossed corners, which the locked corners leave out, have not been run on the sampled references. On the shared reference the 3-sigma sense margin was -4.5 mV at ff (1.32 V, 70 C) with slow passives.
-- Standby still counts the sequencer's leakage out, because the macro's operating point with the sequencer as transistors does not converge there.
 - No bench writes at once after RST_N rises, and no bench holds a row being read at the clock rate.
