@@ -148,7 +148,7 @@ The model bench (`model`) simulates the cell and its read path at the corner and
 ## Standby
 
 - **The sequencer's cells leak most, and standby did not count them.** The standby bench co-simulates the sequencer's gate netlist, which draws no current. With the same netlist as transistors driving the core (the whole_tt harness), a 30 ns copy of the standby deck at tt took 205 s (8811 Newton iterations over 833 time points), and a 60 ns copy 478 s (20209 over 1075): after the clock stopped at 17.5 ns, each step took about 47 iterations, so the 400 ns deck ran past half an hour and was stopped (scratch runs on commit cb2949b). The sequencer alone, as transistors with RST_N low and the same 14 clock pulses, ran 100 ns in 25 s and drew 146.6 nA at tt and 70 C.
-- **A transistor copy beside the co-simulated sequencer.** The standby harness (flavour `leak` in gen/harness.tcl) now puts the gate netlist as transistors on the same clock and pins, with its outputs open and its supply through a meter of its own, so it holds the co-simulated sequencer's state and its leakage is counted in leak_pa_per_bit and printed as leak_seq_pa. With `signoff sim signoff/edram.toml standby --corner C` on the working tree after commit f601745, leak_pa_per_bit is 969.0 pA at tt (468.4 of it the sequencer, 264.0 the latches, 124.4 the kit buffers between sequencer and core), 6688 at ff_hot and 134.7 at ss_cold, at 70 C, in 111 to 129 s a run. The run time is that of the bench without the copy.
+- **A transistor copy beside the co-simulated sequencer.** The standby harness (flavour `leak` in gen/harness.tcl) now puts the gate netlist as transistors on the same clock and pins, with its outputs open and its supply through a meter of its own, so it holds the co-simulated sequencer's state and its leakage is counted in leak_pa_per_bit and printed as leak_seq_pa. With `signoff sim signoff/edram.toml standby --corner C` on commit b8b60e6, leak_pa_per_bit at 70 C is 969.0 pA at tt (468.4 of it the sequencer, 264.0 the latches, 124.4 the kit buffers between sequencer and core), 6688 at ff_hot (3368 the sequencer), 1663 at sf_cold, 734.6 at fs_hot and 134.7 at ss_cold, against 500.6, 3319, 818.0, 392.4 and 67.9 without the sequencer (CI run of commit eb53d00). A run took 111 to 129 s on the working tree before that commit, as long as the bench without the copy.
 
 ## Budgets missed
 
