@@ -340,9 +340,12 @@ run.
    * - F7
      - Half of a co-simulated bench's time points followed the analog bench clock's edges.
      - minor
-     - A d_osc clock feeds the co-simulated sequencer in pattern_fast, pattern_ret, access and
-       mode_switch.
-     - The README's CPU table; the four benches against the analog clock at tt (doc/notes.md).
+     - The co-simulated sequencer takes its clock at the vertices of a triangle wave, whose only
+       breakpoints carry its edges, in pattern_fast, pattern_ret, access, mode_switch and the
+       sense benches. A d_osc clock let Icarus run past steps that ngspice then rejected, and was
+       taken out.
+     - The README's CPU table from the CI run of commit f8e6e93 (30.7 minutes on 8 cores); the
+       four benches at every corner against the pulse clock (doc/notes.md, Vertex clock).
    * - F8
      - Back-to-back reads of 0000 at ff_hot kicked RBL to -0.50 V and VREF to -0.12 V, and VREF
        sat 29 mV under its tap through sixteen reads.

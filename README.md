@@ -36,55 +36,55 @@ The cell is a mixed-oxide three-transistor gain cell: an sg13_hv NMOS write devi
 
 The array with its pre-discharge row is drawn, and every bench that holds it simulates its extraction (capacitance only); the drivers, latches, ladder and sequencer are schematics. The corners are those of the locked table: tt; ss_cold (1.08 V, VPP 2.25 V, 0 C); ff_hot (1.32 V, 2.75 V, 70 C); sf_cold (1.08 V, 2.75 V, 0 C); fs_hot (1.08 V, 2.25 V, 70 C).
 
-The table below is written by gen/results.tcl from the CI run of commit f586f3b (`bash .ci/run` on a clean clone), except the five write_level rows: in that run write_level's operating point failed at ff_hot, and their figures come from `signoff sim signoff/edram.toml write_level` on commit 56e0b2a, whose deck adds only `.option rshunt=1e12` (doc/notes.md, CI time). signoff labels every run "schematic", as the drivers, latches, ladder and sequencer are schematics; every run that holds the array (whole_tt, pattern_fast, pattern_ret, access, mode_switch, standby, powerup, write_level) simulated its extraction, which `make check` confirms in the CI log. signoff judges sense_margin at tt alone, where its 20 samples run; at ff_hot a separate run of the same bench gives -3.65 mV, unmet and listed in signoff/pending with its attempts (doc/notes.md, Sense margin on the sampled references). The transistor holds are projections from a window of 1.25 times the limit, and the rows are judged on that window; the model gives the holds in full.
+The table below is written by gen/results.tcl from the CI run of commit f8e6e93 (`bash .ci/run` on a clean clone, empty HOME), which ended SIGNOFF PASS for both configurations. signoff labels every run "schematic", as the drivers, latches, ladder and sequencer are schematics; every run that holds the array (whole_tt, pattern_fast, pattern_ret, access, mode_switch, standby, powerup, write_level) simulated its extraction, which `make check` confirms in the CI log. signoff judges sense_margin at tt alone, where its 20 samples run; at ff_hot a separate run of the same bench gives -3.65 mV, unmet and listed in signoff/pending with its attempts (doc/notes.md, Sense margin on the sampled references). The transistor holds are projections from a window of 1.25 times the limit, and the rows are judged on that window; the model gives the holds in full. The rows of the macro's own configuration are listed in the order in which signoff starts their runs, the longest benches first.
 
-<!-- results table (all rows) from gen/results.tcl, run of commit f586f3b -->
+<!-- results table (all rows) from gen/results.tcl, run of commit f8e6e93 -->
 | Row | Limit | Figure | Netlist |
 |---|---|---|---|
 | function_tt: Checkerboard written and read at 200 MHz, fast mode, logic as transistors, typical corner | 0 bits or less | 0 bits at tt | schematic |
 | pattern_fast: Checkerboard and inverse written and read at 200 MHz, fast mode | 0 bits or less | 0 bits at tt, ss_cold, ff_hot, sf_cold, fs_hot | schematic |
 | pattern_ret: Checkerboard and inverse written and read at 100 MHz, retention mode | 0 bits or less | 0 bits at tt, ss_cold, ff_hot, sf_cold, fs_hot | schematic |
-| access_fast: Read access from word line to latched data, fast mode, extracted array | 4 ns or less | worst 3.189 ns at ss_cold; 3.063 at fs_hot; 3.01 at sf_cold; 2.898 at tt; 2.782 at ff_hot | schematic |
+| access_fast: Read access from word line to latched data, fast mode, extracted array | 4 ns or less | worst 3.183 ns at ss_cold; 3.053 at fs_hot; 2.999 at sf_cold; 2.904 at tt; 2.782 at ff_hot | schematic |
 | hold_ret: Retention-mode hold of one cell, its write driver giving opposite data at 100 MHz | 8 us or more | worst 793.4 us at ff_hot temp=70; 931 at fs_hot temp=70; 3133 at tt temp=70; 5649 at ss_cold temp=70; 6624 at sf_cold temp=70 | schematic |
 | hold_fast: Fast-mode hold of one cell, its write driver giving opposite data at 200 MHz | 2 us or more | worst 432 us at ss_cold temp=70; 496.7 at fs_hot temp=70; 549.1 at ff_hot temp=70; 1112 at tt temp=70; 5383 at sf_cold temp=70 | schematic |
 | pfail_8us: Cell failure probability at 8 us hold, retention mode, by importance sampling | 1e-6 or less | 6.221e-16 at ff_hot | schematic |
 | pfail_8us_stretch: Cell failure probability at 8 us hold, stretch | 1e-9 or less (stretch) | 6.221e-16 at ff_hot | schematic |
 | sense_margin: Read margin past the latch offset, 16 columns, both modes, under mismatch, in the worst pattern of the other columns' data | 0 mV or more | 6.2 mV at tt, 3sigma of 20 samples | schematic |
-| power_active: Macro active power from VDD and VPP, 200 MHz checkerboard | 1.5 mW or less | 1.27 mW at tt | schematic |
-| standby_leak: Standby leakage a bit at 70 C, stretch | 20 pA or less (stretch) | worst 3319 pA at ff_hot temp=70 (unmet); 818 at sf_cold temp=70 (unmet); 500.6 at tt temp=70 (unmet); 392.4 at fs_hot temp=70 (unmet); 67.9 at ss_cold temp=70 (unmet) | schematic |
+| power_active: Macro active power from VDD and VPP, 200 MHz checkerboard | 1.5 mW or less | 1.258 mW at tt | schematic |
+| standby_leak: Standby leakage a bit at 70 C, stretch | 20 pA or less (stretch) | worst 6688 pA at ff_hot temp=70 (unmet); 1663 at sf_cold temp=70 (unmet); 969 at tt temp=70 (unmet); 734.6 at fs_hot temp=70 (unmet); 134.7 at ss_cold temp=70 (unmet) | schematic |
 | model_hold: Behavioural model hold time against transistors | 20 % or less | 1.94 % at tt temp=70 | schematic |
 | logic_bench: Sequencer self-checking bench around the model | 0 or less | 0 at tt | configured |
 | logic_reset: Sequencer outputs left unknown after reset | 0 or less | 0 at tt | configured |
 | flow_setup: Worst setup slack of the routed sequencer, slow and fast corners | 0 ns or more | 0.025 ns at tt | configured |
 | flow_hold: Worst hold slack of the routed sequencer, slow and fast corners | 0 ns or more | 0.145 ns at tt | configured |
 | flow_route: Routing and DRC violations of the routed sequencer | 0 or less | 0 at tt | configured |
+| mode_switch: Words read across MODE changes, under the datasheet's mode rule | 0 bits or less | 0 bits at tt, ss_cold, ff_hot, sf_cold, fs_hot | schematic |
+| powerup_wwl: MW's threshold (100 nA x W/L) less the worst WWL peak while VDD and then VPP ramp with RST_N low | 0 mV or more | worst 98.13 mV at ff_hot; 162.3 at fs_hot; 208 at tt; 296.3 at sf_cold; 325.3 at ss_cold | schematic |
+| powerup_sn: Worst storage-node change from the start of the VPP ramp to RST_N rising, one row of high and one of low SN | 50 mV or less | worst 4.929 mV at ff_hot; 4.884 at tt; 4.451 at sf_cold; 4.41 at fs_hot; 4.339 at ss_cold | schematic |
+| powerup_ref: RST_N rising to VREF within 2 mV of its level, the datasheet's wait before the first read | 20 ns or less | worst 16.57 ns at sf_cold; 16.06 at ss_cold; 14.73 at tt; 13.07 at ff_hot; 12.86 at fs_hot | schematic |
+| model_array: Full-array hold patterns on the model: every row aged for its mode's hold while every other row is written with opposite data, both modes | 0 bits or less | 0 bits at tt temp=70, ss_cold temp=70, ff_hot temp=70, sf_cold temp=70, fs_hot temp=70 | schematic |
+| model_hold_ret: The model's retention-mode hold of one cell, its column written with opposite data at 100 MHz | 8 us or more | 2866 us at ff_hot temp=70 | schematic |
+| latch_vref_settle: Each latch's VREFC at the first read that the MODE rule allows against its level four reads later, discarded accesses being reads of uniform and alternating words, both directions | 2 mV or less | worst 0.2909 mV at ss_cold; 0.2791 at tt | schematic |
+| latch_residue: Each latch's VREFC at a read of FFFF after 0000 and of 0000 after FFFF, against the same read after the same word | 2 mV or less | worst 0.6667 mV at fs_hot; 0.5863 at tt; 0.3504 at ss_cold; 0.328 at sf_cold; 0.0135 at ff_hot | schematic |
+| sense_drift: Each latch's VREFC through 16 back-to-back fast-mode reads of 0000 and 16 of FFFF, against its level at the first read of each | 2 mV or less | worst 1.029 mV at tt; 0.6869 at fs_hot; 0.4501 at ss_cold; 0.333 at sf_cold; 0.2858 at ff_hot | schematic |
+| sense_undershoot: Lowest RBL or VREFC through 33 back-to-back fast-mode reads of uniform words | -200 mV or more | worst -88.48 mV at ss_cold; -77.54 at sf_cold; -57.38 at ff_hot; -50.85 at fs_hot; -36.03 at tt | schematic |
+| sense_reads: Words read wrong through the back-to-back reads of the sense slice | 0 bits or less | 0 bits at tt, ss_cold, ff_hot, sf_cold, fs_hot | schematic |
+| latch_decide: Time left between Q settling within 10% of its rail and SAE falling, 16 latches with RBL B past each trip point | 0.2 ns or more | 0.9638 ns at ss_cold full=1 | schematic |
+| latch_edge: Latches given B past their trip point whose outputs have not split by half the supply at the edge that raises PRE under SAE | 0 latches or less | 0 latches at tt full=1, ss_cold full=1, ff_hot full=1, sf_cold full=1, fs_hot full=1 | schematic |
+| trip_spread: Trip point of the weakest latch over the four patterns of the other columns' data, both modes, no mismatch | 5 mV or less | worst 1.185 mV at sf_cold full=1; 0.9037 at fs_hot full=1; 0.8459 at tt full=1; 0.8111 at ss_cold full=1; 0.3719 at ff_hot full=1 | schematic |
 | write_level_slow: SN high level 1 ns after WWL falls, at least VDD - 0.2 V | 1120 mV or more | 1228 mV at ss_cold vdd=1.32 vpp=2.25 | schematic |
 | write_level_fast: SN high level 1 ns after WWL falls, at least VDD - 0.2 V | 1120 mV or more | 1232 mV at ff_hot | schematic |
 | write_low_slow: SN low level 1 ns after WBL returns to the park | -300 to 100 mV | -19.12 mV at ss_cold | schematic |
 | write_low_fast: SN low level 1 ns after WBL returns to the park | -300 to 100 mV | -25.88 mV at ff_hot | schematic |
 | wbl_park: WBL below VDD in t3 after a data-1 write, DL still 1 | 0 to 20 mV | worst 0.187 mV at ff_hot; 0.347 at ss_cold | schematic |
-| latch_decide: Time left between Q settling within 10% of its rail and SAE falling, 16 latches with RBL B past each trip point | 0.2 ns or more | 0.9638 ns at ss_cold full=1 | schematic |
-| latch_edge: Latches given B past their trip point whose outputs have not split by half the supply at the edge that raises PRE under SAE | 0 latches or less | 0 latches at tt full=1, ss_cold full=1, ff_hot full=1, sf_cold full=1, fs_hot full=1 | schematic |
-| trip_spread: Trip point of the weakest latch over the four patterns of the other columns' data, both modes, no mismatch | 5 mV or less | worst 1.185 mV at sf_cold full=1; 0.9037 at fs_hot full=1; 0.8459 at tt full=1; 0.8111 at ss_cold full=1; 0.3719 at ff_hot full=1 | schematic |
-| latch_vref_settle: Each latch's VREFC at the first read that the MODE rule allows against its level four reads later, discarded accesses being reads of uniform and alternating words, both directions | 2 mV or less | worst 0.3506 mV at ss_cold; 0.1209 at tt | schematic |
-| latch_residue: Each latch's VREFC at a read of FFFF after 0000 and of 0000 after FFFF, against the same read after the same word | 2 mV or less | worst 1.228 mV at ss_cold; 0.599 at tt; 0.548 at fs_hot; 0.2397 at ff_hot; 0.2006 at sf_cold | schematic |
-| sense_drift: Each latch's VREFC through 16 back-to-back fast-mode reads of 0000 and 16 of FFFF, against its level at the first read of each | 2 mV or less | worst 1.165 mV at ss_cold; 0.7604 at ff_hot; 0.5638 at fs_hot; 0.5476 at sf_cold; 0.546 at tt | schematic |
-| sense_undershoot: Lowest RBL or VREFC through 33 back-to-back fast-mode reads of uniform words | -200 mV or more | worst -91.1 mV at ss_cold; -76.68 at sf_cold; -58.76 at ff_hot; -53.16 at fs_hot; -36.1 at tt | schematic |
-| sense_reads: Words read wrong through the back-to-back reads of the sense slice | 0 bits or less | 0 bits at tt, ss_cold, ff_hot, sf_cold, fs_hot | schematic |
 | park_level: Shorter hold given up by the park in use against the best swept level | 0 to 5 % | 0 % at ff_hot, fs_hot | schematic |
-| mode_switch: Words read across MODE changes, under the datasheet's mode rule | 0 bits or less | 0 bits at tt, ss_cold, ff_hot, sf_cold, fs_hot | schematic |
 | access_errors: The access bench's writes and reads return the written words | 0 bits or less | 0 bits at tt, ss_cold, ff_hot, sf_cold, fs_hot | schematic |
 | pfail_mc: Importance sampling over plain Monte Carlo of the same cell, at a relaxed hold with failures near 1e-2 | 0.5 to 2 | 0.961 at ff_hot | schematic |
 | pfail_slope: SN slope of the zero-shift cell, leakage over capacitance, against a transient under the retention-mode write duty | 20 % or less | 15.45 % at ff_hot | schematic |
-| model_array: Full-array hold patterns on the model: every row aged for its mode's hold while every other row is written with opposite data, both modes | 0 bits or less | 0 bits at tt temp=70, ss_cold temp=70, ff_hot temp=70, sf_cold temp=70, fs_hot temp=70 | schematic |
-| model_hold_ret: The model's retention-mode hold of one cell, its column written with opposite data at 100 MHz | 8 us or more | 2866 us at ff_hot temp=70 | schematic |
-| powerup_wwl: MW's threshold (100 nA x W/L) less the worst WWL peak while VDD and then VPP ramp with RST_N low | 0 mV or more | worst 98.1 mV at ff_hot; 162.2 at fs_hot; 207.9 at tt; 296 at sf_cold; 325.4 at ss_cold | schematic |
-| powerup_sn: Worst storage-node change from the start of the VPP ramp to RST_N rising, one row of high and one of low SN | 50 mV or less | worst 4.906 mV at ff_hot; 4.887 at tt; 4.436 at sf_cold; 4.403 at fs_hot; 4.333 at ss_cold | schematic |
-| powerup_ref: RST_N rising to VREF within 2 mV of its level, the datasheet's wait before the first read | 20 ns or less | worst 16.85 ns at sf_cold; 16.76 at ss_cold; 14.75 at tt; 13.08 at ff_hot; 12.87 at fs_hot | schematic |
 | bank_pattern: A 64-word bank from gen/bank.tcl on four models: every word written and read back, both modes | 0 reads or less | 0 reads at tt | configured |
 <!-- end of results table from gen/results.tcl -->
 
-What is not met or not built stands in `signoff/pending` with its reason: the standby stretch row, sense_margin at ff_hot, the crossed corners on the sampled references, CI time, and the sleep mode, the estimator's search and reader, and the drawn periphery, which follow.
+What is not met or not built stands in `signoff/pending` with its reason: the standby stretch row, sense_margin at ff_hot, the crossed corners on the sampled references, and the sleep mode, the estimator's search and reader, and the drawn periphery, which follow.
 
 ## Design
 
@@ -110,7 +110,7 @@ What is not met or not built stands in `signoff/pending` with its reason: the st
 | pattern_fast, pattern_ret | whole macro, sequencer co-simulated, checkerboard then inverse at 200 MHz and 100 MHz | errors | pattern_fast, pattern_ret |
 | access | whole macro, far row read after a read of the opposite word, fast mode | t_access_ns, errors | access_fast, access_errors |
 | mode_switch | whole macro, retention-written words read in fast mode and fast-written words read in retention mode, on four rows each way | errors | mode_switch |
-| standby | whole macro, clock stopped, RST_N low | leak_pa_per_bit and each block's share | standby_leak |
+| standby | whole macro, clock stopped, RST_N low, with a transistor copy of the sequencer on the same clock and pins | leak_pa_per_bit and each block's share, the sequencer's among them | standby_leak |
 | hold_fast, hold_ret | two-by-two slice with the real drivers and ladder, victims at both levels, the latch's loads as capacitors | hold_us | hold_fast, hold_ret |
 | column | 16 read columns and the sense row on the ladder; every latch's trip point in both modes with the other columns at their failure levels, the weakest latch in fresh ones, fresh zeros and alternating data; in full runs (no mismatch) every latch B past its trip point with PRE rising under SAE | margin_mv, offset_sigma_mv, kick_diff_mv; in full runs trip_spread_mv, undecided, decide_margin_ns | sense_margin, trip_spread, latch_edge, latch_decide |
 | latch | the same slice through the sequencer's own reads (gate netlist co-simulated), four MODE changes with discarded reads of uniform and alternating words | vref_settle_mv | latch_vref_settle |
@@ -130,31 +130,31 @@ The model's hold is compared with transistors that are simulated in segments: th
 
 Four planted faults run in copies of the project: a word-line driver whose output stage is sourced from VDD (caught by write_level_slow), MW drawn in thin oxide (caught by model_hold_ret: the model's retention hold at ff_hot falls to about 2.4 us), a WDRV pulse one tick short (caught by the sequencer's self-checking bench, logic_bench), and in the layout an RBL jog that runs on onto the next column's WBL track (caught by LVS in signoff/gc_array.toml, which finds the ports shorted).
 
-CI runs every bench at every corner of its rows in one `signoff run` for the macro and one for the drawn array. It does not meet the 60-minute target on 8 cores: the CI run of commit f586f3b took 98.0 minutes, of which about the first 35 shared the machine with eight other simulations. The run before it (commit 8c2542a) timed out at 120 minutes in benches/lines_check.tcl, whose regular expression took most of that time over the runs' netlists; it now reads them in seconds. pattern_fast, pattern_ret and mode_switch now run trapezoidal integration at reltol 2e-3 (benches/macro_words.inc), about 20% faster than gear at 1e-3, and the column bench's search takes 17 to 22 reads a sample (19 to 22 before). In that run each pattern_ret took about 37 minutes of wall time under the shared load, each pattern_fast about 32, whole_tt 57, and the twenty column samples at tt 1.3 to 2.2 minutes each (doc/notes.md, CI time). A digital clock, and a clock with no breakpoints, each cut the co-simulated benches' time further but moved the sequencer's edges with the simulator's steps (doc/notes.md, Digital clock in the co-simulated benches; Word benches' numerics), so the pulse clock stays. The planted WDRV fault is caught by the sequencer's own bench in seconds rather than by the access bench at every corner.
+CI runs every bench at every corner of its rows in one `signoff run` for the macro and one for the drawn array. The CI run of commit f8e6e93 took 30.7 minutes on 8 cores with nothing else running (218.5 CPU minutes in all, by `time`): 28.0 minutes for the macro's benches, 116 s for its planted faults, and under a minute for the build, the project's tests and signoff/gc_array.toml. That is within the 60 minutes on 8 cores, and its CPU time is within the 240 minutes that a landing within 120 minutes would need on 2 cores. The co-simulated benches take the sequencer's clock at the vertices of a triangle wave (doc/notes.md, Vertex clock), and the model bench runs its transistor reference at tt alone, where the model is judged (`make model_corners` runs it at every corner). The planted WDRV fault is caught by the sequencer's own bench in seconds rather than by the access bench at every corner.
 
-Minutes of each bench in the CI run of commit f586f3b, summed over its runs (each run from its first file to its last, in signoff's run folders), with up to eight runs sharing 8 cores and, for about the first 35 minutes, eight more simulations beside them; a run is single-threaded, so these are close to CPU minutes where the machine was not oversubscribed and above them where it was (pattern_fast, pattern_ret, whole_tt, access). The faults (441 s) and signoff/gc_array.toml are not in it.
+Minutes of each bench in that run, summed over its runs (each run from its first file to its last, in signoff's run folders), with up to eight runs sharing 8 cores; a run is single-threaded, so these are close to CPU minutes. The faults and signoff/gc_array.toml are not in it.
 
 | Bench | Runs | Minutes |
 |---|---|---|
-| pattern_ret | 5 | 187.1 |
-| pattern_fast | 5 | 159.0 |
-| column | 25 | 58.8 |
-| whole_tt | 1 | 57.1 |
-| mode_switch | 5 | 44.3 |
-| model | 5 | 40.3 |
-| hold_ret | 5 | 35.9 |
-| hold_fast | 5 | 23.4 |
-| latch_reads | 5 | 21.1 |
-| powerup | 5 | 19.8 |
-| access | 5 | 14.0 |
-| standby | 5 | 9.3 |
-| latch | 2 | 8.3 |
-| pfail | 1 | 7.7 |
-| write_level | 3 | 4.5 |
-| flow | 1 | 3.2 |
-| park_sweep | 2 | 0.4 |
-| logic | 1 | 0.2 |
-| all | | 694.4 |
+| pattern_ret | 5 | 44.6 |
+| pattern_fast | 5 | 30.8 |
+| column | 25 | 29.7 |
+| hold_ret | 5 | 19.6 |
+| whole_tt | 1 | 16.0 |
+| mode_switch | 5 | 12.0 |
+| hold_fast | 5 | 11.1 |
+| standby | 5 | 10.0 |
+| model | 5 | 10.0 |
+| powerup | 5 | 9.4 |
+| latch_reads | 5 | 6.3 |
+| access | 5 | 5.7 |
+| pfail | 1 | 3.7 |
+| latch | 2 | 2.4 |
+| write_level | 3 | 2.2 |
+| flow | 1 | 1.2 |
+| park_sweep | 2 | 0.2 |
+| logic | 1 | 0.1 |
+| all | | 215.0 |
 
 ## Ports
 

@@ -2,7 +2,7 @@
 
 abandonrefresh is a 256-bit memory macro, 16 words of 16 bits, built from mixed-oxide three-transistor gain cells. A word stays readable for its mode's hold time after it is written, while every other row is rewritten with opposite data at the clock rate, so the macro needs no refresh. It runs a random cycle of 200 MHz in fast mode and 100 MHz in retention mode from an 800 MHz bench clock. Nothing is trimmed.
 
-Every figure below names its source: the transistor netlist with the drawn array's extraction ("extracted"), transistor schematics of a few cells with the extraction's line capacitances ("schematic"), or the behavioural model on block simulations of the same corner ("model"). The Characteristics table and the three plots are from the CI run of commit f586f3b (`bash .ci/run` on a clean clone), drawn from that run's folders by gen/results.tcl and gen/datasheet_plots.py (`make results`, `make datasheet_plots`), except the write_level rows, which come from `signoff sim signoff/edram.toml write_level` on commit 56e0b2a because that run's write_level failed its operating point at ff_hot (README, Results). Figures elsewhere in the text that name no run are from the CI run of commit d1b7474, of the first version, whose latches shared one VREF, and have not all been checked against the later run.
+Every figure below names its source: the transistor netlist with the drawn array's extraction ("extracted"), transistor schematics of a few cells with the extraction's line capacitances ("schematic"), or the behavioural model on block simulations of the same corner ("model"). The Characteristics table, the access and failure-probability plots and the figures in the text that name no run are from the CI run of commit f8e6e93 (`bash .ci/run` on a clean clone), drawn from that run's folders by gen/results.tcl and gen/datasheet_plots.py (`make results`, `make datasheet_plots`); the decay plot is from `make model_corners` on commit f601745.
 
 | Name | Size | Ports | Cycle | Array area |
 |---|---|---|---|---|
@@ -68,7 +68,7 @@ Q            =============================X============   set by the latch while
 | Access (cycle) time | 4 ticks, 5.0 ns | 8 ticks, 10.0 ns |
 | Read word line (RWL_N) low | t1 to t3 | t1 to t6 |
 | Sense enable | t3 and the first half of the next t0 | t6 and the first half of t7 |
-| Word line to latched Q, read | 2.76 to 3.11 ns over the corners | not measured separately |
+| Word line to latched Q, read | 2.78 to 3.18 ns over the corners | not measured separately |
 | Write word line high | t1, falling early in t2 | t1, falling early in t2 |
 | Write bit line driven | t1 and t2 | t1 and t2 |
 | Inputs stable | from the falling CLK edge before t0 to the edge that starts t0 | same |
@@ -85,20 +85,20 @@ Q changes only in a read's sense tick and is held by the latch until the next re
 
 ## Characteristics
 
-<!-- results table (specification rows) from gen/results.tcl, run of commit f586f3b -->
+<!-- results table (specification rows) from gen/results.tcl, run of commit f8e6e93 -->
 | Row | Limit | Figure | Netlist |
 |---|---|---|---|
 | Checkerboard written and read at 200 MHz, fast mode, logic as transistors, typical corner | 0 bits or less | 0 bits at tt | schematic |
 | Checkerboard and inverse written and read at 200 MHz, fast mode | 0 bits or less | 0 bits at tt, ss_cold, ff_hot, sf_cold, fs_hot | schematic |
 | Checkerboard and inverse written and read at 100 MHz, retention mode | 0 bits or less | 0 bits at tt, ss_cold, ff_hot, sf_cold, fs_hot | schematic |
-| Read access from word line to latched data, fast mode, extracted array | 4 ns or less | worst 3.189 ns at ss_cold; 3.063 at fs_hot; 3.01 at sf_cold; 2.898 at tt; 2.782 at ff_hot | schematic |
+| Read access from word line to latched data, fast mode, extracted array | 4 ns or less | worst 3.183 ns at ss_cold; 3.053 at fs_hot; 2.999 at sf_cold; 2.904 at tt; 2.782 at ff_hot | schematic |
 | Retention-mode hold of one cell, its write driver giving opposite data at 100 MHz | 8 us or more | worst 793.4 us at ff_hot temp=70; 931 at fs_hot temp=70; 3133 at tt temp=70; 5649 at ss_cold temp=70; 6624 at sf_cold temp=70 | schematic |
 | Fast-mode hold of one cell, its write driver giving opposite data at 200 MHz | 2 us or more | worst 432 us at ss_cold temp=70; 496.7 at fs_hot temp=70; 549.1 at ff_hot temp=70; 1112 at tt temp=70; 5383 at sf_cold temp=70 | schematic |
 | Cell failure probability at 8 us hold, retention mode, by importance sampling | 1e-6 or less | 6.221e-16 at ff_hot | schematic |
 | Cell failure probability at 8 us hold, stretch | 1e-9 or less (stretch) | 6.221e-16 at ff_hot | schematic |
 | Read margin past the latch offset, 16 columns, both modes, under mismatch, in the worst pattern of the other columns' data | 0 mV or more | 6.2 mV at tt, 3sigma of 20 samples | schematic |
-| Macro active power from VDD and VPP, 200 MHz checkerboard | 1.5 mW or less | 1.27 mW at tt | schematic |
-| Standby leakage a bit at 70 C, stretch | 20 pA or less (stretch) | worst 3319 pA at ff_hot temp=70 (unmet); 818 at sf_cold temp=70 (unmet); 500.6 at tt temp=70 (unmet); 392.4 at fs_hot temp=70 (unmet); 67.9 at ss_cold temp=70 (unmet) | schematic |
+| Macro active power from VDD and VPP, 200 MHz checkerboard | 1.5 mW or less | 1.258 mW at tt | schematic |
+| Standby leakage a bit at 70 C, stretch | 20 pA or less (stretch) | worst 6688 pA at ff_hot temp=70 (unmet); 1663 at sf_cold temp=70 (unmet); 969 at tt temp=70 (unmet); 734.6 at fs_hot temp=70 (unmet); 134.7 at ss_cold temp=70 (unmet) | schematic |
 | Behavioural model hold time against transistors | 20 % or less | 1.94 % at tt temp=70 | schematic |
 | Sequencer self-checking bench around the model | 0 or less | 0 at tt | configured |
 | Sequencer outputs left unknown after reset | 0 or less | 0 at tt | configured |
@@ -111,7 +111,7 @@ The macro's own project rows (write levels, park level, latch decision time, ref
 
 ### Hold
 
-The holds of the transistor benches are projections from short windows, and the low storage node, which settles below its failure level, sets most of them. The model gives the true hold of a high storage node, which fails first. At the fast corner and 70 C a stored 0 lasts 1.83 ms and 2.85 ms in fast and retention mode, about three decades above the 2 us and 8 us of the specification.
+The holds of the transistor benches are projections from short windows, and the low storage node, which settles below its failure level, sets most of them. The model gives the true hold of a high storage node, which fails first. At the fast corner and 70 C a stored 0 lasts 1.84 ms and 2.87 ms in fast and retention mode, about three decades above the 2 us and 8 us of the specification.
 
 ![SN decay at 70 C, model and transistor segments](sn_decay.png)
 
@@ -127,15 +127,15 @@ The estimator draws threshold shifts of the three cell devices around the most p
 
 ## Power
 
-Active power at tt is 1.162 mW from VDD and VPP, with the 200 MHz checkerboard and the sequencer as transistors. Standby leakage at tt and 70 C is 501 pA a bit, far from the 20 pA stretch: the latches, the kit buffers between sequencer and core, and the word-line drivers leak more than the array does. A gated periphery would be needed to reach it.
+Active power at tt is 1.258 mW from VDD and VPP, with the 200 MHz checkerboard and the sequencer as transistors. Standby leakage at tt and 70 C is 969 pA a bit, far from the 20 pA stretch. The sequencer's cells take 468 pA of it, the latches 264, the kit buffers between sequencer and core 124 and the word-line drivers 72, against 16.5 pA for the array. A gated periphery would be needed to reach it.
 
 ## Start-up and power-up
 
-The macro has no feedback amplifier and no self-biased block, so it has no loop to be stable and nothing to start. A power-up bench ramps VDD and then VPP with RST_N low and CLK running: every write word line stays below the write device's threshold (margin 207.9 mV at tt, worst 98.1 mV at ff_hot), the storage nodes move by at most 4.9 mV during the VPP ramp, and after RST_N rises VREF reaches its tap within 2 mV in 11.6 ns at tt, worst 13.0 ns at sf_cold.
+The macro has no feedback amplifier and no self-biased block, so it has no loop to be stable and nothing to start. A power-up bench ramps VDD and then VPP with RST_N low and CLK running: every write word line stays below the write device's threshold (margin 208.0 mV at tt, worst 98.1 mV at ff_hot), the storage nodes move by at most 4.9 mV during the VPP ramp, and after RST_N rises VREF reaches its tap within 2 mV in 14.7 ns at tt, worst 16.6 ns at sf_cold.
 
 ## Layout
 
-The array with its pre-discharge row spans 60.95 by 68.88 um, on a cell pitch of 3.45 by 4.15 um. Word lines run on poly, bit lines on Metal2, and tie columns at both ends and at mid-array hold every diffusion within 14.6 um of a well tie. The drivers, latches, ladder and sequencer are not drawn. The sequencer is routed by the kit's OpenROAD flow as a separate block: 282 cells on 3915.5 um2, no route violation, setup slack +0.042 ns and hold slack +0.102 ns at the kit's slow and fast Liberty corners with a 5% derate.
+The array with its pre-discharge row spans 60.95 by 68.88 um, on a cell pitch of 3.45 by 4.15 um. Word lines run on poly, bit lines on Metal2, and tie columns at both ends and at mid-array hold every diffusion within 14.6 um of a well tie. The drivers, latches, ladder and sequencer are not drawn. The sequencer is routed by the kit's OpenROAD flow as a separate block: 321 cells on 4450.7 um2, no route violation, setup slack +0.025 ns and hold slack +0.145 ns at the kit's slow and fast Liberty corners with a 5% derate.
 
 ![The array](gc_array_layout.png)
 
@@ -149,6 +149,7 @@ rtl/edram16x16_model.sv holds `edram16x16`, with the macro's ports: the sequence
 
 ## Not met and not shown
 
-- Standby leakage misses its stretch limit at every corner, from 62 pA a bit at ss_cold to 3612 pA at ff_hot.
-- The crossed corners, which the locked corners leave out, have not been run on the sampled references. On the shared reference the 3-sigma sense margin was -4.5 mV at ff (1.32 V, 70 C) with slow passives.
+- Standby leakage misses its stretch limit at every corner, from 134.7 pA a bit at ss_cold to 6688 pA at ff_hot.
+- The 3-sigma sense margin over 20 samples is -3.65 mV at ff_hot (`signoff sim signoff/edram.toml column --corner ff_hot --samples 20` on commit c6b1f91), where signoff judges it at tt alone.
+- Of the crossed corners, which the locked corners leave out, the column bench has run on the sampled references at ff (1.32 V, 70 C) with slow passives alone, where the 3-sigma sense margin is -1.20 mV (commit 56e0b2a).
 - No bench writes at once after RST_N rises, and no bench holds a row being read at the clock rate.

@@ -281,6 +281,7 @@ The digital clock cuts the Newton iterations by 44% (access), 56% (mode_switch),
 - **The line-load check did not finish.** The CI run of commit 8c2542a timed out at 7200 s inside `make check`, after both `signoff run`s, while benches/lines_check.tcl was reading the runs' cells.spice files: it had printed one file of about sixty. It cut each extracted gc_array out of its file with a non-greedy regular expression, `^(.*?)\n\.ends`, which Tcl's engine takes in time far beyond linear on 280 kB; run by hand on the sixty files of the CI run folder of commit eb53d00 it was stopped after more than ten minutes. It now finds `\n.ends` with `string first`, and the same files take 6.9 s.
 - **write_level's operating point failed at ff_hot.** In the CI run of commit f586f3b, write_level at ff_hot stopped before its transient: dynamic and true gmin stepping and source stepping all failed on the extracted array with its 48 drivers, and the run of commit eb53d00 had failed the same way unnoticed, as that CI run never finished. Starting from 0 V with ramped supplies gave the same SN levels but left the measures, which read the supplies at 1 ns, wrong. The deck now puts 1 TOhm from every node to ground (`.option rshunt=1e12`, at most 1.3 pA a node): the operating point converges, and `signoff sim signoff/edram.toml write_level` on the fixed deck gave sn_high_mv 1232.5 at ff_hot and 1228.04 at ss_cold with 1.32 V and 2.25 V (1228.0 before), sn_low_mv -25.88 and -19.12, and wbl_park_drop_mv 0.187 and 0.347. rshunt of 1e11 gave the same levels within 0.01 mV, and 1e9 moved sn_high_mv by 1.6 mV.
 - **The CI run of commit f586f3b** (`bash .ci/run` on a clean clone, empty HOME) took 98.0 minutes on 8 cores, of which about the first 35 shared the machine with eight simulations of the word benches' checks above. `signoff run signoff/gc_array.toml` ended SIGNOFF PASS, and `signoff run signoff/edram.toml` SIGNOFF FAIL on write_level at ff_hot alone (36 of 39 spec items, faults 3 of 3); lines_check read the run's netlists in seconds.
+- **The CI run of commit f8e6e93** (`bash .ci/run` on a clean clone, empty HOME, nothing else running) took 30.7 minutes on 8 cores and 218.5 CPU minutes of user time. `signoff run signoff/edram.toml` ended SIGNOFF PASS (39 of 39 spec items in 1679 s, faults 3 of 3 in 116 s) and signoff/gc_array.toml SIGNOFF PASS. Against the CI run of commit 63e0d42 (62.9 minutes, spec items in 3269 s), the model bench's transistor reference now runs at tt alone, which took the model bench from 42.4 to 10.0 minutes over its five runs and the faults from about 7 minutes to 116 s, as the thin-oxide fault runs the model bench at ff_hot, and the macro's own rows start their longest benches first. Benches that did not change also ran about twice as fast as in that run (hold_ret 19.6 against 38.7 minutes, pattern_ret 44.6 against 80.9); that run shared the machine with nothing that we know of, and the cause was not traced. The landing's CI of commit cb2949b took 4252 s, so the margin to 60 minutes depends on the machine.
 
 ## Vertex clock
 
