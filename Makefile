@@ -76,8 +76,7 @@ datasheet_plots:
 
 # The model bench with its transistor reference at every corner, which CI runs at tt alone.
 model_corners: all
-	MODEL_REFERENCE_CORNERS="tt ss_cold ff_hot sf_cold fs_hot" \
-	  signoff sim signoff/edram.toml model --out build/signoff/model_corners
+	MODEL_REFERENCE_EVERYWHERE=1 signoff sim signoff/edram.toml model --out build/signoff/model_corners
 
 # RESULTS
 # The results tables of README.md and doc/datasheet.md, rewritten between their markers from a run's

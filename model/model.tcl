@@ -12,10 +12,6 @@ set duty {fast 0.5 retention 0.25}
 set access_ticks {fast 4 retention 8}
 set window_accesses {fast 50 retention 25}
 
-# The model is judged against the transistor reference at the typical corner alone, and the
-# reference is most of the bench's time; `make model_corners` runs it at every corner.
-set reference_corners [expr {[info exists env(MODEL_REFERENCE_CORNERS)] ? $env(MODEL_REFERENCE_CORNERS) : "tt"}]
-
 proc supply_tag {} {
     global env
     return [format %.2f $env(SIGNOFF_VDD)]
@@ -175,8 +171,12 @@ proc reference_hold {supply mode start fail} {
 }
 
 proc main {} {
-    global env grid_low grid_step reference_corners
+    global env grid_low grid_step
     set supply [supply_tag]
+
+    # The model is judged against the transistor reference at the typical corner alone, and the
+    # reference is most of the bench's time; `make model_corners` runs it at every corner.
+    set with_reference [expr {$env(SIGNOFF_CORNER) eq "tt" || [info exists env(MODEL_REFERENCE_EVERYWHERE)]}]
     set dir $env(SIGNOFF_DIR)
 
     # PARAMETERS
@@ -204,7 +204,7 @@ proc main {} {
         foreach {- level time} [regexp -all -line -inline "^curve $bit (\\S+) (\\S+)\$" $output] {
             lappend curves "$mode,model,$level,[expr {1e6 * $time}]"
         }
-        if {$env(SIGNOFF_CORNER) ni $reference_corners} {
+        if {!$with_reference} {
             continue
         }
 
@@ -242,7 +242,7 @@ proc main {} {
     }
 
     # FIGURES
-    if {$env(SIGNOFF_CORNER) in $reference_corners} {
+    if {$with_reference} {
         puts "hold_error_pct = [format %.2f $worst]"
     }
     foreach {name value} $figures {
@@ -252,8 +252,8 @@ proc main {} {
     puts "start_high_mv = [format %.1f [expr {1000 * $start_high}]]"
     puts "start_low_mv = [format %.1f [expr {1000 * $start_low}]]"
     puts "note: every figure here is from the behavioural model on this corner's block benches, except hold_ref_*, hold_line_* and the start levels, which are transistor simulations"
-    if {$env(SIGNOFF_CORNER) ni $reference_corners} {
-        puts "note: no transistor reference at $env(SIGNOFF_CORNER), so no hold_error_pct; it runs at [join $reference_corners {, }]"
+    if {!$with_reference} {
+        puts "note: no transistor reference at $env(SIGNOFF_CORNER), so no hold_error_pct; it runs at tt"
     }
 }
 
