@@ -173,7 +173,7 @@ Minutes of each bench in that run, summed over its runs (each run from its first
 
 ## Timing
 
-Ticks are 1.25 ns. Inputs are captured at the rising edge that starts t0 of each access, and the next access starts on the tick after the last one.
+Ticks are 1.25 ns. Inputs are captured at the rising edge that starts t0 of each access, and must be held until the falling edge inside t0, because the capture flops are clocked through clock gates. The next access starts on the tick after the last one.
 
 | Phase | Fast (4 ticks) | Retention (8 ticks) |
 |---|---|---|

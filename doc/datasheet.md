@@ -51,7 +51,7 @@ The corners judged are tt (1.20 V, 2.50 V, 27 C), ss_cold (1.08 V, 2.25 V, 0 C),
 
 ## Timing
 
-Inputs are captured by the rising CLK edge that starts t0 of an access. The testbenches change them on the falling edge half a tick earlier, as drawn below for a fast-mode read followed by the next access. The next access starts on the tick after the last tick of the current one, so accesses run back to back.
+Inputs are captured by the rising CLK edge that starts t0 of an access, and must be held until the falling edge inside t0, because the capture flops are clocked through clock gates. The testbenches change them on the falling edge half a tick earlier, as drawn below for a fast-mode read followed by the next access. The next access starts on the tick after the last tick of the current one, so accesses run back to back.
 
 ```
 tick         t0      t1      t2      t3      t0
@@ -71,7 +71,7 @@ Q            =============================X============   set by the latch while
 | Word line to latched Q, read | 2.78 to 3.18 ns over the corners | not measured separately |
 | Write word line high | t1, falling early in t2 | t1, falling early in t2 |
 | Write bit line driven | t1 and t2 | t1 and t2 |
-| Inputs stable | from the falling CLK edge before t0 to the edge that starts t0 | same |
+| Inputs stable | from the falling CLK edge before t0 to the falling CLK edge inside t0 | same |
 
 Q changes only in a read's sense tick and is held by the latch until the next read's sense tick; writes do not disturb it.
 
