@@ -51,7 +51,7 @@ The corners judged are tt (1.20 V, 2.50 V, 27 C), ss_cold (1.08 V, 2.25 V, 0 C),
 
 ## Timing
 
-Inputs are captured by the rising CLK edge that starts t0 of an access, and must be held until the falling edge inside t0, because the capture flops are clocked through clock gates. The testbenches change them on the falling edge half a tick earlier, as drawn below for a fast-mode read followed by the next access. The next access starts on the tick after the last tick of the current one, so accesses run back to back.
+Inputs are captured by the rising CLK edge that starts t0 of an access, and must be held until the falling edge inside t0, because the capture flops are clocked through clock gates. The testbenches change them on the falling CLK edge before t0 and hold them through the access, as drawn below for a fast-mode read followed by the next access. The next access starts on the tick after the last tick of the current one, so accesses run back to back.
 
 ```
 tick         t0      t1      t2      t3      t0
